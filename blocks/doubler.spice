@@ -30,7 +30,7 @@ xc4 vbase vss cap_cmim w=25u l=25u $ 0.94 pF, grounds vbase at 10 GHz
 
 * mirrors from ib
 xm1 ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ 100 uA reference, pin near 0.69 V
-xm3 emit ib vss vss sg13_lv_nmos w=34u l=0.5u ng=34 ad=10.2p as=10.2p pd=68.6u ps=68.6u $ 1.6 mA oscillator tail at 0.32 V
+xm3 emit ib vss vss sg13_lv_nmos w=34u l=0.5u ng=34 ad=10.2p as=10.2p pd=68.6u ps=68.6u $ 1.6 mA oscillator tail at 0.45 V
 xm4 inj_e ib vss vss sg13_lv_nmos w=19u l=0.5u ng=19 ad=5.7p as=5.7p pd=38.6u ps=38.6u $ 1.0 mA injection tail, 0.6 of the oscillator for +-200 MHz lock
 
 * wire loads
