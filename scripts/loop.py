@@ -244,9 +244,10 @@ def settling_deck(corner, load, fit, ref_delay, pfd_on, t_fb, tstop):
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
              f"vpfd pfd_en 0 pwl(0 0 {pfd_on:.6e} 0 {pfd_on + 50e-12:.6e} {corner.vdd:g})",
              "* oscillator and dividers: excess feedback phase in cycles, fitted tuning line",
+             "* fb_ck edges of about 40 ps, as div16 drives them, since a slow edge shifts the flip-flop by tens of ps",
              f"bphase 0 phase i = 1e-9 * ({f_fit - F_VCO:.6e} + {kvco:.6e} * (v(vctrl) - {v_fit:.6f})) / 32",
              "cphase phase 0 1e-9",
-             f"bfb fb_ck 0 v = {corner.vdd / 2:g} * (1 + tanh(8 * sin(6.283185307 * "
+             f"bfb fb_ck 0 v = {corner.vdd / 2:g} * (1 + tanh(40 * sin(6.283185307 * "
              f"({F_REF:g} * time + v(phase) - {theta:.9f}))))",
              f".ic v(vctrl)={v_fit:.6f} v(xlpf.mid)={v_fit:.6f} v(phase)=0",
              ".save v(ref_ck) v(fb_ck) v(vctrl)",

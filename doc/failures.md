@@ -1,0 +1,109 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix, grouped by block. Figures are from the
+schematic at the corner named.
+
+## Closed loop
+
+- The whole transistor deck could not settle the loop within 30 minutes of CPU. A 26 ns
+  free-running run of the deck took 254 s at tt, so 50 reference cycles (about 340 ns) would take
+  close to an hour. Cause: about 400 PSP transistors, 90 rppd resistors and 25 HBTs at a 2 ps step.
+  Fix: the specification's two-run form. The settling run keeps refbuf, bias, pfd, cp and lpf as
+  transistors with the oscillator and dividers fitted to the deck's own free-running runs, and the
+  transistor run covers 20 reference cycles of the whole deck.
+- The settling run held a static phase error of -50 to -59 ps at tt, while the pump bench read
+  -9 ps. Cause: the fitted feedback divider drove fb_ck with edges of about 250 ps, which moved the
+  kit flip-flop's switching point. Fix: fb_ck edges of about 40 ps, as div16 gives them. The static
+  error is now -7.5 ps.
+- An earlier settling run held +110 ps. Cause: the pump's steering switches were both off for a
+  moment in each cycle (see cp below). Fix in cp and pfd.
+- A tank preset by .ic above vddh stopped the transient at the fast corner with "timestep too
+  small" (seen in the doubler bench). Fix: every loop deck starts the tanks with a 4 mA, 100 ps
+  current kick.
+- The first free-running run found Kvco of 342 MHz/V at mid-rail with one varactor gate bias,
+  above the 300 MHz/V budget. Fix in vco_bank (three varactor groups).
+
+## vco_core, vco_bank and coil
+
+- Tank at 13.4 GHz on band 0 in the first run. The bank and pair parasitics give only about
+  0.24 pF a side, against 1.42 pF a side needed with 1.2 nH at 5.45 GHz. Fix: a fixed 0.54 pF
+  cap_cmim across the tank in vco_core.
+- vddh current 3.5 mA at the fast corner with a 29:1 mirror. The mirror ran near weak inversion,
+  so DIBL raised the copy by 20%. Fix: W/L 4 per finger at L = 1 um, and a 1.5 kohm rppd in the ib
+  pin to keep the pin above 0.5 V.
+- Base-collector forward bias of 0.86 V on band 0 at the fast corner with the bases at
+  vddh - 0.15 V. Fix: bases at 0.87 vddh, and the mirror fix above.
+- Band steps not binary: the MSB was worth 8.8 LSB, so the 7 to 8 step was 1.8%. Cause: the
+  fixed parasitics of each bit's switch node weigh more in a small bit. Fix: the unit capacitor of
+  each bit trimmed (5.72, 5.57, 5.49, 5.46 um).
+- Kvco fell 40% from band 0 to band 15 (f cubed), so band 15 read 136 MHz/V at slow. Fix: a
+  further varactor group switched onto vctrl by b3 and parked at vdd/2 otherwise.
+- Local Kvco slope 77% to 123% of the chord with one gate bias. Cause: the MOS C-V curve is bell
+  shaped around mid-rail. Fix: three varactor groups with gates at 0.55, 0.78 and 0.99 of vdd.
+- Linearity read 13% off at slow with the chord fixed at 0.4 to 0.8 V. Cause: the gate ladder
+  scales with vdd. Fix: the bench takes the chord between vdd/3 and 2vdd/3, as the pump trim's
+  force levels do.
+- The bench printed "no start-up" although the run had measured 2.1 ns. Cause: the result vector
+  lived in the transient plot that `destroy` removed. Fix: results go to the const plot first.
+
+## doubler, dbl_bank and outdrv
+
+- The first dbl_bank followed an assumed band plan, and the free-running doubler sat 92.5 MHz
+  above twice the VCO at band 8. Fix: dbl_bank is the VCO bank scaled to half its capacitance
+  (unit area x1.036, varactors x0.955, fixed cap 13.18 um), giving -10 to +14 MHz at tt.
+- Lock range only +-150 MHz for the real 90 mV tail with a 0.8 mA injection pair against a
+  1.8 mA oscillator. Fix: 1.0 mA against 1.6 mA, locking from -250 to +200 MHz.
+- Slow corner: the doubler's emitters sat at 0.2 V and the outdrv tail at 0.15 V, because the
+  bias levels were made as I*R from vddh. Fix: doubler bases from a 0.88 vddh divider, and outdrv
+  rebias one Vbe above an rppd step with a wide l = 0.5 um mirror.
+- The outdrv bench at slow drove a fixed 9.82 GHz stand-in while the doubler ran free at
+  9.28 GHz. Fix: the bench measures the free-running frequency first and injects 20 MHz above it.
+- ngspice took `(x < 0)` in a `let` as a file redirection. Fix: the phase is taken with ph() of a
+  complex ratio.
+
+## vco_buf, div2, cml2cmos and div16
+
+- div2's clock-pair tail squeezed to 0.16 V at tt. Cause: clock gates rebiased to vddh - 0.55 V.
+  Fix: clock bias one replica Vgs above a resistor drop, and clock devices widened to 10 um. The
+  tail is now 0.29 V at tt and 0.22 V at slow and -40 C.
+- vco_buf's CML tail at 0.19 V when cold. Cause: a rebias level that does not follow Vbe. Fix:
+  rebias from an HBT replica stack.
+- cml2cmos did not swing rail to rail at ss, 1.14 V, -40 C. Fix: first inverters widened, then
+  resized to 4/8, 4/8, 8/16 um with fan-out near one and a 215 fF coupling capacitor, after
+  cml2cmos and div16 miscounted at 3 GHz (ratio 16.44).
+- Operating points failed when cold in any deck with div16 ("timestep too small"). Cause: the TSPC
+  stack nodes have no DC path while the counter's clock idles at mid-rail. Fix: `.option rshunt`
+  (1e10 to 1e12 ohm) in those decks, a simulator option of at most 100 pA/V a node.
+- The div16 bench read a short first period at slow. Cause: the converter's AC coupling settling,
+  not a miscount. Fix: the bench measures from 10 ns.
+
+## bias, refbuf, pfd, cp and lpf
+
+- pfd reset pulse 430 to 780 ps. Cause: the kit flip-flop's clear path sat inside the reset loop.
+  Fix: the outputs are gated by a delayed copy of the reset.
+- pfd reset pulse too short to turn the pump fully on after speeding up the reset gate. Fix: four
+  minimum inverters in the gating delay.
+- cp steering gave -56 fC a cycle with aligned inputs (about 230 ps of static offset). Cause: the
+  complementary switch drives crossed at mid-rail, both switches of a pair were off at once and
+  the common nodes dipped. Fix: each pfd output has a pass-gate path and an inverter path, with
+  skewed final drivers, now under 1 fC at tt.
+- pfd charge gain near lock of 1.4 x Icp with two delay inverters. Cause: the reset overlap ended
+  before the steering pairs had switched over. Fix: four inverters, 1.13 to 1.2 x Icp. The pump
+  bench prints the gain for the model.
+- cp leakage 157 nA at ff, 1.14 V, 125 C. Cause: the force pass gates saw 0.6 V towards the
+  unpowered ladder. Fix: a T switch whose common node is held at the buffer voltage when idle.
+- cp PMOS cascode gate at 0.12 V. Cause: its diode was far too weak for 18 uA. Fix: 4u/0.5u.
+- The bias core did not start. Cause: a net-name typo left a drain unloaded. Fix: the net joined
+  to the PMOS diode.
+- The pump reference amplifier had a 20 mV offset. Fix: an NMOS pair at vdd/2 driving a PMOS
+  common-source stage, loads sized for equal drain voltages.
+- The HBT bias outputs moved 1.78x from -40 to 125 C with a pure rppd core. Fix: part of the core
+  resistor in rsil, giving 0.90x to 1.18x at tt.
+- The pump bench read currents 25% high. Cause: vctrl moved during the pulse on 1 pF. Fix: the
+  bench holds vctrl with 1 nF and reads late in a 2.5 ns pulse.
+
+## Behavioural stand-ins
+
+- `ddt()` inside a B source stopped the run with "timestep too small", and an expression
+  capacitor stalled the step near 1.4 fs. Fix: a fixed capacitor to a node driven at
+  v(tank)(1 - C/2 pF).
