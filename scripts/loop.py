@@ -315,8 +315,8 @@ def main():
     settling = loopmeas.read_wrdata(corner.dir / "settling.txt", ["v(ref_ck)", "v(fb_ck)", "v(vctrl)"])
     ref_times, errors = compared_cycles(settling, "v(ref_ck)", "v(fb_ck)", corner.vdd)
     settling_error = loopmeas.lock_error_ps(errors)
-    settled = loopmeas.window_mean(settling["time"], settling["v(vctrl)"],
-                                   tstop - 10 * T_REF, tstop)
+    end = settling["time"][-1]
+    settled = loopmeas.window_mean(settling["time"], settling["v(vctrl)"], end - 10 * T_REF, end)
     report_cycles("settling run", ref_times, errors)
 
     # transistor run
