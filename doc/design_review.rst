@@ -34,20 +34,21 @@ First review
      - serious
      - Varactors are AC-coupled through cap_cmim, gates biased near 1.0 V through rppd,
        sources and drains on vctrl.
-     - ``vco`` bench: Kvco of every band between 0.3 V and vdd - 0.3 V.
+     - ``vco`` bench at each corner, own rows review_kvco_low and review_kvco_high.
    * - R3
      - An emitter follower cannot drive a CML pair directly on 1.425 V, and a two-level HBT
        latch has no tail headroom at -40 C (2 Vbe is 1.83 V).
      - serious
      - AC coupling and rppd rebias at those junctions. div2 is built of BiCMOS latches with an
        sg13_lv_nmos clock pair and tail.
-     - ``div2`` bench at the slow corner, run again at -40 C, dividing the top band's frequency.
+     - ``div2`` bench at each corner and again at -40 C at the slow corner, dividing the top
+       band's frequency. Own rows review_div2 and review_div2_cold.
    * - R4
      - logic_ck came through the bias block, whose enable the logic holds low in reset, so the
        chip never left reset.
      - serious
      - refbuf is self-biased and has no bias input. Bias en gates the other outputs only.
-     - ``bias_refbuf`` bench: logic_ck at 78.125 MHz with bias en low.
+     - ``bias_refbuf`` bench: logic_ck at 78.125 MHz with bias en low. Own row review_logic_ck.
    * - R5
      - With the reference stopped, logic_ck stops too, so lock stays asserted while vctrl runs
        to a rail.
@@ -59,14 +60,16 @@ First review
      - With Kvco down to 110 MHz/V a band spans 59 MHz against a 67 MHz step, leaving gaps.
      - serious
      - Kvco of 150 to 300 MHz/V at every band, corner and control voltage.
-     - ``vco`` bench at each corner now; the band_overlap row on the extracted bank later.
+     - ``vco`` bench at each corner (review_kvco_low). The band_overlap row on the extracted
+       bank is not built yet.
    * - R7
      - The trim measures the chord from vdd/3 to 2vdd/3, but a lock point far from mid can sit
        where the slope is 25% lower, so the bandwidth falls to 2.9 MHz.
      - serious
      - The band check keeps the lock point near mid, and the local slope near mid must lie
        within 10% of the chord.
-     - The model uses each band's tuning curve at its own lock point. Not built yet (model).
+     - ``vco`` bench: local slope against the chord, own row review_kvco_linearity. The model's
+       use of each band's curve is not built yet.
    * - R8
      - At 1.14 V and the lowest Kvco the ideal trim code is past 15, the clamp raised trim_fail
        and the loop never closed.
@@ -78,7 +81,7 @@ First review
        the tail current grows in the cold.
      - moderate
      - Peak Vce below 1.5 V at every corner, with the tail current bounded over temperature.
-     - ``vco`` bench prints peak_vce_v at each corner.
+     - ``vco`` bench at each corner, own row review_vce_peak.
    * - R10
      - The CPU plan summed to 214 minutes, with the loop alone 30 minutes a corner.
      - moderate
@@ -144,9 +147,10 @@ Second review
        hundreds, so millivolts of coupling keep ref_ck and logic_ck toggling and the watchdog
        never fires.
      - serious
-     - refbuf's input stage gets a defined idle offset or hysteresis, above the expected
-       disturbance and below the 0.4 Vpp input.
-     - ``bias_refbuf`` bench, idle case with a few millivolts of 156 MHz disturbance.
+     - refbuf squares the self-biased input stage with a Schmitt trigger. ref_ck first toggles
+       at 18 to 30 mVpp of input, above the disturbance and far below the 0.4 Vpp input.
+     - ``bias_refbuf`` bench, idle case with 5 mV of 156 MHz disturbance on ref_in. Own row
+       review_ref_idle. The watchdog's part is not built yet (logic).
    * - S3
      - A range bench that sweeps vctrl from 0 V to vdd flatters the span and the overlap, since
        the cascoded pump cannot reach those ends.

@@ -32,11 +32,11 @@ Nothing is extracted from layout yet, and no figure comes from a model.
 
 | Figure | Result | Limit | Bench and run |
 |---|---|---|---|
-| Largest PFD phase error, last ten of 50 cycles after a 100 ps step (tt) | LOCK_ERR ps | 50 ps | loop, settling run |
-| The same over the last ten of 20 cycles (tt) | LOCK_ERR_T ps | | loop, transistor run |
-| Output over reference frequency (tt) | OUT_RATIO | 63.96 to 64.04 | loop, transistor run |
-| Correction of the right sign after the step (tt) | CORRECTION | 1 | loop, transistor run |
-| Power from vdd and vddh, locked (tt) | POWER mW | 36 mW | loop, transistor run |
+| Largest PFD phase error, last ten of 50 cycles after a 100 ps step (tt) | 8.1 ps | 50 ps | loop, settling run |
+| The same over the last ten of 20 cycles (tt) | 20.4 ps | | loop, transistor run |
+| Output over reference frequency (tt) | 63.985 | 63.96 to 64.04 | loop, transistor run |
+| Correction of the right sign after the step (tt) | 1 | 1 | loop, transistor run |
+| Power from vdd and vddh, locked (tt) | 29.4 mW | 36 mW | loop, transistor run |
 | VCO range, band 15 at 0.3 V to band 0 at vdd - 0.3 V | 4.52 to 5.49 GHz (tt), 4.31 to 5.25 (slow), 4.74 to 5.75 (fast) | | vco |
 | Kvco over 0.3 V to vdd - 0.3 V, every band | 190 to 246 MHz/V (tt), 174 to 227 (slow), 202 to 263 (fast) | 150 to 300 MHz/V | vco |
 | Local Kvco near mid against the trim's chord | 7.6% (tt), 6.5% (slow), 6.7% (fast) | 10% | vco |
@@ -50,6 +50,11 @@ Nothing is extracted from layout yet, and no figure comes from a model.
 | Pump up and down current at trim 5 | 239.8 and 238.9 uA (tt) | 234 uA planned | pfd_cp |
 | PFD reset pulse | 293 ps (tt), 406 (slow), 215 (fast) | | pfd_cp |
 | logic_ck with bias en low | 78.14 MHz at tt, slow and fast | 78.125 MHz | bias_refbuf |
+
+The lock transient below is from the same tt run of the loop bench (schematic). The first two
+points of each curve are reference edges before the loop closes.
+
+![Lock transient at tt](doc/lock_transient.png)
 
 Rows of the specification that are not yet met or not yet built are listed, each with its
 reason, in `signoff/pending`, which CI prints.
@@ -100,6 +105,9 @@ ngspice deck written into the run folder:
    out_ratio, correction and power_mw come from this run, and lock_error_transistor_ps is printed
    beside them.
 
+The settling run has no 5 or 10 GHz signal, so it runs with a 10 ps maximum step. Every other
+run of the bench uses trap with a 2 ps maximum step.
+
 The bench also prints the band, the measured Kvco, the preset (vctrl_preset_v) and how far the
 settled control voltage lies from it (preset_error_mv). The measurements are in
 `scripts/loopmeas.py`: the phase error is the nearest fb_ck rising edge minus the ref_ck rising
@@ -123,7 +131,7 @@ The times are the CPU seconds of one ngspice thread from the runs quoted in this
 
 | Bench | What it shows | tt | slow | fast |
 |---|---|---|---|---|
-| loop | the closed loop at the corner, five steps | LOOP_TT | LOOP_SLOW | LOOP_FAST |
+| loop | the closed loop at the corner, five steps | 3008 | LOOP_SLOW | LOOP_FAST |
 | vco | frequency of every band at 0.3 V, vdd/2 and vdd - 0.3 V, Kvco, linearity, peak Vce, start-up | 383 | 535 | 562 |
 | dbl_lock | doubler locked by the VCO tail at band 8, and its free-running error | 232 | 239 | 317 |
 | outdrv | driver swing and edges into 100 Ω | 20 | 20 | 24 |
