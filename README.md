@@ -18,7 +18,7 @@ reference.
 ```
 
 The HBT and CML blocks run from vddh = 1.5 V and the CMOS blocks from vdd = 1.2 V. Each block is
-one SPICE subcircuit in `blocks/`, drawn from kit devices only (npn13G2, sg13_lv_nmos and
+one SPICE subcircuit in `blocks/`, built from kit devices only (npn13G2, sg13_lv_nmos and
 sg13_lv_pmos, rppd, rsil, cap_cmim and kit standard cells). The coils are a pi model
 (`blocks/coil.spice`) with Q = 10 at their own frequency at 27 °C. `blocks/pll_top.spice` wires the
 blocks together and is included by the loop decks.
@@ -30,7 +30,7 @@ and the block figures from `signoff sim signoff/pll.toml BENCH --corner CORNER` 
 named. All of them are simulations of the schematic: transistors with estimated wire loads.
 Nothing is extracted from layout yet, and no figure comes from a model.
 
-| Figure | Result | Limit | Bench and run |
+| Figure | Result | Limit or budget | Bench and run |
 |---|---|---|---|
 | Largest PFD phase error, last ten of 50 cycles after a 100 ps step (tt) | 8.1 ps | 50 ps | loop, settling run |
 | The same over the last ten of 20 cycles (tt) | 20.4 ps | | loop, transistor run |
@@ -140,10 +140,11 @@ The times are the CPU seconds of one ngspice thread from the runs quoted in this
 | pfd_cp | up and down current at trim 5, reset pulse, leakage, force levels | 79 | 81 | 95 |
 | bias_refbuf | logic_ck with bias en low, bias outputs, refbuf idle with a disturbance | 149 | 129 | 127 |
 
-The plan budgets 25 minutes of CPU for the loop at each corner (5 for characterisation and 20
-for the run). The loop bench misses that budget at every corner, as the table shows, and with
-it the 30-minute aim of CI, which runs the three corners in parallel. The block benches run in
-CI only where a row reads them (vco, div2 and bias_refbuf, for the review rows).
+The architecture's Verification section budgets 25 minutes of CPU for the loop at each corner,
+5 for characterisation and 20 for the run. The loop bench misses that budget at every corner, as
+the table shows, and with it the 30-minute aim of CI, which runs the three corners in parallel.
+The block benches run in CI only where a row reads them (vco, div2 and bias_refbuf, for the
+review rows).
 
 ## Layout of the repository
 
