@@ -25,18 +25,19 @@ blocks together and is included by the loop decks.
 
 ## Results
 
-The loop figures come from `make lock`, that is `signoff sim signoff/pll.toml loop --corner tt`,
-and the block figures from `signoff sim signoff/pll.toml BENCH --corner CORNER` with the bench
-named. All of them are simulations of the schematic: transistors with estimated wire loads.
+The loop figures at tt come from `make lock`, that is `signoff sim signoff/pll.toml loop --corner
+tt`, and those at slow and fast from the loop bench inside `signoff run signoff/pll.toml` in a
+clean clone (the CI run), which gave the same tt figures. The block figures come from
+`signoff sim signoff/pll.toml BENCH --corner CORNER` with the bench named. All of them are simulations of the schematic: transistors with estimated wire loads.
 Nothing is extracted from layout yet, and no figure comes from a model.
 
 | Figure | Result | Limit or budget | Bench and run |
 |---|---|---|---|
-| Largest PFD phase error, last ten of 50 cycles after a 100 ps step (tt) | 8.1 ps | 50 ps | loop, settling run |
-| The same over the last ten of 20 cycles (tt) | 20.4 ps | | loop, transistor run |
-| Output over reference frequency (tt) | 63.985 | 63.96 to 64.04 | loop, transistor run |
-| Correction of the right sign after the step (tt) | 1 | 1 | loop, transistor run |
-| Power from vdd and vddh, locked (tt) | 29.4 mW | 36 mW | loop, transistor run |
+| Largest PFD phase error, last ten of 50 cycles after a 100 ps step | 8.1 ps (tt), 1.5 (slow), 7.9 (fast) | 50 ps | loop, settling run |
+| The same over the last ten of 20 cycles | 20.4 ps (tt), 33.4 (slow), 11.3 (fast) | | loop, transistor run |
+| Output over reference frequency | 63.985 (tt), 63.984 (slow), 63.995 (fast) | 63.96 to 64.04 | loop, transistor run |
+| Correction of the right sign after the step | 1 at tt, slow and fast | 1 | loop, transistor run |
+| Power from vdd and vddh, locked | 29.4 mW (tt), 24.6 (slow), 36.3 (fast) | 36 mW at tt | loop, transistor run |
 | VCO range, band 15 at 0.3 V to band 0 at vdd - 0.3 V | 4.52 to 5.49 GHz (tt), 4.31 to 5.25 (slow), 4.74 to 5.75 (fast) | | vco |
 | Kvco over 0.3 V to vdd - 0.3 V, every band | 190 to 246 MHz/V (tt), 174 to 227 (slow), 202 to 263 (fast) | 150 to 300 MHz/V | vco |
 | Local Kvco near mid against the trim's chord | 7.6% (tt), 6.5% (slow), 6.7% (fast) | 10% | vco |
@@ -127,11 +128,13 @@ so any block can be swapped back to its transistors.
 
 Each bench is a plain ngspice deck in `benches/` run by `signoff sim signoff/pll.toml BENCH
 --corner CORNER` (or `make bench-BENCH CORNER=CORNER`), except `loop`, which is the script above.
-The times are the CPU seconds of one ngspice thread from the runs quoted in this README.
+The times are the CPU seconds of one ngspice thread from the runs quoted in this README. The
+loop's are from the CI run, whose `signoff run` took 65 minutes on 8 cores with the corners in
+parallel.
 
 | Bench | What it shows | tt | slow | fast |
 |---|---|---|---|---|
-| loop | the closed loop at the corner, five steps | 3008 | LOOP_SLOW | LOOP_FAST |
+| loop | the closed loop at the corner, five steps | 3050 | 2902 | 3780 |
 | vco | frequency of every band at 0.3 V, vdd/2 and vdd - 0.3 V, Kvco, linearity, peak Vce, start-up | 383 | 535 | 562 |
 | dbl_lock | doubler locked by the VCO tail at band 8, and its free-running error | 232 | 239 | 317 |
 | outdrv | driver swing and edges into 100 Ω | 20 | 20 | 24 |
