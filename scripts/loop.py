@@ -160,7 +160,7 @@ def band_sweep(corner, vctrl):
 # Whole deck, loop open or closed
 
 def top_deck(corner, title, band, vctrl, tstop, ref_delay, pfd_on_at, save_all):
-    pfd_en = (f"vpfd pfd_en 0 0" if pfd_on_at is None else
+    pfd_en = ("vpfd pfd_en 0 0" if pfd_on_at is None else
               f"vpfd pfd_en 0 pwl(0 0 {pfd_on_at:.6e} 0 {pfd_on_at + 50e-12:.6e} {corner.vdd:g})")
     vectors = ["v(xtop.ref_ck)", "v(fb_ck)", "v(vctrl)", "v(xtop.tank_p)", "v(xtop.tank_n)"]
     if save_all:
