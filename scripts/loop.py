@@ -159,9 +159,12 @@ def band_sweep(corner, vctrl):
 
 # Whole deck, loop open or closed
 
+def pfd_enable(corner, at):
+    return f"vpfd pfd_en 0 pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {corner.vdd:g})"
+
+
 def top_deck(corner, title, band, vctrl, tstop, ref_delay, pfd_on_at, save_all):
-    pfd_en = ("vpfd pfd_en 0 0" if pfd_on_at is None else
-              f"vpfd pfd_en 0 pwl(0 0 {pfd_on_at:.6e} 0 {pfd_on_at + 50e-12:.6e} {corner.vdd:g})")
+    pfd_en = "vpfd pfd_en 0 0" if pfd_on_at is None else pfd_enable(corner, pfd_on_at)
     vectors = ["v(xtop.ref_ck)", "v(fb_ck)", "v(vctrl)", "v(xtop.tank_p)", "v(xtop.tank_n)"]
     if save_all:
         vectors += ["v(out_p)", "v(out_n)", "i(vvdd)", "i(vvddh)"]
@@ -242,7 +245,7 @@ def settling_deck(corner, load, fit, ref_delay, pfd_on, t_fb, tstop):
              "cw_vctrl vctrl 0 32f", "cw_fb_ck fb_ck 0 11f", "cw_ref_ck ref_ck 0 11f",
              *code_sources(corner, "t", TRIM),
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
-             f"vpfd pfd_en 0 pwl(0 0 {pfd_on:.6e} 0 {pfd_on + 50e-12:.6e} {corner.vdd:g})",
+             pfd_enable(corner, pfd_on),
              "* oscillator and dividers: excess feedback phase in cycles, fitted tuning line",
              "* fb_ck edges of about 40 ps, as div16 drives them, since a slow edge shifts the flip-flop by tens of ps",
              f"bphase 0 phase i = 1e-9 * ({f_fit - F_VCO:.6e} + {kvco:.6e} * (v(vctrl) - {v_fit:.6f})) / 32",
@@ -256,14 +259,6 @@ def settling_deck(corner, load, fit, ref_delay, pfd_on, t_fb, tstop):
              "wrdata settling.txt v(ref_ck) v(fb_ck) v(vctrl)",
              "quit", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def compared_cycles(table, ref, fb, vdd):
-    time = table["time"]
-    level = vdd / 2
-    ref_edges = loopmeas.rising_edges(time, table[ref], level, 0.1 * level)
-    fb_edges = loopmeas.rising_edges(time, table[fb], level, 0.1 * level)
-    return loopmeas.phase_errors(ref_edges, fb_edges, time[0], time[-1])
 
 
 def main():
@@ -313,7 +308,7 @@ def main():
     text = settling_deck(corner, load, (F_VCO, kvco, vctrl), ref_delay, pfd_on, t_fb, tstop)
     _, cpu["settling"] = run_ngspice(corner, "settling", text)
     settling = loopmeas.read_wrdata(corner.dir / "settling.txt", ["v(ref_ck)", "v(fb_ck)", "v(vctrl)"])
-    ref_times, errors = compared_cycles(settling, "v(ref_ck)", "v(fb_ck)", corner.vdd)
+    ref_times, errors = loopmeas.cycle_errors(settling, "v(ref_ck)", "v(fb_ck)", corner.vdd)
     settling_error = loopmeas.lock_error_ps(errors)
     end = settling["time"][-1]
     settled = loopmeas.window_mean(settling["time"], settling["v(vctrl)"], end - 10 * T_REF, end)
@@ -328,7 +323,7 @@ def main():
              "out_p": "v(out_p)", "out_n": "v(out_n)", "i_vdd": "i(vvdd)", "i_vddh": "i(vvddh)"}
     figures = loopmeas.loop_figures(table, vdd=corner.vdd, vddh=corner.vddh, t_step=pfd_on,
                                     kvco_sign=KVCO_SIGN, names=names)
-    ref_times, errors = compared_cycles(table, names["ref"], names["fb"], corner.vdd)
+    ref_times, errors = loopmeas.cycle_errors(table, names["ref"], names["fb"], corner.vdd)
     report_cycles("transistor run", ref_times, errors)
 
     print(f"band = {band}")

@@ -233,6 +233,17 @@ def phase_errors(ref_edges, fb_edges, start=None, stop=None):
     return ref_edges[keep], errors[keep]
 
 
+def cycle_errors(table, ref, fb, vdd):
+    """Phase error of each reference cycle of a record, from the ref and fb columns, with the
+    edges taken at vdd/2 with 10% hysteresis. Returns the reference edge times (s) and the
+    errors (ps), as phase_errors does."""
+    time = table["time"]
+    level = vdd / 2
+    ref_edges = rising_edges(time, table[ref], level, 0.1 * level)
+    fb_edges = rising_edges(time, table[fb], level, 0.1 * level)
+    return phase_errors(ref_edges, fb_edges, time[0], time[-1])
+
+
 def lock_error_ps(errors, cycles=LAST_CYCLES):
     """Largest |phase error| over the last cycles compared cycles, in ps."""
     errors = np.asarray(errors, dtype=float)

@@ -21,12 +21,8 @@ def load(folder, vdd):
     for name, label, columns in RUNS:
         path = folder / name
         table = loopmeas.read_wrdata(path, list(columns.values()))
-        time = table["time"]
-        level = vdd / 2
-        ref = loopmeas.rising_edges(time, table[columns["ref"]], level, 0.1 * level)
-        fb = loopmeas.rising_edges(time, table[columns["fb"]], level, 0.1 * level)
-        edges, errors = loopmeas.phase_errors(ref, fb, time[0], time[-1])
-        curves.append((label, time, table[columns["vctrl"]], edges, errors))
+        edges, errors = loopmeas.cycle_errors(table, columns["ref"], columns["fb"], vdd)
+        curves.append((label, table["time"], table[columns["vctrl"]], edges, errors))
     return curves
 
 
