@@ -1,0 +1,237 @@
+# Loop model wrapper and logic bench checks
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import logic_bench  # noqa: E402
+import make_logic_cases  # noqa: E402
+import pllmodel  # noqa: E402
+
+STEP_TEXT = """pllmodel step
+corner = tt
+cycle[0] = 6.620000 -100.001000
+cycle[1] = 13.020000 -96.231000
+vctrl_v = 0.601
+pllmodel end
+- /work/main/model/pll_model.sv:655: Verilog $finish
+"""
+
+
+# Model output
+
+def test_parse_step():
+    figures = pllmodel.parse_output(STEP_TEXT, "step")
+    assert figures["corner"] == "tt"
+    assert figures["vctrl_v"] == pytest.approx(0.601)
+    assert figures["cycle"] == [[6.62, -100.001], [13.02, -96.231]]
+
+
+def test_parse_none_value():
+    text = STEP_TEXT.replace("cycle[1] = 13.020000 -96.231000", "cycle[1] = 13.020000 none")
+    assert pllmodel.parse_output(text, "step")["cycle"][1] == [13.02, None]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vctrl_v = 0.601\n", "", "lacks vctrl_v"),
+    ("vctrl_v = 0.601", "vctrl_v = 0.6.01", "not a number"),
+    ("vctrl_v = 0.601", "vctrl_v = nan", "not a number"),
+    ("vctrl_v = 0.601", "vctrl_v: 0.601", "cannot parse"),
+    ("cycle[1]", "cycle[2]", "out of order"),
+    ("cycle[1] = 13.020000 -96.231000", "cycle[1] = 13.020000", "needs 2 values"),
+    ("pllmodel end\n- /work/main/model/pll_model.sv:655: Verilog $finish\n", "",
+     "stops before its end line"),
+    ("pllmodel end\n", "", "cannot parse"),
+    ("pllmodel step\n", "", "unexpected line"),
+    ("pllmodel step\n", "warning: something\npllmodel step\n", "unexpected line"),
+    ("vctrl_v = 0.601\n", "vctrl_v = 0.601\nvctrl_v = 0.602\n", "printed twice"),
+])
+def test_parse_rejects(old, new, message):
+    with pytest.raises(pllmodel.ModelError, match=message):
+        pllmodel.parse_output(STEP_TEXT.replace(old, new, 1), "step")
+
+
+def test_parse_needs_rows():
+    text = "".join(line + "\n" for line in STEP_TEXT.splitlines() if not line.startswith("cycle"))
+    with pytest.raises(pllmodel.ModelError, match="no cycle rows"):
+        pllmodel.parse_output(text, "step")
+
+
+def test_parse_unknown_mode():
+    with pytest.raises(pllmodel.ModelError, match="unknown mode"):
+        pllmodel.parse_output(STEP_TEXT, "nokit")
+
+
+# Parameter files
+
+def test_params_round_trip(tmp_path):
+    params = make_logic_cases.design_set("slow")
+    path = tmp_path / "slow.params"
+    pllmodel.write_params(path, params, "test set")
+    back = pllmodel.read_params(path)
+    assert back["corner"] == "slow"
+    assert back["n_div"] == 32
+    assert back["band_f"][15][2] == pytest.approx(params["band_f"][15][2], rel=1e-9)
+    assert back["icp_dn"][7] == pytest.approx(params["icp_dn"][7], rel=1e-5)
+    assert back["vforce"] == pytest.approx([0.38, 0.57, 0.76])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [line for line in lines if not line.startswith("band_f 9 ")],
+     "no band_f line for 9"),
+    (lambda lines: [line for line in lines if not line.startswith("c2 ")], "lacks c2"),
+    (lambda lines: [line.replace("r 12000", "r 12k") for line in lines], "not a number"),
+    (lambda lines: lines + ["leak 1e-9"], "given twice"),
+    (lambda lines: lines + ["icp_up 3 1e-4"], "given twice"),
+    (lambda lines: lines + ["kvco 2e8"], "unknown key"),
+    (lambda lines: [line.replace("tune_v 5", "tune_v 6") for line in lines], "tune_v gives"),
+    (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("band_f 2 ") else line
+                    for line in lines], "needs 5 frequencies"),
+])
+def test_params_rejects(tmp_path, edit, message):
+    path = tmp_path / "tt.params"
+    pllmodel.write_params(path, make_logic_cases.design_set("tt"))
+    path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
+    with pytest.raises(pllmodel.ModelError, match=message):
+        pllmodel.read_params(path)
+
+
+def test_params_missing_file(tmp_path):
+    with pytest.raises(pllmodel.ModelError, match="cannot read"):
+        pllmodel.read_params(tmp_path / "absent.params")
+
+
+def test_write_rejects_descending_tuning(tmp_path):
+    params = make_logic_cases.design_set("tt")
+    params["tune_v"] = list(reversed(params["tune_v"]))
+    with pytest.raises(pllmodel.ModelError, match="ascending"):
+        pllmodel.write_params(tmp_path / "bad.params", params)
+
+
+# Build
+
+def test_build_needs_verilator(tmp_path, monkeypatch):
+    monkeypatch.setattr(pllmodel.shutil, "which", lambda name: None)
+    with pytest.raises(pllmodel.ModelError, match="verilator is not installed"):
+        pllmodel.build(tmp_path)
+
+
+def test_build_needs_rtl(tmp_path, monkeypatch):
+    monkeypatch.setattr(pllmodel, "RTL_DIR", tmp_path / "rtl")
+    with pytest.raises(pllmodel.ModelError, match="control logic is missing"):
+        pllmodel.build(tmp_path)
+
+
+def test_run_needs_binary(tmp_path):
+    with pytest.raises(pllmodel.ModelError, match="no model binary"):
+        pllmodel.run(tmp_path / "absent", tmp_path / "absent.params", "step")
+
+
+# Logic bench arithmetic and case list
+
+def test_nearest_trim():
+    assert logic_bench.nearest_trim(131) == 5
+    assert logic_bench.nearest_trim(213) == 0
+    assert logic_bench.nearest_trim(60) == 15
+    assert logic_bench.nearest_trim(1704 / 20) == 12
+
+
+def test_trim_missed():
+    assert not logic_bench.trim_missed(15, 69)
+    assert logic_bench.trim_missed(15, 59)
+    assert logic_bench.trim_missed(0, 276)
+    assert not logic_bench.trim_missed(0, 209)
+
+
+def test_lock_check_orders():
+    base = {"locked": 1, "status_locked": 1, "cal_done": 1, "pfd_en": 1, "frc": 0,
+            "lock_falls": 0, "band_fail": 0, "lock_timeout": 0, "lost": 0, "ref_lost": 0,
+            "dbl_locked": 1, "lock_time_us": 160.4, "phase_error_peak_ps": 3.0, "band": 7,
+            "dbl_band": 7, "trim": 5}
+    assert logic_bench.check_lock(base, {"band": "7,8"}) == []
+    assert logic_bench.check_lock(base, {"band": "8,7"}) == []
+    assert logic_bench.check_lock(base, {"band": "8"})
+    assert logic_bench.check_lock(dict(base, lock_time_us=200.5), {})
+    assert logic_bench.check_lock(dict(base, lock_time_us=None), {})
+    assert logic_bench.check_lock(dict(base, phase_error_peak_ps=-60.0), {})
+
+
+def test_case_list_reads():
+    cases = logic_bench.read_cases()
+    names = [case["name"] for case in cases]
+    assert "band_fail" in names and "aligned_edges" in names
+    assert len(cases) >= 8
+
+
+def test_case_list_rejects(tmp_path):
+    path = tmp_path / "cases.txt"
+    path.write_text("one mode=coldstart params=logic_tt.params\none mode=coldstart params=x\n")
+    with pytest.raises(logic_bench.BenchError, match="listed twice"):
+        logic_bench.read_cases(path)
+    path.write_text("one mode=warp params=logic_tt.params\n")
+    with pytest.raises(logic_bench.BenchError, match="mode"):
+        logic_bench.read_cases(path)
+    path.write_text("one mode=coldstart params=logic_tt.params expect\n")
+    with pytest.raises(logic_bench.BenchError, match="NAME=VALUE"):
+        logic_bench.read_cases(path)
+
+
+# Known answer of the model: the first correction after a phase step
+
+def filter_integral(s, current, r, c1, c2):
+    """Integral of vctrl's step response to a current switched on at s = 0."""
+    if s <= 0:
+        return 0.0
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    settled = current * r * c1 / total
+    ramp = current * s * s / (2 * total)
+    return ramp + c1 * settled / total * (s - tau * (1 - math.exp(-s / tau)))
+
+
+def first_correction(params, step, f_vco, kvco):
+    """Phase error of the second reference cycle after a step, from the closed form.
+
+    fb_ck leads by step, so the pump pulls down for exactly step. Matched currents cancel in
+    the reset pulse, and no leakage flows. The divider delay shifts the pulse after the VCO's
+    own edge.
+    """
+    period = 1 / params["f_ref"]
+    current = params["icp_dn"][5]
+    delay = params["t_fb_delay"]
+    args = (params["r"], params["c1"], params["c2"])
+
+    def cycles(u):
+        s = u - delay
+        area = filter_integral(s, -current, *args) - filter_integral(s - step, -current, *args)
+        return f_vco * u + kvco * area
+
+    u = period
+    for _ in range(60):
+        u -= (cycles(u) - params["n_div"]) / f_vco
+    return u - period - step
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    binary, _ = pllmodel.build(tmp_path_factory.mktemp("model"), optimize=False)
+    return binary
+
+
+def test_step_known_answer(model, tmp_path):
+    params = make_logic_cases.design_set("tt", matched=True)
+    params["t_fb_delay"] = 150e-12
+    path = tmp_path / "matched.params"
+    pllmodel.write_params(path, params)
+    result = pllmodel.run(model, path, "step", band=7, trim=5, vctrl=0.6, f_fit=5e9,
+                          kvco_fit=200e6, v_fit=0.6, step_ps=100, cycles=3)
+    errors = [row[1] for row in result["cycle"]]
+    expected = first_correction(params, 100e-12, 5e9, 200e6) / 1e-12
+    assert errors[0] == pytest.approx(-100.0, abs=0.005)
+    assert errors[1] == pytest.approx(expected, abs=0.01)
+    assert -99.0 < errors[1] < -95.0
