@@ -26,8 +26,8 @@ First review
      - serious
      - A band-check step counts band + 1 and keeps the nearer band. band_fail at 8 counts of
        miss, and a lock-detect time-out with status and irq.
-     - Logic bench case with the target 0.9 of a step below a band, and a sweep of placements
-       in the model. Not built yet (logic and model).
+     - Logic bench cases target_below_band and placement_0 to placement_9 (each must lock on
+       the nearer band), and band_fail.
    * - R2
      - Varactors with their gates on the 1.5 V tank and their channels on a 0.3 to 0.9 V
        control stay inverted, so Kvco near mid is far too low and the oxide sees 1.56 V.
@@ -55,7 +55,8 @@ First review
      - serious
      - A watchdog in the fb_ck domain drops lock, sets ref_lost and raises irq after 16 fb_ck
        cycles with no logic_ck toggle.
-     - Logic bench case with the reference stopped while locked. Not built yet (logic).
+     - Logic bench case reference_stop: lock drops and ref_lost is set 20 fb_ck cycles after
+       the reference stops.
    * - R6
      - With Kvco down to 110 MHz/V a band spans 59 MHz against a 67 MHz step, leaving gaps.
      - serious
@@ -68,14 +69,16 @@ First review
      - serious
      - The band check keeps the lock point near mid, and the local slope near mid must lie
        within 10% of the chord.
-     - ``vco`` bench: local slope against the chord, own row review_kvco_linearity. The model's
-       use of each band's curve is not built yet.
+     - ``vco`` bench: local slope against the chord, own row review_kvco_linearity. The model
+       takes each band's tuning table from the blocks bench at the corner, so the bandwidth
+       row shows the gain at the lock point.
    * - R8
      - At 1.14 V and the lowest Kvco the ideal trim code is past 15, the clamp raised trim_fail
        and the loop never closed.
      - serious
      - Close with the clamped code and flag only a gain more than 10% off. Unit 18 uA.
-     - Logic bench cases at each end of the trim's reach and beyond it. Not built yet (logic).
+     - Logic bench cases trim_top, trim_bottom, trim_past_bottom, trim_beyond_bottom and
+       trim_beyond_top.
    * - R9
      - The off device of the VCO pair sees about 2A + Vbe - Vbc, close to vce_max = 1.6 V when
        the tail current grows in the cold.
@@ -118,8 +121,8 @@ First review
      - moderate
      - A free-running Gray counter in the fb_ck domain, sampled in logic_ck, so the error
        telescopes.
-     - Logic bench case with fb_ck phase-aligned to logic_ck for 10,000 windows. Not built
-       yet (logic).
+     - Logic bench case aligned_edges: fb_ck phase-aligned to logic_ck for 10,000 windows,
+       with no loss of lock.
 
 Second review
 -------------
@@ -150,7 +153,7 @@ Second review
      - refbuf squares the self-biased input stage with a Schmitt trigger. ref_ck first toggles
        at 18 to 30 mVpp of input, above the disturbance and far below the 0.4 Vpp input.
      - ``bias_refbuf`` bench, idle case with 5 mV of 156 MHz disturbance on ref_in. Own row
-       review_ref_idle. The watchdog's part is not built yet (logic).
+       review_ref_idle. Logic bench case reference_stop for the watchdog.
    * - S3
      - A range bench that sweeps vctrl from 0 V to vdd flatters the span and the overlap, since
        the cascoded pump cannot reach those ends.
@@ -164,7 +167,8 @@ Second review
      - serious
      - The watchdog samples a flip-flop that toggles on each logic_ck rising edge, through a
        synchroniser, never logic_ck itself.
-     - Logic bench case with an uneven logic_ck duty cycle. Not built yet (logic).
+     - Logic bench case uneven_duty: logic_ck edges 20 ps either side of the fb_ck edge for
+       64 windows, with no ref_lost.
    * - S5
      - No configuration checks DRC and LVS of the drawn bank, so a bank that cannot be made or
        does not match its schematic can pass the range rows.
@@ -172,3 +176,136 @@ Second review
      - A configuration of kind analog for vco_bank, with DRC, LVS and extraction, and the range
        bench on the netlist extracted from that same layout in the same run.
      - Not built yet (drawn bank).
+
+Review of the first loop
+------------------------
+
+The first loop was read again once it locked on transistors at every corner: its netlists,
+benches, measurement code, tests and waveforms, with a few short runs at one corner. The revised
+plan was then read by a reviewer who had only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - ngspice exits 0 after "Timestep too small" and still writes the part of the record that
+       ran (a run stopped at 1 of 5 ns). The loop bench read neither the exit text nor the
+       record's end, and needed only 10 of 20 cycles, so a failed run could give figures.
+     - serious
+     - Every record must reach its stop time, and "aborted", an error line or the CPU limit
+       fails the bench.
+     - ``spicerun.run_ngspice`` fails on a non-zero exit, an error, "aborted" or "Timestep too
+       small" line and its CPU limit, and ``check_record`` on a record that stops short. Tests
+       with a fake ngspice in ``tests/test_loop.py``: exit 0 with a truncated record, an aborted
+       log, a missing vector, NaN, a stalled run and a missing ngspice.
+   * - L2
+     - No test imported the loop bench. Six changes to it survived the tests: the band pick by
+       maximum, the step negated, the reference frequency halved, the Kvco sign flipped, the
+       exit code ignored, and lock_error taken from the wrong run.
+     - serious
+     - The bench's own steps are small functions with known-answer tests.
+     - ``tests/test_loop.py`` imports the loop bench: band pick with unequal distances in both
+       orders, secant preset, step alignment, first error, bank-load parse, and a free run end to
+       end on the fake ngspice.
+   * - L3
+     - The phase step itself was never checked, and the Kvco sign was fixed at 1 although the
+       bench measures Kvco.
+     - moderate
+     - The first error after the loop closes must lie near the intended step, and a measured
+       Kvco of zero or less fails.
+     - The ``loop`` bench checks the first error of each run against its step (within 10 ps of
+       -100 ps and -30 ps) and takes the Kvco sign from the free runs, failing at zero or below.
+       ``test_step_check_sign_and_tolerance``, ``test_secant_preset_fails_without_positive_kvco``.
+   * - L4
+     - The plot test passed with every plotted error NaN, the correction's worst-of pick
+       survived being replaced by the first value, and the power window's test had constant
+       currents.
+     - moderate
+     - Tighter tests.
+     - ``test_run_without_any_error_fails`` (plot), ``test_correction_takes_the_worst_of_cycles_3_to_6``
+       with unequal values in both orders, ``test_power_comes_from_the_last_ten_cycles_only``
+       with currents that change before the window.
+   * - L5
+     - The doubler and output-driver benches ran band 8 at every corner, which puts the output
+       at 9.39 GHz at slow and 10.29 GHz at fast, away from where the loop runs. The doubler's
+       lock range was never measured at slow, where the tail carries only 42 to 79 mV.
+     - serious
+     - Each bench takes the band that the loop's rule picks at its corner, at three control
+       voltages. The lock range is measured directly, and the free-running error is printed as
+       a share of it.
+     - Doubler lock margin at every corner, own row at 0.8. Not built yet (the corners'
+       noise, spur and margin work).
+   * - L6
+     - The tail route's estimated load is 11 fF. A row of three coils makes it 350 um or more
+       (about 40 fF), which lowers the 3 nH tail resonance by 7 to 9%, and the slow band end's
+       lock range falls to about 45 MHz, short of its 51 MHz free-running error.
+     - serious
+     - Floorplan with the cores facing across a 150 um gap (18 fF), and the tail resonance
+       centred with that load.
+     - A make target that reruns the worst range point with 15 fF more on the tail. Not built
+       yet (the corners' noise, spur and margin work).
+   * - L7
+     - Block benches fed every ib pin from an ideal 100 uA source, so the bias block's spread
+       over temperature never reached the VCO, doubler or driver tails.
+     - moderate
+     - Benches that feed rows take their bias from the bias block.
+     - The blocks bench takes every current from the bias block. The block benches that feed
+       the review rows follow in the corners' noise, spur and margin work.
+   * - L8
+     - The pump bench held vctrl with 1 nF, so no spur could be taken from it. With the real
+       filter and 0.33 pF of bank load at slow, vctrl carries 1.39 mV at 156.25 MHz, about
+       -54 dBc at the output.
+     - serious
+     - The blocks bench takes the spur with the real filter, the banks' load and the reset
+       trim, converted with the corner's Kvco.
+     - ref_spur row at slow. Not built yet (the corners' noise, spur and margin work).
+   * - L9
+     - No bench printed the oxide voltage on the bank switches and varactors, Vbc of the VCO
+       pair, or Vce and Vbc in the doubler and driver. The bias start-up was shown only by .op,
+       and outdrv drove 100 ohm with no pad capacitance.
+     - moderate
+     - Own rows on peak device voltages against the kit's limits, a supply-ramp start-up at
+       each corner, and 100 fF of pad and ESD capacitance on each output.
+     - Block benches at every corner. Not built yet (the corners' noise, spur and margin
+       work).
+   * - L10
+     - The bank's Q at 5 GHz is 11.7 at code 0 and 19.6 at code 15, so the loaded tank Q is
+       about 5.4 against the coil's 10, which costs about 5 dB of VCO phase noise.
+     - serious
+     - Bank Q of at least 20 on every code and control voltage, aiming at 30.
+     - The drawn bank's own row, bank_q, and the jitter budget. Not built yet (bank Q work and
+       the drawn bank).
+   * - L11
+     - The revised CPU table summed to less than its rows cost at the measured rates. The
+       20-cycle whole-deck run alone took 29 minutes at tt, so the sign-off would need 22,000
+       to 25,000 CPU-seconds against 12,000.
+     - serious
+     - Each budget is simulated time times measured cost, with ten whole-deck cycles, shorter
+       free runs, each band stepped through the force levels in one transient and faults aimed
+       at short benches.
+     - .ci/run prints the CPU time of the tests and the whole sign-off, faults included, and fails
+       it above 12,000 s. The README's table gives each bench's CPU from that run.
+   * - L12
+     - A 20-cycle whole-deck run after a 100 ps step still drifted 21 ps over its last ten
+       cycles at tt, and at slow the drift put out_ratio at 63.965 against 63.96.
+     - serious
+     - The whole-deck run is ten cycles started in lock with a 30 ps error and gives out_ratio
+       and correction. lock_error comes from the 50-cycle settling run.
+     - ``loop`` bench at every corner: lock_error_ps from the settling run, out_ratio, correction
+       and power_mw from the ten-cycle whole-deck run.
+   * - L13
+     - model_error_pct as a share of the peak passed a model with 1.45 times the loop gain, and
+       against the whole deck a 2 MHz difference in tuning curves alone gave 20%.
+     - serious
+     - The difference in each cycle as a share of the transistors' error in that cycle, over
+       the cycles above a quarter of the peak, against the settling run. The comparison with
+       the whole-deck run is printed beside it.
+     - model_agreement row at every corner, ``loopmeas.model_error_pct`` with
+       ``test_model_error_catches_a_loop_gain_error`` (1.3 and 1/1.3 times the gain fail).
+       model_error_deck_pct is printed beside it.

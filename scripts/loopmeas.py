@@ -278,14 +278,18 @@ def out_ratio(time, out_p, out_n, ref_edges, cycles=LAST_CYCLES):
     return output / reference
 
 
-def correction(ref_times, errors, time, vctrl, t_step, kvco_sign, min_move=1e-3):
+def correction(ref_times, errors, time, vctrl, t_step, kvco_sign, min_move=1e-4,
+               baseline=None):
     """Whether the loop corrects the phase step that starts at t_step. Returns (flag, note).
 
     The first compared cycle is the first reference edge after t_step with a valid error.
-    vctrl must move by at least min_move (V) across that cycle, from a quarter period before
-    its first edge to a quarter period after its last, in the direction that removes the
-    error: up for a lagging fb_ck when Kvco is positive. The largest |error| over cycles
-    3 to 6 after it must also be smaller than its own.
+    vctrl must move by at least min_move (V) across that cycle in the direction that removes
+    the error: up for a lagging fb_ck when Kvco is positive. The move is the mean of vctrl
+    from an eighth to a quarter period after the cycle's last edge, less its mean from a
+    quarter to an eighth period before its first edge, so that the tank ripple on vctrl
+    averages out. baseline, a (time, vctrl) pair, is what vctrl does without the loop (a free
+    run from the same preset), and its mean over each window is taken off first. The largest |error| over cycles
+    3 to 6 after the first must also be smaller than its own.
     """
     if kvco_sign not in (1, -1):
         raise ValueError("kvco_sign must be 1 or -1")
@@ -315,9 +319,17 @@ def correction(ref_times, errors, time, vctrl, t_step, kvco_sign, min_move=1e-3)
     period = float(np.median(np.diff(ref_times)))
     ref_edge = ref_times[first]
     fb_edge = ref_edge + initial * PS
-    begin = max(min(ref_edge, fb_edge) - period / 4, time[0])
-    end = min(max(ref_edge, fb_edge) + period / 4, time[-1])
-    move = float(np.interp(end, time, vctrl) - np.interp(begin, time, vctrl))
+    earliest, latest = min(ref_edge, fb_edge), max(ref_edge, fb_edge)
+    windows = ((max(earliest - period / 4, time[0]), earliest - period / 8),
+               (latest + period / 8, min(latest + period / 4, time[-1])))
+    means = [window_mean(time, vctrl, *window) for window in windows]
+    if baseline is not None:
+        try:
+            means = [mean - window_mean(*baseline, *window)
+                     for mean, window in zip(means, windows)]
+        except MeasureError as error:
+            raise MeasureError(f"vctrl baseline: {error}") from None
+    move = means[1] - means[0]
     wanted = np.sign(initial) * kvco_sign
     right_way = move * wanted >= min_move
 
@@ -326,7 +338,7 @@ def correction(ref_times, errors, time, vctrl, t_step, kvco_sign, min_move=1e-3)
     shrinks = worst < abs(initial)
 
     note = (f"error {initial:+.1f} ps at {ref_edge / NS:.3f} ns, vctrl moved "
-            f"{move * 1e3:+.2f} mV ({'right' if right_way else 'wrong or too little'}), "
+            f"{move * 1e3:+.3f} mV ({'right' if right_way else 'wrong or too little'}), "
             f"largest |error| in cycles {STEP_CYCLES[0]} to {STEP_CYCLES[1] - 1} "
             f"{worst:.1f} ps")
     return int(right_way and shrinks), note
@@ -349,11 +361,38 @@ def power_mw(time, rails, start, stop):
     return mean * 1e3
 
 
-def loop_measure(table, vdd, vddh, t_step, kvco_sign, names=None):
+def model_error_pct(reference, model, share=0.25):
+    """Largest difference between two per-cycle phase-error responses, in percent of the
+    reference's error in the same cycle.
+
+    Only the cycles where |reference| exceeds share of its peak count, so that a cycle
+    passing through zero cannot dominate. Both responses start at the same reference edge.
+    """
+    reference = np.asarray(reference, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if reference.ndim != 1 or reference.size < 2:
+        raise MeasureError(f"{reference.size} reference cycles to compare, at least 2 needed")
+    if model.size < reference.size:
+        raise MeasureError(f"the model gives {model.size} cycles, {reference.size} needed")
+    model = model[:reference.size]
+    if not np.all(np.isfinite(reference)) or not np.all(np.isfinite(model)):
+        raise MeasureError("a compared phase error is not finite")
+    peak = float(np.max(np.abs(reference)))
+    if peak == 0:
+        raise MeasureError("the reference response has no phase error to compare")
+
+    # compare the cycles above the floor
+    counted = np.abs(reference) > share * peak
+    difference = np.abs(model[counted] - reference[counted]) / np.abs(reference[counted])
+    return float(np.max(difference)) * 100
+
+
+def loop_measure(table, vdd, vddh, t_step, kvco_sign, names=None, baseline=None):
     """Every loop figure from one closed-loop record.
 
-    vdd and vddh are the rail voltages, as numbers or as arrays over the record. Returns the
-    figures, the failures (figure name to message) and the per-cycle details.
+    vdd and vddh are the rail voltages, as numbers or as arrays over the record. baseline is
+    vctrl without the loop, as correction takes it. Returns the figures, the failures (figure
+    name to message) and the per-cycle details.
     """
     names = dict(NAMES, **(names or {}))
     time = table["time"]
@@ -381,7 +420,8 @@ def loop_measure(table, vdd, vddh, t_step, kvco_sign, names=None):
     notes = []
 
     def judge():
-        flag, note = correction(ref_times, errors, time, vctrl, t_step, kvco_sign)
+        flag, note = correction(ref_times, errors, time, vctrl, t_step, kvco_sign,
+                                baseline=baseline)
         notes.append(note)
         return flag
 
@@ -393,9 +433,9 @@ def loop_measure(table, vdd, vddh, t_step, kvco_sign, names=None):
     return figures, failures, cycles
 
 
-def loop_figures(table, vdd, vddh, t_step, kvco_sign, names=None):
+def loop_figures(table, vdd, vddh, t_step, kvco_sign, names=None, baseline=None):
     """lock_error_ps, out_ratio, correction and power_mw, or MeasureError on any failure."""
-    figures, failures, _ = loop_measure(table, vdd, vddh, t_step, kvco_sign, names)
+    figures, failures, _ = loop_measure(table, vdd, vddh, t_step, kvco_sign, names, baseline)
     if failures:
         raise MeasureError("; ".join(f"{name}: {text}" for name, text in failures.items()))
     return figures

@@ -5,13 +5,15 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
 
 RUNS = (
     ("settling.txt", "settling run (pfd, cp, lpf on transistors)",
      {"ref": "v(ref_ck)", "fb": "v(fb_ck)", "vctrl": "v(vctrl)"}),
-    ("transistors.txt", "transistor run (whole deck)",
+    ("deck.txt", "whole-deck run",
      {"ref": "v(xtop.ref_ck)", "fb": "v(fb_ck)", "vctrl": "v(vctrl)"}),
 )
 
@@ -22,6 +24,9 @@ def load(folder, vdd):
         path = folder / name
         table = loopmeas.read_wrdata(path, list(columns.values()))
         edges, errors = loopmeas.cycle_errors(table, columns["ref"], columns["fb"], vdd)
+        if not np.isfinite(errors).any():
+            raise loopmeas.MeasureError(f"{path}: no reference cycle has a feedback edge "
+                                        "within half a period")
         curves.append((label, table["time"], table[columns["vctrl"]], edges, errors))
     return curves
 

@@ -352,3 +352,63 @@ def test_model_agrees_with_the_closed_form(tmp_path):
           f"closed form {bandwidth / 1e6:.3f} MHz {peaking:.3f} dB")
     assert jtf["bandwidth_mhz"] * 1e6 == pytest.approx(bandwidth, rel=0.03)
     assert 10 ** (jtf["peaking_db"] / 20) == pytest.approx(10 ** (peaking / 20), rel=0.01)
+
+
+# Pump charge and detector skew
+
+def charge_record(period, errors, charges):
+    time = np.arange(0, (len(charges) + 1) * period, period / 20000)
+    ref = 1.2 * ((time % period) < period / 2)
+    fb = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for index, (error, charge) in enumerate(zip(errors, charges)):
+        edge = (index + 1) * period
+        fb[(time >= edge + error) & (time < edge + error + period / 2)] = 1.2
+        pulse = (time >= edge) & (time < edge + period / 10)
+        current[pulse] = charge / (period / 10)
+    return {"time": time, "v(ref_ck)": ref, "v(fb_ck)": fb, "i(vsense)": current}
+
+
+def test_zero_error_charge_fits_a_line():
+    period = 6.4e-9
+    gain = 240e-6
+    errors = [-20e-12, 6e-12, 12e-12, 18e-12]
+    charges = [9e-15, 0.5e-15 + gain * 6e-12, 0.5e-15 + gain * 12e-12, 0.5e-15 + gain * 18e-12]
+    charge, fitted = blocks.zero_error_charge(charge_record(period, errors, charges), 0.6,
+                                              period, 3)
+    assert charge == pytest.approx(0.5e-15, abs=0.05e-15)
+    assert fitted == pytest.approx(gain, rel=0.03)
+
+    # the same cycles in falling order of error
+    errors = [-20e-12, 18e-12, 12e-12, 6e-12]
+    charges = [9e-15] + [0.5e-15 + gain * e for e in errors[1:]]
+    charge, fitted = blocks.zero_error_charge(charge_record(period, errors, charges), 0.6,
+                                              period, 3)
+    assert charge == pytest.approx(0.5e-15, abs=0.05e-15)
+
+
+def test_zero_error_charge_needs_cycles_and_spread():
+    period = 6.4e-9
+    with pytest.raises(BenchError):
+        blocks.zero_error_charge(charge_record(period, [1e-12], [1e-15]), 0.6, period, 3)
+    with pytest.raises(BenchError):
+        blocks.zero_error_charge(charge_record(period, [5e-12] * 4, [1e-15] * 4), 0.6,
+                                 period, 3)
+
+
+def test_detector_skew_signs():
+    up, down, t_reset = 240e-6, 230e-6, 260e-12
+    mismatch = (up - down) * t_reset
+
+    # extra up charge delays the down current
+    assert blocks.detector_skew(mismatch + up * 5e-12, 0.0, t_reset, up, down) == \
+        pytest.approx(5e-12)
+    assert blocks.detector_skew(mismatch - down * 5e-12, 0.0, t_reset, up, down) == \
+        pytest.approx(-5e-12)
+
+    # a lagging fb_ck explains its own share of the charge
+    average = (up + down) / 2
+    assert blocks.detector_skew(mismatch + average * 3e-12, 3e-12, t_reset, up, down) == \
+        pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(BenchError):
+        blocks.detector_skew(1e-15, 0.0, 0.0, up, down)

@@ -191,8 +191,59 @@ def test_correction_needs_the_error_to_shrink():
     assert correction_case([100, 104, 108, 99, 95, 99, 90, 130], 0.02, 1) == 1
 
 
+def test_correction_takes_the_worst_of_cycles_3_to_6():
+    # one late cycle above the first error fails, wherever it sits among smaller ones
+    assert correction_case([100, 90, 80, 70, 60, 120, 50, 40], 0.02, 1) == 0
+    assert correction_case([100, 90, 80, 120, 60, 70, 50, 40], 0.02, 1) == 0
+    assert correction_case([100, 90, 80, 60, 70, 50, 120, 40], 0.02, 1) == 0
+    assert correction_case([100, 90, 80, 60, 70, 50, 99, 140], 0.02, 1) == 1
+
+
 def test_correction_needs_a_real_move():
-    assert correction_case(LAGGING, 0.0005, 1) == 0
+    assert correction_case(LAGGING, 0.00005, 1) == 0
+    assert correction_case(LAGGING, 0.0005, 1) == 1
+
+
+def ripple_case(errors, move, trend, baseline):
+    """vctrl with 8 mVpp of tank ripple, a drift of trend V/s, and a step of move one
+    tenth of a nanosecond after the first edge."""
+    period = 6.4 * NS
+    ref = 4 * NS + period * np.arange(len(errors))
+    time = np.arange(0, ref[-1] + period, 2 * PS)
+    drift = 0.5 + trend * time
+    vctrl = (drift + move * (time > ref[0] + abs(errors[0]) * PS + 0.1 * NS)
+             + 0.004 * np.sin(2 * np.pi * 5.0123e9 * time))
+    base = (time, drift) if baseline else None
+    return loopmeas.correction(ref, np.array(errors, dtype=float), time, vctrl, 0.0, 1,
+                               baseline=base)
+
+
+def test_correction_averages_the_tank_ripple():
+    assert ripple_case(LAGGING, 3e-4, 0.0, False)[0] == 1
+    assert ripple_case(LAGGING, -3e-4, 0.0, False)[0] == 0
+    early = [-value for value in LAGGING]
+    assert ripple_case(early, -3e-4, 0.0, False)[0] == 1
+    assert ripple_case(early, 3e-4, 0.0, False)[0] == 0
+
+
+def test_correction_takes_off_the_free_run_drift():
+    # a drift of -0.2 mV/ns outweighs the loop's 0.3 mV until the free run is taken off
+    assert ripple_case(LAGGING, 3e-4, -2e5, False)[0] == 0
+    flag, note = ripple_case(LAGGING, 3e-4, -2e5, True)
+    moved = float(note.split("vctrl moved ")[1].split(" mV")[0])
+    assert flag == 1 and moved == pytest.approx(0.3, abs=0.01)
+    assert ripple_case(LAGGING, -3e-4, 2e5, True)[0] == 0
+
+
+def test_correction_fails_on_a_short_baseline():
+    period = 6.4 * NS
+    ref = 4 * NS + period * np.arange(8)
+    time = np.arange(0, ref[-1] + period, 0.1 * NS)
+    vctrl = np.full_like(time, 0.5)
+    short = (time[time < 4.5 * NS], vctrl[time < 4.5 * NS])
+    with pytest.raises(MeasureError, match="vctrl baseline"):
+        loopmeas.correction(ref, np.array(LAGGING, dtype=float), time, vctrl, 0.0, 1,
+                            baseline=short)
 
 
 def test_correction_starts_at_the_step():
@@ -213,6 +264,21 @@ def test_power_sign_rails_and_window():
     assert power == pytest.approx(1.2 * 2 + 1.5 * 20, rel=1e-9)
     with pytest.raises(MeasureError, match="absorb"):
         loopmeas.power_mw(time, [(1.2, -i_vdd), (1.5, -i_vddh)], 50 * NS, 90 * NS)
+
+
+def test_power_comes_from_the_last_ten_cycles_only():
+    record = step_record()
+    early = record["time"] < STEP_REF[-11] - 0.5 * NS
+    record["i(vvdd)"] = np.where(early, -40e-3, -2e-3)
+    record["i(vvddh)"] = np.where(early, -60e-3, -20e-3)
+    figures = loopmeas.loop_figures(record, vdd=1.2, vddh=1.5, t_step=0.0, kvco_sign=1)
+    assert figures["power_mw"] == pytest.approx(1.2 * 2 + 1.5 * 20, rel=1e-6)
+
+    # a change inside the window counts for its share, with half a sample of ramp
+    inside = record["time"] >= STEP_REF[-1] - 25 * NS
+    record["i(vvddh)"] = np.where(inside, -40e-3, record["i(vvddh)"])
+    figures = loopmeas.loop_figures(record, vdd=1.2, vddh=1.5, t_step=0.0, kvco_sign=1)
+    assert figures["power_mw"] == pytest.approx(32.4 + 1.5 * 20 * 25.125 / 100, rel=1e-6)
 
 
 def test_window_mean_on_uneven_steps():
@@ -312,3 +378,53 @@ def test_loop_figures_with_rail_voltages_and_renamed_columns():
     short = {name: values[:200] for name, values in table.items()}
     with pytest.raises(MeasureError, match="lock_error_ps"):
         loopmeas.loop_figures(short, 1.2, 1.5, 0.0, 1, names)
+
+
+# Model against transistors
+
+def loop_response(gain, cycles=50, step_ps=-100.0):
+    """Phase error at each reference edge of a second-order type-II loop after a reference
+    step, natural frequency 2 MHz and damping 0.7 at gain 1."""
+    period = 6.4 * NS
+    omega = 2 * np.pi * 2e6
+    zero = 2 * 0.7 / omega
+    natural = omega * np.sqrt(gain)
+    damping = zero * natural / 2
+    ringing = natural * np.sqrt(1 - damping ** 2)
+    time = period * np.arange(cycles)
+    return step_ps * np.exp(-damping * natural * time) * (
+        np.cos(ringing * time) - damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * time))
+
+
+def test_model_error_catches_a_loop_gain_error():
+    reference = loop_response(1.0)
+    assert loopmeas.model_error_pct(reference, loop_response(1.0)) == pytest.approx(0, abs=1e-9)
+    assert loopmeas.model_error_pct(reference, loop_response(1.3)) > 20
+    assert loopmeas.model_error_pct(reference, loop_response(1 / 1.3)) > 20
+    assert loopmeas.model_error_pct(reference, loop_response(1.05)) < 10
+    assert loopmeas.model_error_pct(loop_response(1.3), reference) > 20
+
+
+def test_model_error_is_a_share_of_the_same_cycle():
+    assert loopmeas.model_error_pct([100, 40, -30], [100, 50, -30]) == pytest.approx(25)
+    assert loopmeas.model_error_pct([-100, -40, 30], [-100, -40, 36]) == pytest.approx(20)
+    assert loopmeas.model_error_pct([100, 60, 40], [110, 66, 52]) == pytest.approx(30)
+    assert loopmeas.model_error_pct([100, 60, 40], [130, 66, 44]) == pytest.approx(30)
+
+
+def test_model_error_skips_cycles_below_a_quarter_of_the_peak():
+    reference = [100, 50, 26, 24, 1, -30]
+    assert loopmeas.model_error_pct(reference, [100, 50, 26, 30, 5, -30]) == pytest.approx(0)
+    assert loopmeas.model_error_pct(reference, [100, 50, 30, 24, 1, -30]) == pytest.approx(
+        400 / 26)
+
+
+def test_model_error_fails_on_short_or_broken_input():
+    with pytest.raises(MeasureError, match="the model gives 2 cycles, 3 needed"):
+        loopmeas.model_error_pct([100, 50, 20], [100, 50])
+    with pytest.raises(MeasureError, match="not finite"):
+        loopmeas.model_error_pct([100, 50, 20], [100, np.nan, 20])
+    with pytest.raises(MeasureError, match="no phase error"):
+        loopmeas.model_error_pct([0, 0, 0], [1, 2, 3])
+    with pytest.raises(MeasureError, match="at least 2"):
+        loopmeas.model_error_pct([100], [100])

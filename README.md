@@ -6,14 +6,15 @@ link on IHP SG13G2. A charge-pump loop locks a 5 GHz cross-coupled npn13G2 LC os
 common-emitter tail node is resonated at twice its frequency, and that 10 GHz tail signal
 injection-locks a second cross-coupled HBT oscillator, which is the doubler. A CML driver carries
 the 10 GHz clock off the block into 100 Ω differential, so the output runs at 64 times the
-reference.
+reference. Control logic at 78.125 MHz searches the band, trims the pump to the measured Kvco,
+detects lock and holds the registers.
 
 ```
  ref_in ─► refbuf ─ref_ck─► pfd ═up/dn═► cp ─► vctrl ─┬─► vco_bank ══ vco_core ══ vco_buf ─► div2 ─► cml2cmos ─► div16 ─┐
-              │logic_ck      ▲                  lpf ──┘              │ tail (2f0)                                      │
-              ▼              └──── fb_ck ────────────────────────────┼─────────────────────────────────────────────────┘
-       (control logic)                                               ▼
-                                                     doubler ══ dbl_bank ─► outdrv ─► out_p / out_n (100 Ω)
+              │logic_ck      ▲            ▲   lpf ────┘              │ tail (2f0)                                      │
+              ▼              └──── fb_ck ─┼──────────────────────────┼─────────────────────────────────────────────────┘
+           pll_ctrl ◄── fb_ck             │trim, force               ▼
+   APB ◄──► (band, dbl_band, trim, force, en, lock)           doubler ══ dbl_bank ─► outdrv ─► out_p / out_n (100 Ω)
  bias ──► reference currents to every block but refbuf
 ```
 
@@ -21,51 +22,80 @@ The HBT and CML blocks run from vddh = 1.5 V and the CMOS blocks from vdd = 1.2 
 one SPICE subcircuit in `blocks/`, built from kit devices only (npn13G2, sg13_lv_nmos and
 sg13_lv_pmos, rppd, rsil, cap_cmim and kit standard cells). The coils are a pi model
 (`blocks/coil.spice`) with Q = 10 at their own frequency at 27 °C. `blocks/pll_top.spice` wires the
-blocks together and is included by the loop decks.
+blocks together and is included by the loop decks. The control logic `pll_ctrl` is synthesisable
+SystemVerilog in `rtl/`, and the real-number model of the loop, with that logic inside it, is in
+`model/`.
+
+## Calibration
+
+After reset the logic turns the bias on, forces vctrl to mid-supply and runs its calibration on
+its own. Every count is taken from a free-running Gray counter clocked by fb_ck and sampled in the
+logic_ck domain, so a count error in one window is made up in the next.
+
+| Step | What happens | logic_ck cycles |
+|---|---|---|
+| start | bias_en, force mid, band 8, trim 5 | 256 |
+| band search | successive approximation from the MSB, 32 to settle and 512 to count, target 1024 fb_ck edges | 2,176 |
+| band check | band + 1 is counted too and the nearer band is kept | 544 |
+| trim | force low, then high, each 64 to settle and 4096 to count; the trim whose (8 + trim) × Kvco count is nearest BW_TARGET is kept, clamped to 0 to 15 | 8,320 |
+| close | force mid for 64 cycles, then force off and the PFD enabled | 192 |
+| lock detect | four windows of 256 cycles whose running count error stays within ±1 | 1,024 |
+
+Calibration stops with band_fail when the kept band misses the target by more than 8 counts, and
+with lock_timeout when lock detect has not passed within 32 windows. Both leave the loop open with
+irq high until software restarts it. A clamped trim whose gain misses BW_TARGET by more than 10%
+sets trim_fail and irq, and the loop still closes with it. In lock, a running error past ±2
+counts drops lock, sets lost and irq, and restarts calibration when auto_relock is set. A watchdog
+in the fb_ck domain drops lock and sets ref_lost within 16 fb_ck cycles of the reference stopping,
+without any logic_ck edge.
+
+| Addr | Register | Fields | Reset |
+|---|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] restart (self-clearing), [2] auto_relock, [3] manual_band, [4] manual_trim | 0x05 |
+| 0x01 | STATUS | [0] locked, [1] lost (write 1 to clear), [2] ref_lost (write 1 to clear), [3] cal_done, [4] band_fail, [5] trim_fail, [6] lock_timeout | 0x00 |
+| 0x02 | BAND | band in use, written value used with manual_band | 8 |
+| 0x03 | DBL_OFFSET | signed doubler band offset, dbl_band = band + offset saturated to 0 to 15 | 0 |
+| 0x04 | CP_TRIM | trim in use, written value used with manual_trim | 5 |
+| 0x05, 0x06 | BW_TARGET | low and high byte of the trim target | 1704 |
+| 0x07, 0x08 | KVCO | last Kvco count difference | 0 |
+| 0x09, 0x0A | COUNT | last window count | 0 |
+| 0x0B | LOCK_CFG | [3:0] lock windows, [5:4] tolerance | 0x14 |
+| 0x0C | STATE | [3:0] sequencer state, read only | 0 |
+
+The STATE register is an addition to the architecture's register table, because STATUS has no
+room for the state field. Its codes are 0 idle, 1 start, 2 search, 3 check, 4 trim low, 5 trim
+high, 6 close force, 7 close, 8 lock detect, 9 locked, 10 hold (lost without auto_relock) and
+11 fail.
+
+## The model
+
+The model is SystemVerilog under Verilator. The reference, PFD, pump, filter, oscillator,
+divider and doubler are real-number modules (`model/*.sv`), stepped at PFD edges. Between events
+the pump current is constant, so the filter's state follows its closed-form solution, and the
+feedback edge is placed where the oscillator's phase on its band's tuning curve reaches the next
+multiple of 32 cycles. `pll_ctrl` runs inside it unchanged. `scripts/pllmodel.py` builds and runs
+it.
+
+Its parameters come from the blocks bench at each corner, which writes them into
+`params.txt` in its run folder: the tuning table of all 16 bands at the three force levels, the
+pump's up and down current at every trim, its leakage, R, C1 and C2 (with the banks' load and
+wires), the PFD reset pulse and the detector's skew. Lock time is taken from reset, and the
+bandwidth and peaking from sinusoidal reference phase modulation between 0.3 and 30 MHz after a
+cold start.
 
 ## Results
 
-The loop figures at tt come from `make lock`, that is `signoff sim signoff/pll.toml loop --corner
-tt`, and those at slow and fast from the loop bench inside `signoff run signoff/pll.toml` in a
-clean clone (the CI run), which gave the same tt figures. The block figures come from
-`signoff sim signoff/pll.toml BENCH --corner CORNER` with the bench named. All of them are simulations of the schematic: transistors with estimated wire loads.
-Nothing is extracted from layout yet, and no figure comes from a model.
-
-| Figure | Result | Limit or budget | Bench and run |
-|---|---|---|---|
-| Largest PFD phase error, last ten of 50 cycles after a 100 ps step | 8.1 ps (tt), 1.5 (slow), 7.9 (fast) | 50 ps | loop, settling run |
-| The same over the last ten of 20 cycles | 20.4 ps (tt), 33.4 (slow), 11.3 (fast) | | loop, transistor run |
-| Output over reference frequency | 63.985 (tt), 63.984 (slow), 63.995 (fast) | 63.96 to 64.04 | loop, transistor run |
-| Correction of the right sign after the step | 1 at tt, slow and fast | 1 | loop, transistor run |
-| Power from vdd and vddh, locked | 29.4 mW (tt), 24.6 (slow), 36.3 (fast) | 36 mW at tt | loop, transistor run |
-| VCO range, band 15 at 0.3 V to band 0 at vdd - 0.3 V | 4.52 to 5.49 GHz (tt), 4.31 to 5.25 (slow), 4.74 to 5.75 (fast) | | vco |
-| Kvco over 0.3 V to vdd - 0.3 V, every band | 190 to 246 MHz/V (tt), 174 to 227 (slow), 202 to 263 (fast) | 150 to 300 MHz/V | vco |
-| Local Kvco near mid against the trim's chord | 7.6% (tt), 6.5% (slow), 6.7% (fast) | 10% | vco |
-| Peak Vce of the VCO pair | 1.14 V (tt), 1.12 (slow), 1.18 (fast) | 1.5 V | vco |
-| 10 GHz swing at the VCO tail | 80 to 128 mV (tt), 42 to 79 (slow), 118 to 176 (fast) | | vco |
-| Doubler output over VCO frequency, band 8 | 2.0000 at tt, slow and fast | 2 | dbl_lock |
-| Doubler free-running error against twice the VCO, band 8 | -14.7 MHz (tt), -51.1 (slow), -1.5 (fast) | 70 MHz | dbl_lock |
-| Output swing into 100 Ω differential | 573 mVppd (tt), 390 (slow), 620 (fast) | | outdrv |
-| div2 ratio at 5.45 GHz, slow corner at -40 C | 2.000 | 2 | div2 |
-| div16 ratio at 3.0 GHz | 16.000 at tt, slow and fast | 16 | div16 |
-| Pump up and down current at trim 5 | 239.8 and 238.9 uA (tt) | 234 uA planned | pfd_cp |
-| PFD reset pulse | 293 ps (tt), 406 (slow), 215 (fast) | | pfd_cp |
-| logic_ck with bias en low | 78.14 MHz at tt, slow and fast | 78.125 MHz | bias_refbuf |
-
-The lock transient below is from the same tt run of the loop bench (schematic). The first two
-points of each curve are reference edges before the loop closes.
-
-![Lock transient at tt](doc/lock_transient.png)
+{{RESULTS}}
 
 Rows of the specification that are not yet met or not yet built are listed, each with its
 reason, in `signoff/pending`, which CI prints.
 
 ## Running it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and
-matplotlib, and the `signoff` command, which is the project's sign-off. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5 and Icarus Verilog,
+Python 3 with numpy, pytest and matplotlib, and the `signoff` command, which is the project's
+sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 The main job runs the typical lock on transistors, prints its figures and writes
 `doc/lock_transient.png`:
@@ -74,88 +104,102 @@ The main job runs the typical lock on transistors, prints its figures and writes
 make lock
 ```
 
-The tests run the measurement tests and then `signoff run signoff/pll.toml` whole:
+The tests run the measurement and model tests and then `signoff run signoff/pll.toml` whole:
 
 ```
 make test
 ```
 
-One block bench at one corner runs with `make bench-NAME CORNER=tt` (or `slow`, `fast`), for
-example `make bench-vco CORNER=slow`.
+One bench at one corner runs with `make bench-NAME CORNER=tt` (or `slow`, `fast`), for example
+`make bench-blocks CORNER=slow`. The logic bench runs on its own with
+`python3 scripts/logic_bench.py FOLDER`.
+
+## The blocks bench
+
+`scripts/blocks.py` is the sign-off bench `blocks`. At each corner it characterises the blocks on
+transistors and runs the model:
+
+1. **Pump.** Up and down current at every trim code with vctrl at mid-supply, the idle
+   leakage, and the three force levels with the filter attached, all by operating point with
+   the current from the bias block.
+2. **Band table.** The oscillator with its loads (bias, vco_core, vco_bank, vco_buf, div2,
+   cml2cmos, doubler, dbl_bank and outdrv) at every band and force level, each a 1.2 ns
+   transient from its own operating point. A stepped transient is too short, because the
+   varactor gates settle through about 20 kΩ.
+3. **Filter and load.** R, C1 and C2 from an AC fit of lpf, and the banks' and idle pump's load
+   on vctrl at the band the loop will use.
+4. **Detector.** refbuf, pfd and cp with the reference and a feedback clock in phase give the
+   reset pulse and the pump's net charge each cycle at the loop's lock point, which sets the
+   detector's skew in the model.
+5. **Model.** The parameter file, a cold start with the logic from reset, and the jitter
+   transfer. A closed-form loop transfer is printed beside the model's figures, and a test
+   compares the two.
 
 ## The loop bench
 
-`scripts/loop.py` is the sign-off bench `loop`. At each corner it runs these steps, each a plain
-ngspice deck written into the run folder:
+`scripts/loop.py` is the sign-off bench `loop`. It starts with the blocks bench's
+characterisation, and takes the band nearest 5.000 GHz at the middle force level from it. The
+doubler bank gets the same code, which is the reset value of DBL_OFFSET. Then, each step a plain
+ngspice deck in the run folder:
 
-1. **Band sweep.** The oscillator with its loads (bias, vco_core, vco_bank, vco_buf, div2,
-   cml2cmos, doubler, dbl_bank and outdrv) runs 4 ns on every band at vctrl = vdd/2. The band
-   nearest 5.000 GHz is kept, and the doubler bank gets the same code, which is the reset value of
-   DBL_OFFSET.
-2. **Preset.** Two free-running runs of the whole deck (26 ns each, pfd_en low) give the band's
-   Kvco and, by a secant step, the control voltage for 5.000 GHz. vctrl and the filter's C1 node
-   are preset there. The same runs time the feedback edges.
-3. **Phase step.** The reference source is delayed so that its edge reaches the PFD 100 ps after
-   the predicted feedback edge, and pfd_en rises half a reference cycle earlier. The loop therefore
-   starts from preset codes and voltages with a 100 ps phase error.
-4. **Settling run.** 50 reference cycles with refbuf, bias, pfd, cp and lpf as transistors. The
-   oscillator and dividers are a phase integrator fitted to the free-running runs (5.000 GHz at
-   the preset, the measured Kvco), and the banks' control-side load is the capacitance an AC run
-   of both banks measures. lock_error_ps comes from this run.
-5. **Transistor run.** The whole deck on transistors, 20 reference cycles from the same start.
-   out_ratio, correction and power_mw come from this run, and lock_error_transistor_ps is printed
-   beside them.
+1. **Preset.** A short run of refbuf alone presets its input coupling, whose 38 ns time constant
+   would otherwise move the reference edges by tens of picoseconds. Two free runs of 12 ns, with
+   pfd and cp left out because they are idle with pfd_en low, give the band's Kvco (its sign is
+   checked) and, by a secant step, the control voltage for 5.000 GHz.
+2. **Settling run.** 50 reference cycles after a 100 ps step, with refbuf, bias, pfd, cp and
+   lpf as transistors. The oscillator and dividers are a phase integrator fitted to the free
+   runs, and the banks' control-side load is a capacitor of the value an AC run measures.
+   lock_error_ps comes from this run.
+3. **Whole-deck run.** The whole deck on transistors for ten reference cycles, started in lock
+   from the preset with a 30 ps phase error. out_ratio, correction and power_mw come from this
+   run.
+4. **Model.** The model runs the same two steps from the same preset, sharing the settling run's
+   oscillator fit. model_error_pct is the largest difference between its per-cycle phase error
+   and the settling run's, as a share of the settling run's error in that cycle, over the cycles
+   where that error exceeds a quarter of its peak. The same comparison against the whole-deck run
+   is printed as model_error_deck_pct.
 
-The settling run has no 5 or 10 GHz signal, so it runs with a 10 ps maximum step. Every other
-run of the bench uses trap with a 2 ps maximum step.
-
-The bench also prints the band, the measured Kvco, the preset (vctrl_preset_v) and how far the
-settled control voltage lies from it (preset_error_mv). The measurements are in
-`scripts/loopmeas.py`: the phase error is the nearest fb_ck rising edge minus the ref_ck rising
-edge at the PFD inputs, so a negative error means fb_ck leads.
+The first error of each run must lie within 10 ps of its intended step, every record must reach
+its stop time, and an ngspice error, an "aborted" line or a run past its CPU limit fails the
+bench. The settling run has no 5 or 10 GHz signal, so it runs with a 10 ps maximum step. Every
+other run uses trap with a 2 ps maximum step. The measurements are in `scripts/loopmeas.py`: the
+phase error is the nearest fb_ck rising edge minus the ref_ck rising edge at the PFD inputs, so a
+negative error means fb_ck leads.
 
 This is the specification's two-run form. The whole deck at a 2 ps step needs about 10 s of CPU a
-simulated nanosecond at tt, so 50 reference cycles on transistors would take about an hour, over
-the 30 minutes that the single-run form allows. A profile of an 8 ns run at tt shows that the two
-banks' unit cells take a third of that time and the kit flip-flops of pfd and refbuf another
-third.
+simulated nanosecond at tt, so 50 reference cycles on transistors would take about an hour.
 
 `benches/loop_behavioural.sp` is the design deck that closed the loop first, on the stand-ins in
-`benches/behavioural/`, which have the blocks' ports. It wires them through `blocks/pll_top.spice`,
-so any block can be swapped back to its transistors.
+`benches/behavioural/`, which have the blocks' ports.
+
+## The logic bench
+
+`scripts/logic_bench.py` is the sign-off bench `logic`. It builds the model with `pll_ctrl`
+under Verilator, runs the cases in `tests/cases/logic_cases.txt` on the parameter sets beside it
+(both written by `tests/cases/make_logic_cases.py`), and runs the reset test
+`tests/logic/reset_tb.sv` in Icarus Verilog, which counts output bits that are unknown after
+reset. The cases cover a cold start at tt, slow and fast, the target 0.9 of a band step below a
+band and ten placements across one step, the trim at each end of its reach and beyond, a
+calibration with no band that reaches the target, the reference stopped while locked, an uneven
+logic_ck duty cycle, fb_ck phase-aligned to logic_ck for 10,000 windows, a frequency jump with
+relock, the registers' reset values and read-back, and manual band and trim.
 
 ## Benches and CPU time
 
-Each bench is a plain ngspice deck in `benches/` run by `signoff sim signoff/pll.toml BENCH
---corner CORNER` (or `make bench-BENCH CORNER=CORNER`), except `loop`, which is the script above.
-The times are the CPU seconds of one ngspice thread from the runs quoted in this README. The
-loop's are from the CI run, whose `signoff run` took 65 minutes on 8 cores with the corners in
-parallel.
+Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
+bench-BENCH CORNER=CORNER`). The times are CPU seconds of one thread {{CPU_SOURCE}}
 
-| Bench | What it shows | tt | slow | fast |
-|---|---|---|---|---|
-| loop | the closed loop at the corner, five steps | 3050 | 2902 | 3780 |
-| vco | frequency of every band at 0.3 V, vdd/2 and vdd - 0.3 V, Kvco, linearity, peak Vce, start-up | 383 | 535 | 562 |
-| dbl_lock | doubler locked by the VCO tail at band 8, and its free-running error | 232 | 239 | 317 |
-| outdrv | driver swing and edges into 100 Ω | 20 | 20 | 24 |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at the slow corner | 15 | 34 | 16 |
-| div16 | cml2cmos and div16 at 2.5 and 3.0 GHz | 124 | 120 | 124 |
-| pfd_cp | up and down current at trim 5, reset pulse, leakage, force levels | 79 | 81 | 95 |
-| bias_refbuf | logic_ck with bias en low, bias outputs, refbuf idle with a disturbance | 149 | 129 | 127 |
-
-The architecture's Verification section budgets 25 minutes of CPU for the loop at each corner,
-5 for characterisation and 20 for the run. The loop bench misses that budget at every corner, as
-the table shows, and with it the 30-minute aim of CI, which runs the three corners in parallel.
-The block benches run in CI only where a row reads them (vco, div2 and bias_refbuf, for the
-review rows).
+{{CPU_TABLE}}
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `blocks/` | one subcircuit a block, and the top level `pll_top.spice` |
+| `rtl/` | the control logic `pll_ctrl`, one module a file |
+| `model/` | the real-number model of the loop |
 | `benches/` | block benches (plain ngspice decks), and the behavioural stand-ins with the design deck that closed the loop first |
-| `scripts/` | the loop bench, its measurements and the lock plot |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | the blocks, loop and logic benches, their measurements, the model wrapper and the lock plot |
+| `tests/` | tests of the measurement code and the model, the reset test, and planted faults; `tests/cases/` holds their inputs |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, failure log and plots |

@@ -22,6 +22,24 @@ schematic at the corner named.
   current kick.
 - The first free-running run found Kvco of 342 MHz/V at mid-rail with one varactor gate bias,
   above the 300 MHz/V budget. Fix in vco_bank (three varactor groups).
+- The 20-cycle transistor run after a 100 ps step still drifted 21 ps over its last ten cycles
+  at tt, and at slow the drift put out_ratio at 63.965. Fix: the whole-deck run is ten cycles
+  started in lock with a 30 ps error, and lock_error comes from the 50-cycle settling run.
+- The reference edges moved by up to 60 ps over the first cycles of every loop run. Cause:
+  refbuf's input coupling settles with a time constant of about 38 ns from its operating point.
+  Fix: each run presets that node from a short run of refbuf alone, which leaves 2 to 3 ps.
+- The first error of the whole-deck run came out 9 ps off its intended 30 ps. Cause: the
+  divider's first edge came one tank period later in one free run than in the other. Fix: the
+  step is timed from the tank edges of the free runs.
+- correction read 0 at tt after a 30 ps step. Cause: the test read vctrl at two instants, but
+  vctrl carries about 9 mVpp of tank signal against a move of about 0.4 mV. Fix: vctrl is
+  averaged over short windows, and the free run's own drift from the same preset is taken off.
+- The model's step response ends near +1 ps while the settling run levels off at -5 to -6 ps,
+  so model_error_pct reads 22.9% at tt and 20.6% at fast against 20%. Cause: the static phase
+  offset of the transistor detector and pump is missing from the model. A skew taken from the
+  pump's net charge with the clocks in phase (blocks bench) gives -1.9 ps at tt, far from the
+  7 ps the loop shows, so that measurement does not yet match the settling run. Open, and
+  listed in signoff/pending.
 
 ## vco_core, vco_bank and coil
 
@@ -107,3 +125,20 @@ schematic at the corner named.
 - `ddt()` inside a B source stopped the run with "timestep too small", and an expression
   capacitor stalled the step near 1.4 fs. Fix: a fixed capacitor to a node driven at
   v(tank)(1 - C/2 pF).
+
+## Blocks bench and model
+
+- A band table taken by stepping vctrl through the force levels in one transient read Kvco 9 to
+  17% low 1 ns after each step. Cause: the varactor gates sit behind about 20 kohm of rppd, so a
+  vctrl step takes about 5 ns to settle at the tank. Fix: each band and level is its own 1.2 ns
+  transient from a fresh operating point, with a 6 mA tank kick.
+- Verilator 5.046 truncated a product of $realtime and a real to whole picoseconds. Fix: the
+  model reads the time into a real variable first.
+- Each `disable fork` made the next one slower, so long model runs slowed down. Fix: the divider
+  and filter timers carry a generation count and ignore themselves once a newer one is set.
+
+## Control logic
+
+- STATUS.ref_lost read 0 after the reference stopped, because the sticky bit is set only on a
+  logic_ck edge, and logic_ck had stopped with the reference. Fix: the register reads the sticky
+  bit ORed with the watchdog flag synchronised into logic_ck.
