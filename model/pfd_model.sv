@@ -17,32 +17,8 @@ module pfd_model
     dn = 0;
   end
 
-  // set each output, the later one by the measured skew of the transistor detector
-  always @(posedge ref_ck) begin
-    if (enable && t_pfd_skew < 0) begin
-      fork
-        begin
-          #(-t_pfd_skew / PS);
-          if (enable) up = 1;
-        end
-      join_none
-    end else if (enable) begin
-      up = 1;
-    end
-  end
-
-  always @(posedge fb_ck) begin
-    if (enable && t_pfd_skew > 0) begin
-      fork
-        begin
-          #(t_pfd_skew / PS);
-          if (enable) dn = 1;
-        end
-      join_none
-    end else if (enable) begin
-      dn = 1;
-    end
-  end
+  always @(posedge ref_ck) if (enable) up = 1;
+  always @(posedge fb_ck) if (enable) dn = 1;
 
   // hold reset while disabled
   always @(negedge enable) begin

@@ -46,7 +46,6 @@ package pll_model_pkg;
   real   c2;
   real   t_reset;
   real   t_fb_delay;
-  real   t_pfd_skew;
   real   dbl_lock;
 
   // Linear oscillator override, f = f_fit + kvco_fit * (v - v_fit) on every band
@@ -124,8 +123,8 @@ package pll_model_pkg;
     bit    band_seen[BANDS];
     bit    up_seen[TRIMS];
     bit    dn_seen[TRIMS];
-    string required[14] = '{"corner", "vdd", "f_ref", "n_div", "vforce", "tune_v", "leak", "r",
-                            "c1", "c2", "t_reset", "t_fb_delay", "t_pfd_skew", "dbl_lock"};
+    string required[13] = '{"corner", "vdd", "f_ref", "n_div", "vforce", "tune_v", "leak", "r",
+                            "c1", "c2", "t_reset", "t_fb_delay", "dbl_lock"};
 
     fd = $fopen(path, "r");
     if (fd == 0) fail($sformatf("cannot open parameter file %s", path));
@@ -197,10 +196,6 @@ package pll_model_pkg;
           expect_words(words, 2, where);
           t_fb_delay = to_real(words[1], where);
         end
-        "t_pfd_skew": begin
-          expect_words(words, 2, where);
-          t_pfd_skew = to_real(words[1], where);
-        end
         "dbl_lock": begin expect_words(words, 2, where); dbl_lock = to_real(words[1], where); end
         default: fail($sformatf("%s: unknown key '%s'", where, words[0]));
       endcase
@@ -224,8 +219,6 @@ package pll_model_pkg;
       fail($sformatf("%s: vdd, f_ref or n_div out of range", path));
     if (r <= 0 || c1 <= 0 || c2 <= 0 || t_reset < 0 || t_fb_delay < 0)
       fail($sformatf("%s: r, c1, c2, t_reset or t_fb_delay out of range", path));
-    if (t_pfd_skew > 0.5 * t_reset || t_pfd_skew < -0.5 * t_reset)
-      fail($sformatf("%s: t_pfd_skew lies beyond half the reset pulse", path));
   endfunction
 
   // Loop filter: R in series with C1, C2 on vctrl, driven by a constant current

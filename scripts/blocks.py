@@ -41,8 +41,7 @@ LOAD_HZ = 100e6
 
 PFD_STEP = "5p"
 PFD_EDGE = 40e-12
-PFD_CYCLES = 5
-CHARGE_CYCLES = 3
+PFD_CYCLES = 3
 ALIGN_TOLERANCE = 30e-12
 
 JTF_SPAN = (1e5, 1e9)
@@ -373,7 +372,7 @@ def control_load(corner, band, vctrl):
 
 # PFD reset pulse with the clocks in phase
 
-def pfd_deck(corner, title, fb_delay, stop, vectors, pump_on, vctrl=None):
+def pfd_deck(corner, title, fb_delay, stop, vectors, pump_on):
     high = corner.vdd
     fb = "vfb fb_src 0 0"
     if fb_delay is not None:
@@ -388,18 +387,17 @@ def pfd_deck(corner, title, fb_delay, stop, vectors, pump_on, vctrl=None):
                for net in ("ref_ck", "fb_ck", "up", "upb", "dn", "dnb"))]
     if pump_on:
         lines += [*bias_block(),
-                  "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 0 0 pump_out cp",
-                  "vsense pump_out vctrl 0",
+                  "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 0 0 vctrl cp",
                   "xlpf vctrl 0 lpf", f"cw_vctrl vctrl 0 {wire_load('vctrl'):.4e}",
                   *code_sources(corner, "t", TRIM_RESET),
-                  f".ic v(vctrl)={vctrl:.4f} v(xlpf.mid)={vctrl:.4f}"]
+                  f".ic v(vctrl)={high / 2:.4f} v(xlpf.mid)={high / 2:.4f}"]
     name = title.replace(" ", "_")
     lines += control([f"tran 1p {stop:.6e} 0 {PFD_STEP}",
                       f"wrdata {name}.txt {' '.join(vectors)}"])
     return name, "\n".join(lines)
 
 
-def reset_pulse(corner, vctrl):
+def reset_pulse(corner):
     period = 1 / F_REF
     threshold = corner.vdd / 2
 
@@ -416,58 +414,12 @@ def reset_pulse(corner, vctrl):
     # clocks in phase through the pump and filter
     first = phase if phase > 2 * PFD_EDGE else phase + period
     stop = first + (PFD_CYCLES - 0.4) * period
-    vectors = ["v(ref_ck)", "v(fb_ck)", "v(upb)", "v(dn)", "i(vsense)"]
-    name, text = pfd_deck(corner, "reset pulse", first, stop, vectors, True, vctrl)
+    vectors = ["v(ref_ck)", "v(fb_ck)", "v(upb)", "v(dn)"]
+    name, text = pfd_deck(corner, "reset pulse", first, stop, vectors, True)
     _, cpu_pulse = run_ngspice(corner, name, text)
     record = read_record(corner.dir / f"{name}.txt", vectors, stop)
     overlap, offset = overlaps(record, threshold, period)
-    charge, gain = zero_error_charge(record, threshold, period, CHARGE_CYCLES)
-    return overlap, offset, charge, gain, cpu_edge + cpu_pulse
-
-
-def zero_error_charge(record, threshold, period, cycles):
-    """Charge that the pump delivers into the filter each reference cycle at zero phase error.
-
-    Each of the last cycles whole cycles runs from half a period before its ref_ck edge, and its
-    error is the nearest fb_ck edge minus that ref_ck edge. refbuf's input coupling is still
-    settling, so the error drifts by several picoseconds a cycle. A straight line through the
-    cycles' charge against their error gives the charge at zero error, and its slope the
-    detector's gain.
-    """
-    time = record["time"]
-    ref = loopmeas.rising_edges(time, record["v(ref_ck)"], threshold)
-    fb = loopmeas.rising_edges(time, record["v(fb_ck)"], threshold)
-    ref = ref[(ref - period / 2 >= time[0]) & (ref + period / 2 <= time[-1])]
-    if ref.size < cycles or fb.size == 0:
-        raise BenchError(f"pump charge: {ref.size} whole cycles, {cycles} needed")
-    errors, charges = [], []
-    for edge in ref[-cycles:]:
-        begin, end = edge - period / 2, edge + period / 2
-        inside = (time > begin) & (time < end)
-        grid = np.concatenate(([begin], time[inside], [end]))
-        current = np.interp(grid, time, record["i(vsense)"])
-        charges.append(float(np.sum(np.diff(grid) * (current[1:] + current[:-1]) / 2)))
-        errors.append(float(fb[np.argmin(np.abs(fb - edge))] - edge))
-    errors, charges = np.array(errors), np.array(charges)
-    if np.max(np.abs(errors)) > period / 4:
-        raise BenchError("pump charge: no fb_ck edge near a ref_ck edge")
-    if np.ptp(errors) < 2e-12:
-        raise BenchError(f"pump charge: the errors span {np.ptp(errors) * 1e12:.2f} ps, "
-                         "too little for a line")
-    gain, charge = np.polyfit(errors, charges, 1)
-    return float(charge), float(gain)
-
-
-def detector_skew(charge, offset, t_reset, up, down):
-    """Input skew of an ideal detector that delivers the same charge at zero phase error.
-
-    charge is the mean charge per cycle at fb_ck offset from ref_ck (positive when fb_ck
-    lags). A positive skew delays the down current, a negative one the up current.
-    """
-    if min(up, down, t_reset) <= 0:
-        raise BenchError("detector skew: pump currents and reset pulse must be positive")
-    excess = charge - (up + down) / 2 * offset - (up - down) * t_reset
-    return excess / up if excess >= 0 else excess / down
+    return overlap, offset, cpu_edge + cpu_pulse
 
 
 def read_record(path, vectors, stop):
@@ -541,15 +493,10 @@ def characterise(corner):
         f"banks and pump {load * 1e15:.1f} fF, wires {wires * 1e15:.0f} fF, "
         f"leakage {leak * 1e9:.3f} nA at band {band}")
 
-    # take the detector's charge at the loop's lock point, since the pump's mismatch moves with vctrl
-    v_lock, _ = lock_point({"tune_v": vforce, "band_f": table}, band)
-    t_reset, offset, charge, gain, cpu["pfd"] = reset_pulse(corner, v_lock)
+    t_reset, offset, cpu["pfd"] = reset_pulse(corner)
     log(f"reset pulse {t_reset * 1e12:.1f} ps with fb_ck {offset * 1e12:+.1f} ps from ref_ck")
     if abs(offset) > ALIGN_TOLERANCE:
         raise BenchError(f"reset pulse: fb_ck is {offset * 1e12:.1f} ps from ref_ck, not in phase")
-    skew = detector_skew(charge, 0.0, t_reset, icp_up[TRIM_RESET], icp_dn[TRIM_RESET])
-    log(f"pump delivers {charge * 1e15:+.3f} fC a cycle at zero error, with a gain of "
-        f"{gain * 1e6:.1f} uA, so the detector's skew is {skew * 1e12:+.2f} ps")
 
     # Write zero for the divider delay and the doubler's lock range, which this bench does not
     # measure. A 300 ps delay would cost 0.3 degree at the crossover, and the model reads the
@@ -559,7 +506,7 @@ def characterise(corner):
         "vforce": vforce, "tune_v": list(vforce), "band_f": table,
         "icp_up": icp_up, "icp_dn": icp_dn, "leak": leak,
         "r": r, "c1": c1, "c2": c2_filter + load + wires,
-        "t_reset": t_reset, "t_fb_delay": 0.0, "t_pfd_skew": skew, "dbl_lock": 0.0,
+        "t_reset": t_reset, "t_fb_delay": 0.0, "dbl_lock": 0.0,
     }
     return params, cpu
 
@@ -695,7 +642,6 @@ def main():
     print(f"c1_pf = {params['c1'] * 1e12:.4f}")
     print(f"c2_pf = {params['c2'] * 1e12:.4f}")
     print(f"t_reset_ps = {params['t_reset'] * 1e12:.1f}")
-    print(f"t_pfd_skew_ps = {params['t_pfd_skew'] * 1e12:.2f}")
     print(f"leak_na = {params['leak'] * 1e9:.4f}")
     print(f"closed_form_bandwidth_mhz = {bandwidth / 1e6:.4f}")
     print(f"closed_form_peaking_db = {peaking:.4f}")

@@ -17,8 +17,7 @@ PACKAGE = "pll_model_pkg.sv"
 BANDS = 16
 TRIMS = 16
 
-SCALARS = ("vdd", "f_ref", "leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "t_pfd_skew",
-           "dbl_lock")
+SCALARS = ("vdd", "f_ref", "leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "dbl_lock")
 BEGIN = "pllmodel "
 END = "pllmodel end"
 VERILATOR_LINE = re.compile(r"^- \S+:\d+: Verilog \$finish$")
@@ -111,8 +110,6 @@ def check_params(params):
     for key in ("t_reset", "t_fb_delay"):
         if params[key] < 0:
             raise ModelError(f"{key} must not be negative")
-    if abs(params["t_pfd_skew"]) > 0.5 * params["t_reset"]:
-        raise ModelError("t_pfd_skew lies beyond half the reset pulse")
 
 
 def write_params(path, params, title=None):
@@ -130,7 +127,7 @@ def write_params(path, params, title=None):
     for key in ("icp_up", "icp_dn"):
         for trim, current in enumerate(params[key]):
             lines.append(f"{key} {trim} {current:.6g}")
-    for key in ("leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "t_pfd_skew", "dbl_lock"):
+    for key in ("leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "dbl_lock"):
         lines.append(f"{key} {params[key]:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -70,7 +70,6 @@ def design_set(corner, scale=1.0, kvco_scale=1.0, matched=False):
         "icp_up": up, "icp_dn": [mismatch * current for current in up],
         "leak": 0.0 if matched else setting["leak"], "r": 12e3, "c1": 80e-12, "c2": 1.33e-12,
         "t_reset": 290e-12, "t_fb_delay": 0.0 if matched else setting["t_fb_delay"],
-        "t_pfd_skew": 0.0,
         "dbl_lock": 150e6,
     }
 

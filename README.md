@@ -79,7 +79,7 @@ it.
 Its parameters come from the blocks bench at each corner, which writes them into
 `params.txt` in its run folder: the tuning table of all 16 bands at the three force levels, the
 pump's up and down current at every trim, its leakage, R, C1 and C2 (with the banks' load and
-wires), the PFD reset pulse and the detector's skew. Lock time is taken from reset, and the
+wires), and the PFD reset pulse. Lock time is taken from reset, and the
 bandwidth and peaking from sinusoidal reference phase modulation between 0.3 and 30 MHz after a
 cold start.
 
@@ -128,9 +128,8 @@ transistors and runs the model:
    varactor gates settle through about 20 kΩ.
 3. **Filter and load.** R, C1 and C2 from an AC fit of lpf, and the banks' and idle pump's load
    on vctrl at the band the loop will use.
-4. **Detector.** refbuf, pfd and cp with the reference and a feedback clock in phase give the
-   reset pulse and the pump's net charge each cycle at the loop's lock point, which sets the
-   detector's skew in the model.
+4. **Reset pulse.** refbuf, pfd and cp with the reference and a feedback clock in phase give
+   the time that both pump currents are on.
 5. **Model.** The parameter file, a cold start with the logic from reset, and the jitter
    transfer. A closed-form loop transfer is printed beside the model's figures, and a test
    compares the two.

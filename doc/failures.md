@@ -35,11 +35,20 @@ schematic at the corner named.
   vctrl carries about 9 mVpp of tank signal against a move of about 0.4 mV. Fix: vctrl is
   averaged over short windows, and the free run's own drift from the same preset is taken off.
 - The model's step response ends near +1 ps while the settling run levels off at -5 to -6 ps,
-  so model_error_pct reads 22.9% at tt and 20.6% at fast against 20%. Cause: the static phase
-  offset of the transistor detector and pump is missing from the model. A skew taken from the
-  pump's net charge with the clocks in phase (blocks bench) gives -1.9 ps at tt, far from the
-  7 ps the loop shows, so that measurement does not yet match the settling run. Open, and
-  listed in signoff/pending.
+  so model_error_pct reads 22.9% at tt and 20.6% at fast against 20%. In the cycles that count,
+  that static offset alone is worth about 20%. Three attempts are recorded, and the row is open
+  in signoff/pending:
+  1. The model as first built, with the pump's measured up and down currents, reset pulse and
+     leakage, gave 22.9% at tt and 20.6% at fast (loop bench).
+  2. A detector skew, taken from the pump's net charge in each cycle with the reference and a
+     feedback clock through 50 ohm nearly in phase at the lock point, came out at -1.9 ps at tt.
+     It points the other way from the loop's offset, and model_error_pct rose to 28.4% at tt
+     (35.5% against the whole-deck run), so it was taken out again.
+  3. The tt settling run rerun at a 4 ps maximum step in place of 10 ps gave the same errors
+     within 0.2 ps, so the offset is not numerical.
+  The open-loop detector and the closed settling run differ in the shape of the fb_ck edge (a
+  fitted source with tanh edges in the settling run) and in the ripple on vctrl. Which of these
+  sets the 4 to 5 ps is not known yet.
 
 ## vco_core, vco_bank and coil
 
