@@ -28,6 +28,8 @@ schematic at the corner named.
 - The reference edges moved by up to 60 ps over the first cycles of every loop run. Cause:
   refbuf's input coupling settles with a time constant of about 38 ns from its operating point.
   Fix: each run presets that node from a short run of refbuf alone, which leaves 2 to 3 ps.
+  At the slow corner 160 ns of that run still left ref_ck periods 0.56 ps off, past the bench's
+  0.5 ps check, so the run is 240 ns long.
 - The first error of the whole-deck run came out 9 ps off its intended 30 ps. Cause: the
   divider's first edge came one tank period later in one free run than in the other. Fix: the
   step is timed from the tank edges of the free runs.
