@@ -26,7 +26,9 @@ SETTLE_MAX_STEP = "10p"
 # Steps and run lengths
 SETTLE_STEP = 100e-12
 SETTLE_CYCLES = 50
-DECK_STEP = 30e-12
+# The whole deck settles with fb_ck some 25 ps early at the slow corner, so its 30 ps step is
+# taken the other way, with fb_ck late, to stay clear of that offset.
+DECK_STEP = -30e-12
 DECK_CYCLES = 10
 STEP_TOLERANCE = 10e-12
 END_MARGIN = 0.25e-9

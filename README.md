@@ -150,8 +150,9 @@ ngspice deck in the run folder:
    runs, and the banks' control-side load is a capacitor of the value an AC run measures.
    lock_error_ps comes from this run.
 3. **Whole-deck run.** The whole deck on transistors for ten reference cycles, started in lock
-   from the preset with a 30 ps phase error. out_ratio, correction and power_mw come from this
-   run.
+   from the preset with fb_ck 30 ps late. out_ratio, correction and power_mw come from this
+   run. The step is taken with fb_ck late because the whole deck settles with fb_ck about 25 ps
+   early at the slow corner, where a step the other way would hardly move the loop.
 4. **Model.** The model runs the same two steps from the same preset, sharing the settling run's
    oscillator fit. model_error_pct is the largest difference between its per-cycle phase error
    and the settling run's, as a share of the settling run's error in that cycle, over the cycles

@@ -33,6 +33,10 @@ schematic at the corner named.
 - The first error of the whole-deck run came out 9 ps off its intended 30 ps. Cause: the
   divider's first edge came one tank period later in one free run than in the other. Fix: the
   step is timed from the tank edges of the free runs.
+- correction read 0 at slow in the ten-cycle whole-deck run. The run started with fb_ck 30 ps
+  early, and the whole deck at slow settles with fb_ck about 25 ps early, so the error hardly
+  moved (-26.7 to -26.1 ps) and vctrl moved +0.07 mV. Fix: the 30 ps step is taken with fb_ck
+  late, about 55 ps from that offset.
 - correction read 0 at tt after a 30 ps step. Cause: the test read vctrl at two instants, but
   vctrl carries about 9 mVpp of tank signal against a move of about 0.4 mV. Fix: vctrl is
   averaged over short windows, and the free run's own drift from the same preset is taken off.
