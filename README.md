@@ -85,7 +85,55 @@ cold start.
 
 ## Results
 
-{{RESULTS}}
+Every figure below comes from the CI run of this version: `.ci/run` in a clean clone with an
+empty HOME, which ran `signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN. The last column
+names the bench, the run inside it, and whether the figure comes from the model or from the
+schematic (transistors with estimated wire loads). Nothing is extracted from layout yet.
+
+| Figure | tt, slow, fast | Limit | Bench, run, source |
+|---|---|---|---|
+| Lock time from reset, with band search and trim | 160.4 (tt), 160.4 (slow), 160.4 (fast) us | 200 us | blocks, model |
+| Closed-loop -3 dB bandwidth after trim | 3.757 (tt), 3.763 (slow), 3.776 (fast) MHz | 3 to 5 MHz | blocks, model |
+| Closed-loop peaking | 0.45 (tt), 0.38 (slow), 0.56 (fast) dB | 1.5 dB | blocks, model |
+| Band and trim picked by the logic | 6 and 4 (tt), 3 and 5 (slow), 11 and 1 (fast) | | blocks, model |
+| Kvco at the lock point | 212 (tt), 206 (slow), 263 (fast) MHz/V | | blocks, schematic |
+| Pump current at trim 5 | 236 (tt), 198 (slow), 281 (fast) uA | | blocks, schematic |
+| C2 with the banks' load and wires | 1.45 (tt), 1.55 (slow), 1.79 (fast) pF | | blocks, schematic |
+| PFD reset pulse | 262 (tt), 366 (slow), 189 (fast) ps | | blocks, schematic |
+| Largest PFD phase error, last ten of 50 cycles after a 100 ps step | 6.2 (tt), 0.3 (slow), 6.6 (fast) ps | 50 ps | loop, settling run, schematic |
+| Output over reference frequency, ten cycles from a 30 ps step | 64.0354 (tt), 64.0365 (slow), 64.0253 (fast) | 63.96 to 64.04 | loop, whole-deck run, schematic |
+| Correction of the right sign after the step | 1 (tt), 1 (slow), 1 (fast) | 1 | loop, whole-deck run, schematic |
+| Power from vdd and vddh, locked | 29.4 (tt), 24.6 (slow), 36.3 (fast) mW | 36 mW at tt | loop, whole-deck run, schematic |
+| Model against the settling run | 23.9 (tt), 9.0 (slow), 21.1 (fast) % | 20% | loop, model and schematic |
+| Model against the whole-deck run (printed only) | 39.7 (tt), 30.6 (slow), 56.9 (fast) % | | loop, model and schematic |
+| Logic bench failures, cases, unknown outputs after reset | 0, 26, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
+| Kvco over 0.3 V to vdd - 0.3 V, every band | 190 to 246 (tt), 174 to 227 (slow), 202 to 263 (fast) MHz/V | 150 to 300 MHz/V | vco, schematic |
+| Local Kvco near mid against the trim's chord | 7.6 (tt), 6.5 (slow), 6.7 (fast) % | 10% | vco, schematic |
+| Peak Vce of the VCO pair | 1.14 (tt), 1.12 (slow), 1.18 (fast) V | 1.5 V | vco, schematic |
+| logic_ck with bias en low | 78.14 (tt), 78.15 (slow), 78.15 (fast) MHz | 78.0 to 78.25 MHz | bias_refbuf, schematic |
+| div2 ratio at 5.45 GHz | 2.0001 (tt), 2.0001 (slow), 2.0001 (fast), and 2.0001 at slow and -40 C | 1.999 to 2.001 | div2, schematic |
+
+model_error_pct misses its 20% at tt and fast. The model settles near +1 ps where the settling run
+levels off at -5 to -6 ps, and that static offset alone is worth about 20% in the cycles that
+count. The row is listed in `signoff/pending`, and the design failures log has its three
+attempts. out_ratio lies close to its upper limit at every corner, because the tank lifts vctrl by
+4 to 8 mV at start-up and the loop is still pulling the 30 ps step in during the ten cycles.
+
+These block benches were run by hand with `signoff sim` before this version, on the same
+circuits, and do not run in CI because no row reads them:
+
+| Figure | Result | Bench |
+|---|---|---|
+| Doubler output over VCO frequency, band 8 | 2.0000 at tt, slow and fast | dbl_lock, schematic |
+| Doubler free-running error against twice the VCO, band 8 | -14.7 MHz (tt), -51.1 (slow), -1.5 (fast) | dbl_lock, schematic |
+| Output swing into 100 Ω differential | 573 mVppd (tt), 390 (slow), 620 (fast) | outdrv, schematic |
+| div16 ratio at 3.0 GHz | 16.000 at tt, slow and fast | div16, schematic |
+| PFD reset pulse from the down pulse alone | 293 ps (tt), 406 (slow), 215 (fast) | pfd_cp, schematic |
+
+The lock transient below is from the tt loop bench of the same CI run (schematic): the settling
+run after the 100 ps step, and the whole-deck run after the 30 ps step.
+
+![Lock transient at tt](doc/lock_transient.png)
 
 Rows of the specification that are not yet met or not yet built are listed, each with its
 reason, in `signoff/pending`, which CI prints.
@@ -187,9 +235,20 @@ relock, the registers' reset values and read-back, and manual band and trim.
 ## Benches and CPU time
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
-bench-BENCH CORNER=CORNER`). The times are CPU seconds of one thread {{CPU_SOURCE}}
+bench-BENCH CORNER=CORNER`). The times are seconds of one thread from the same CI run. blocks, loop and logic print their
+own CPU time. For vco, bias_refbuf and div2 the time is the duration of their single-thread
+ngspice run, which is close to its CPU time. `.ci/run` counted 5,649 CPU-seconds for the tests
+and the whole sign-off, faults included, against 12,000, in 1,485 s on 8 cores. The loop bench
+stays within its 27 minutes of CPU at every corner.
 
-{{CPU_TABLE}}
+| Bench | What it shows | tt | slow | fast |
+|---|---|---|---|---|
+| blocks | pump, band table, filter, load, reset pulse, then the model's cold start and jitter transfer | 217 | 228 | 236 |
+| loop | the blocks part, refbuf preset, two free runs, settling run, whole-deck run and the model | 940 | 925 | 1104 |
+| logic | model build and 26 cases, reset test (no corners) | 136 | | |
+| vco | every band at 0.3 V, mid and vdd - 0.3 V, Kvco, linearity, peak Vce (review rows) | about 222 | about 224 | about 260 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle with a disturbance (review rows) | about 65 | about 68 | about 68 |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow (review rows) | about 8 | about 20 | about 8 |
 
 ## Layout of the repository
 
