@@ -27,9 +27,11 @@ xdbank dtank_p dtank_n vctrl d0 d1 d2 d3 vdd vss dbl_bank
 xdrv vddh vss ib_drv dtank_p dtank_n out_p out_n outdrv
 
 * wire loads between blocks
+* The tail and vctrl routes follow the floorplan: cores facing across a 150 um gap (15 fF and
+* three branches on the tail) and 400 um from the filter to the two banks (40 fF and four branches).
 cw_tank_p tank_p vss 3f
 cw_tank_n tank_n vss 3f
-cw_tail tail vss 6f
+cw_tail tail vss 18f
 cw_dtank_p dtank_p vss 3f
 cw_dtank_n dtank_n vss 3f
 cw_buf_p buf_p vss 4f
@@ -43,7 +45,7 @@ cw_up up vss 3f
 cw_upb upb vss 3f
 cw_dn dn vss 3f
 cw_dnb dnb vss 3f
-cw_vctrl vctrl vss 32f
+cw_vctrl vctrl vss 44f
 cw_ib_cp ib_cp vss 21f
 cw_ib_vco ib_vco vss 21f
 cw_ib_buf ib_buf vss 21f

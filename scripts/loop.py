@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import loopmeas  # noqa: E402
 from spicerun import (BenchError, Corner, check_record, code_sources,  # noqa: E402
                       preamble, run_ngspice, write_spiceinit)
@@ -369,7 +370,7 @@ def settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop):
              "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 frc0 frc1 vctrl cp",
              "xlpf vctrl 0 lpf",
              f"cbanks vctrl 0 {load:.6e}",
-             "cw_vctrl vctrl 0 32f", "cw_fb_ck fb_ck 0 11f", "cw_ref_ck ref_ck 0 11f",
+             f"cw_vctrl vctrl 0 {blocks.wire_load('vctrl'):.4e}", "cw_fb_ck fb_ck 0 11f", "cw_ref_ck ref_ck 0 11f",
              *code_sources(corner, "t", TRIM),
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
              pfd_enable(corner, pfd_on),
@@ -454,7 +455,6 @@ def main():
     corner = Corner()
     write_spiceinit(corner.dir)
     log(f"corner {corner.name}, vdd {corner.vdd} V, vddh {corner.vddh} V, run folder {corner.dir}")
-    import blocks
 
     # characterise the blocks and pick the band at the middle force level
     params, block_cpu = blocks.characterise(corner)
