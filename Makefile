@@ -4,8 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
+CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
+CROSSING_BENCHES = bank vco div2 div16 pfd_cp bias_refbuf dbl_lock
 
-.PHONY: lock test unit signoff pending bench-%
+.PHONY: lock test unit signoff pending bench-% tail-margin crossings
 
 # typical lock on transistors, with its figures and plot
 lock:
@@ -27,3 +29,22 @@ pending:
 # one block bench at one corner, e.g. make bench-vco CORNER=slow
 bench-%:
 	$(SIGNOFF) sim signoff/pll.toml $* --corner $(CORNER)
+
+# doubler margins with 15 fF more on the tail route, e.g. make tail-margin CORNER=slow
+tail-margin:
+	DBL_TAIL_EXTRA=15f $(SIGNOFF) sim signoff/pll.toml dbl_lock --corner $(CORNER) --out build/tail-margin
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+# Every run goes on after a failure, and the target fails at the end if any run failed.
+crossings:
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep '^row ' build/crossings/$$bench.$$corner.log || true; \
+	  done; \
+	done; \
+	exit $$status

@@ -2,12 +2,14 @@
 * give the counter's dynamic nodes a DC path, because its clock input idles at mid-rail and the cold operating point does not converge without one
 .option method=trap rshunt=1e10
 
-* supplies and bias currents
+* supplies and the bias block, its unused outputs into loads like their blocks' inputs
 vvddh vddh 0 {vddh}
 vvdd vdd 0 {vdd}
-ibuf vddh ib_buf dc 100u
-idiv vddh ib_div dc 100u
-icnv vddh ib_cnv dc 50u
+xbias vdd vddh 0 vdd ib_cp ib_vco ib_buf ib_div ib_cnv ib_dbl ib_drv bias
+rcp ib_cp 0 30k
+rvco ib_vco 0 7k
+rdbl ib_dbl 0 7k
+rdrv ib_drv 0 7k
 
 * tank stand-in at the low end of its swing, 0.5 V peak differential, at its DC level, 50 ohm a side
 vtank_p src_p 0 sin({vddh} 0.25 5.45g 0 0 0)

@@ -1,13 +1,18 @@
 * voltage-controlled oscillator bands and tuning
 
-* supplies and bias, the core on its own vddh source
+* supplies, the core on its own vddh source
 vvddh vddh 0 {vddh}
 vvddhs vddhs 0 {vddh}
 vvdd vdd 0 {vdd}
-iib 0 ib dc 100u
+ven en 0 {vdd}
+
+* bias block, outputs of blocks not in this deck loaded as in the blocks bench
+xbias vdd vddhs 0 en ib_cp ib_vco ib_buf ib_div ib_cnv ib_dbl ib_drv bias
+rcp ib_cp 0 30k
+rcnv ib_cnv 0 7k
 
 * oscillator
-xcore vddh 0 ib tank_p tank_n tail vco_core
+xcore vddh 0 ib_vco tank_p tank_n tail vco_core
 xbank tank_p tank_n vctrl b0 b1 b2 b3 vdd 0 vco_bank
 
 * control voltage behind the loop filter's shunt capacitor
@@ -24,17 +29,23 @@ rb0 b0s b0 50
 rb1 b1s b1 50
 rb2 b2s b2 50
 rb3 b3s b3 50
+rd0 b0s d0 50
+rd1 b1s d1 50
+rd2 b2s d2 50
+rd3 b3s d3 50
 
 * next stages on the tank
-iibuf 0 ibuf dc 100u
-iidiv 0 idiv dc 100u
-xbuf vddhs 0 ibuf tank_p tank_n buf_p buf_n vco_buf
-xdiv vddhs 0 idiv buf_p buf_n div_p div_n div2
+xbuf vddhs 0 ib_buf tank_p tank_n buf_p buf_n vco_buf
+xdiv vddhs 0 ib_div buf_p buf_n div_p div_n div2
 
-* doubler injection input stand-in on the tail
-cinj tail 0 30f
-rinj tail inj 2k
-cinjac inj 0 10p
+* doubler on the tail with its bank and driver, and the top level's tail route
+xdbl vddhs 0 ib_dbl tail dtank_p dtank_n doubler
+xdbank dtank_p dtank_n vctrl d0 d1 d2 d3 vdd 0 dbl_bank
+xdrv vddhs 0 ib_drv dtank_p dtank_n out_p out_n outdrv
+rload out_p out_n 100
+cpad_p out_p 0 100f
+cpad_n out_n 0 100f
+cw_tail tail 0 18f
 
 * kick the tank
 ikick tank_n tank_p pulse(0 4m 10p 10p 10p 100p 1)
@@ -70,6 +81,10 @@ let freq = vector(48)
 let vcepk = vector(48)
 let tailamp = vector(48)
 let iddh = vector(48)
+let voxpk = vector(48)
+let vgbpk = vector(48)
+let vbcfwd = vector(48)
+let vbcrev = vector(48)
 let flin = vector(16)
 let fail = 0
 
@@ -137,6 +152,54 @@ while run < nrun
       * core supply current
       meas tran iavg avg i(vvddh) from=$&ta to=$&tb
       let const.iddh[run] = -iavg
+
+      * peak gate oxide voltage on the main varactors, gate to channel and gate to bulk
+      let vox = 0
+      let vgb = 0
+      foreach gate gp0 gn0 gp1 gn1 gp2 gn2
+        let ox = v(xbank.$gate) - v(vctrl)
+        meas tran oxhi max ox from=$&ta to=$&tb
+        meas tran oxlo min ox from=$&ta to=$&tb
+        let vox = max(vox, max(oxhi, -oxlo))
+        let gb = v(xbank.$gate)
+        meas tran gbhi max gb from=$&ta to=$&tb
+        meas tran gblo min gb from=$&ta to=$&tb
+        let vgb = max(vgb, max(gbhi, -gblo))
+      end
+
+      * the same on the low-band varactors, whose channel is sx
+      foreach gate gxp0 gxn0 gxp1 gxn1 gxp2 gxn2
+        let ox = v(xbank.$gate) - v(xbank.sx)
+        meas tran oxhi max ox from=$&ta to=$&tb
+        meas tran oxlo min ox from=$&ta to=$&tb
+        let vox = max(vox, max(oxhi, -oxlo))
+        let gb = v(xbank.$gate)
+        meas tran gbhi max gb from=$&ta to=$&tb
+        meas tran gblo min gb from=$&ta to=$&tb
+        let vgb = max(vgb, max(gbhi, -gblo))
+      end
+
+      * gate to drain and gate to source on the band switches
+      foreach bit 0 1 2 3
+        foreach side sp sn
+          let ox = v(b$bit) - v(xbank.$side$bit)
+          meas tran oxhi max ox from=$&ta to=$&tb
+          meas tran oxlo min ox from=$&ta to=$&tb
+          let vox = max(vox, max(oxhi, -oxlo))
+        end
+      end
+      let const.voxpk[run] = vox
+      let const.vgbpk[run] = vgb
+
+      * base-collector voltage of the pair, forward and reverse
+      let vbc1 = v(xcore.bp) - v(tank_p)
+      let vbc2 = v(xcore.bn) - v(tank_n)
+      meas tran bc1hi max vbc1 from=$&ta to=$&tb
+      meas tran bc2hi max vbc2 from=$&ta to=$&tb
+      meas tran bc1lo min vbc1 from=$&ta to=$&tb
+      meas tran bc2lo min vbc2 from=$&ta to=$&tb
+      let const.vbcfwd[run] = max(bc1hi, bc2hi)
+      let const.vbcrev[run] = -min(bc1lo, bc2lo)
     else
       let const.flin[run - nband * 3] = f0
     end
@@ -169,7 +232,7 @@ destroy
 
 * table
 setplot const
-echo "band  f(0.3)  f(0.6)  f(vdd-0.3) GHz  kvco MHz/V  step %  vce_pk V  tail_2f0 mV  iddh mA"
+echo "band  f(0.3)  f(0.6)  f(vdd-0.3) GHz  kvco MHz/V  step %  vce_pk V  tail_2f0 mV  iddh mA  vox V  vbc fwd V  vbc rev V"
 let band = 0
 let best = 0
 let besterr = 1e12
@@ -181,6 +244,11 @@ let tailmax = 0
 let imax = 0
 let stepmin = 100
 let stepmax = 0
+let voxmax = 0
+let voxband = -1
+let vgbmax = 0
+let fwdmax = -10
+let revmax = -10
 while band < nband
   let s = band * 3
   let fl = freq[s] / 1e9
@@ -196,7 +264,17 @@ while band < nband
     let stepmin = min(stepmin, step)
     let stepmax = max(stepmax, step)
   end
-  echo "$&band  $&fl  $&fm  $&fh  $&kv  $&step  $&vk  $&tm  $&im"
+  let ox = max(max(voxpk[s], voxpk[s + 1]), voxpk[s + 2])
+  let fwd = max(max(vbcfwd[s], vbcfwd[s + 1]), vbcfwd[s + 2])
+  let rev = max(max(vbcrev[s], vbcrev[s + 1]), vbcrev[s + 2])
+  echo "$&band  $&fl  $&fm  $&fh  $&kv  $&step  $&vk  $&tm  $&im  $&ox  $&fwd  $&rev"
+  if ox > voxmax
+    let voxmax = ox
+    let voxband = band
+  end
+  let vgbmax = max(vgbmax, max(max(vgbpk[s], vgbpk[s + 1]), vgbpk[s + 2]))
+  let fwdmax = max(fwdmax, fwd)
+  let revmax = max(revmax, rev)
   let kmin = min(kmin, kv)
   let kmax = max(kmax, kv)
   let vcemax = max(vcemax, vk)
@@ -250,6 +328,11 @@ else
   echo "iddh_max_ma = $&imax"
   echo "band_at_5ghz = $&best"
   echo "f_band_at_5ghz_ghz = $&fmid"
+  echo "bank_vox_peak_v = $&voxmax"
+  echo "bank_vox_band = $&voxband"
+  echo "bank_vgb_peak_v = $&vgbmax"
+  echo "vbc_fwd_peak_v = $&fwdmax"
+  echo "vbc_rev_peak_v = $&revmax"
 end
 if tupns > 0
   echo "startup_ns = $&tupns"

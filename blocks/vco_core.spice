@@ -8,10 +8,10 @@ xln tank_n vddh vss coil l=0.6n f=5g
 
 * fixed tank capacitance
 * Sets band 0 near 5.45 GHz, since the pair, bank and buffer add only about 0.25 pF a side.
-xct tank_p tank_n cap_cmim w=19u l=19u
+xct tank_p tank_n cap_cmim w=17.43u l=17.43u
 
 * cross-coupled pair
-* Nx=4 carries the 3 mA tail near peak fT with little base capacitance
+* Nx=4 carries the 2.5 mA tail near peak fT with little base capacitance
 xq1 tank_p bp tail vss npn13G2 Nx=4
 xq2 tank_n bn tail vss npn13G2 Nx=4
 
@@ -19,28 +19,36 @@ xq2 tank_n bn tail vss npn13G2 Nx=4
 xcp tank_n bp cap_cmim w=11u l=11u
 xcn tank_p bn cap_cmim w=11u l=11u
 
-* base bias at 0.87 vddh
+* base bias at 0.82 vddh
 * The bases sit close to vddh so that the emitters, and with them the tail source, have headroom and the
-* peak Vce stays near 1.2 V. Higher still, the on device saturates at -40 C on band 0.
-xrbt vddh vb vss rppd w=0.5u l=17u
-xrbb vb vss vss rppd w=0.5u l=125u
+* peak Vce stays near 1.25 V. Higher still, the on device saturates at -40 C on band 0.
+* The divider runs at 80 uA so that its 2.7 kohm source drops little of the base current. An
+* 11 kohm source took 0.1 V off the bases at slow, where the pair's beta is lowest, and starved the tail.
+xrbt vddh vb vss rppd w=2u l=27.4u
+xrbb vb vss vss rppd w=2u l=125u
 xcb vb vss cap_cmim w=20u l=20u
 xrbp vb bp vss rppd w=0.5u l=8u
 xrbn vb bn vss rppd w=0.5u l=8u
 
-* tail resonator at 2f0
-* The coil resonates near 10 GHz with the emitter node, its own oxide and the injection load, so the
-* emitters carry the 2f0 swing that the doubler takes from the tail port.
+* tail choke at 2f0
+* The emitters follow the higher base, so the tail carries the 2f0 swing that the doubler takes
+* from the tail port, and the coil keeps the mirror's capacitance from shunting it. The node is
+* broad: beside the floorplan's 18 fF route, 15 fF more moves the swing by 5% or less at tt and
+* slow, and 2 to 5 nH move it by -15% to +9% at tt, so 3 nH stays for its area.
 xlt tail src vss coil l=3n f=10g
 xcs src vss cap_cmim w=30u l=30u
 
-* tail mirror, 29x from ib
-* Both devices run at W/L = 4 and L = 1 um to stay in strong inversion, where the 0.3 V drain
-* difference moves the copy by a few percent only. The rppd lifts the ib pin above 0.5 V.
+* degenerated tail mirror, about 24x from ib
+* The bias block gives 15% more current at fast and 12% less at slow, and the coil's Q moves the
+* same way, so a plain mirror left the fast swing twice the slow one. The copy is 144 fingers
+* behind 90 ohm of rhigh, which drops 0.2 V, so the tail follows the diode's overdrive over the
+* resistor rather than ib. The overdrive is smallest at fast, and rhigh rises when cold and falls
+* when hot, which makes the tail about 10% lower at fast than at slow.
 xrd ib gt vss rppd w=1u l=6u
 xmd gt gt vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xcg gt vss cap_cmim w=20u l=20u
-xmt src gt vss vss sg13_lv_nmos w=116u l=1u ng=29 ad=34.8p as=34.8p pd=232.6u ps=232.6u
+xmt src gt ns vss sg13_lv_nmos w=576u l=1u ng=144 ad=172.8p as=172.8p pd=1152.6u ps=1152.6u
+xrs ns vss vss rhigh w=20u l=1.2u
 
 * wire loads
 cw_tank_p tank_p vss 8f
@@ -51,4 +59,5 @@ cw_tail tail vss 5f
 cw_src src vss 4f
 cw_vb vb vss 3f
 cw_gt gt vss 3f
+cw_ns ns vss 6f
 .ends vco_core

@@ -239,8 +239,10 @@ plan was then read by a reviewer who had only the specification and the plan.
      - Each bench takes the band that the loop's rule picks at its corner, at three control
        voltages. The lock range is measured directly, and the free-running error is printed as
        a share of it.
-     - Doubler lock margin at every corner, own row at 0.8. Not built yet (the corners'
-       noise, spur and margin work).
+     - ``dbl_lock`` bench at every corner, at the band that ``scripts/bandpick.py`` picks by
+       the loop's rule and at 0.3 V, vdd/2 and vdd - 0.3 V: rows review_dbl_margin (at most
+       0.8 of the lock range measured by a ramp of the doubler bank's own control) and
+       review_dbl_locked.
    * - L6
      - The tail route's estimated load is 11 fF. A row of three coils makes it 350 um or more
        (about 40 fF), which lowers the 3 nH tail resonance by 7 to 9%, and the slow band end's
@@ -248,15 +250,18 @@ plan was then read by a reviewer who had only the specification and the plan.
      - serious
      - Floorplan with the cores facing across a 150 um gap (18 fF), and the tail resonance
        centred with that load.
-     - A make target that reruns the worst range point with 15 fF more on the tail. Not built
-       yet (the corners' noise, spur and margin work).
+     - ``blocks/pll_top.spice`` carries 18 fF on the tail and 44 fF on vctrl from the
+       floorplan. ``make tail-margin`` reruns the doubler bench with 15 fF more on the tail.
+       The tail was not re-centred, because its 2f0 amplitude rises steadily with the coil
+       from 2 to 5 nH with no peak in the band range, so the tail works as a driven
+       follower node more than as a resonator (see the README).
    * - L7
      - Block benches fed every ib pin from an ideal 100 uA source, so the bias block's spread
        over temperature never reached the VCO, doubler or driver tails.
      - moderate
      - Benches that feed rows take their bias from the bias block.
-     - The blocks bench takes every current from the bias block. The block benches that feed
-       the review rows follow in the corners' noise, spur and margin work.
+     - The blocks, vco, div2, bias_refbuf, dbl_lock and doubler benches take every current
+       from the bias block.
    * - L8
      - The pump bench held vctrl with 1 nF, so no spur could be taken from it. With the real
        filter and 0.33 pF of bank load at slow, vctrl carries 1.39 mV at 156.25 MHz, about
@@ -264,7 +269,8 @@ plan was then read by a reviewer who had only the specification and the plan.
      - serious
      - The blocks bench takes the spur with the real filter, the banks' load and the reset
        trim, converted with the corner's Kvco.
-     - ref_spur row at slow. Not built yet (the corners' noise, spur and margin work).
+     - ref_spur row at slow: the blocks bench runs refbuf, pfd, cp at trim 5, lpf and both
+       banks at the zero-charge phase offset (``scripts/spur.py``).
    * - L9
      - No bench printed the oxide voltage on the bank switches and varactors, Vbc of the VCO
        pair, or Vce and Vbc in the doubler and driver. The bias start-up was shown only by .op,
@@ -272,15 +278,18 @@ plan was then read by a reviewer who had only the specification and the plan.
      - moderate
      - Own rows on peak device voltages against the kit's limits, a supply-ramp start-up at
        each corner, and 100 fF of pad and ESD capacitance on each output.
-     - Block benches at every corner. Not built yet (the corners' noise, spur and margin
-       work).
+     - Rows review_bank_vox, review_vco_vbc_forward and review_vco_vbc_reverse (vco bench),
+       review_dbl_vce, review_dbl_vbc, review_drv_vce and review_drv_vbc (dbl_lock bench, outdrv
+       into 100 ohm with 100 fF pads), review_bias_startup and review_bias_startup_vdd
+       (bias_refbuf bench, supplies ramped from 0 V), at every corner.
    * - L10
      - The bank's Q at 5 GHz is 11.7 at code 0 and 19.6 at code 15, so the loaded tank Q is
        about 5.4 against the coil's 10, which costs about 5 dB of VCO phase noise.
      - serious
      - Bank Q of at least 20 on every code and control voltage, aiming at 30.
-     - The drawn bank's own row, bank_q, and the jitter budget. Not built yet (bank Q work and
-       the drawn bank).
+     - Row review_bank_q (bank bench, AC run over every code and twelve control voltages) at
+       every corner, and the jitter budget, which takes the VCO's noise with this bank. The
+       drawn bank's own row bank_q is not built yet.
    * - L11
      - The revised CPU table summed to less than its rows cost at the measured rates. The
        20-cycle whole-deck run alone took 29 minutes at tt, so the sign-off would need 22,000

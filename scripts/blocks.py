@@ -647,6 +647,22 @@ def main():
     print(f"closed_form_peaking_db = {peaking:.4f}")
     print(f"kvco_count = {figures['kvco_count']}")
     print(f"trim_fail = {figures['trim_fail']}")
+
+    # reference spur at the loop's band and the reset trim
+    import spur
+    ripple, cpu["spur"] = spur.measure(corner, params, band)
+    print(f"ref_spur_dbc = {ripple['ref_spur_dbc']:.4f}")
+    print(f"vctrl_ripple_mv = {ripple['vctrl_ripple_mv']:.4f}")
+    print(f"static_offset_ps = {ripple['static_offset_ps']:.2f}")
+
+    # jitter budget, an estimate from simulated sensitivities
+    import jitter
+    noise, shares, _ = jitter.budget(corner, params, band, trim, corner.dir / "jitter")
+    cpu["jitter"] = noise["cpu_s"]
+    for name in ("jitter_ps", "pn_delta_db", "pn_vco_1mhz_dbc"):
+        print(f"{name} = {noise[name]:.4f}")
+    for name, seconds in shares.items():
+        print(f"jitter_{name}_fs = {seconds * 1e15:.1f}")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")

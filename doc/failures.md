@@ -79,6 +79,37 @@ schematic at the corner named.
 - The bench printed "no start-up" although the run had measured 2.1 ns. Cause: the result vector
   lived in the transient plot that `destroy` removed. Fix: results go to the const plot first.
 
+- Bank Q at 5 GHz was 11.6 at tt (code 0, vctrl 0.55 V), 10.9 at slow and 11.5 at fast, so the
+  loaded tank Q was about 5.4. Cause: 21 kohm rppd gate feeds, 0.5 um varactors whose RF model
+  gives a Q near 5 through the C-V step, and band switches that set half the loss on band 15.
+  Attempts in the bank bench at tt: ideal 100 Mohm feeds on the gates alone 14.4, and on the
+  switch nodes too 16.1; 40 um rhigh (118 kohm) on every feed 15.7, 160 um rhigh 18.0 with 24 fF
+  of its own; switches twice as wide 18.5; 0.25 um varactors at twice the width 25.5, and 37.3
+  with twice the switches, but with a third less tuning swing; 0.18 um varactors 16; 0.25, 0.3
+  and 0.35 um varactors refitted to the first bank's C(vctrl) 23.6, 25.0 and 24.3. More fingers at
+  0.5 um lowered Q, since the kit's RF model raises the bulk resistance with the finger count.
+  Fix: 0.3 um varactors, switches three times as wide (42 um a unit cell), 40 um rhigh on every
+  gate and switch-node feed, unit capacitors 6.24 to 6.09 um, and the fixed tank capacitor
+  17.43 um for the 86 fF that the bank gained. Q is now 27.5 (tt), 27.9 (slow), 26.9 (fast),
+  worst on code 0 at 0.3 V. dbl_bank took the same changes at half its capacitance.
+- With equal varactor groups on the old gate taps the new bank read Kvco linearity 14% at tt.
+  Cause: the short varactors' C-V step is gentler, and its shape under full swing moves with
+  temperature. Fix: gate taps at 0.54, 0.80 and 0.99 of vdd and refitted group widths.
+- The smallest band step read 0.98% at tt after the refit. Fix: unit capacitors 3% larger.
+- With its current from the bias block, the VCO at the fast corner put 1.63 V across the gate and
+  drain of the open band switches on band 0 (VGD_MAX 1.6 V), 0.84 V forward across the pair's
+  base-collector junctions, and read 11.5% Kvco linearity. The first bank in the same bench read
+  1.70 V and 0.80 V. Cause: the bias block gives 15% more current at fast and 12% less at slow,
+  the coil's Q moves the same way, and the fast swing was 2.2 times the slow one. Attempts at
+  fast, band 0: a 6.4 um rppd under the tail copy 0.634 V and 1.545 V; bases 0.1 V lower as well
+  0.535 V, but the slow swing on band 15 fell 14% as the mirror ran out of headroom; base coupling
+  9 um 0.607 V with 12% less tail signal at slow; bases from a MOS Vgs multiplier fell at slow
+  instead. Fix: the tail copy over about 90 ohm of rhigh, so the tail follows the diode's
+  overdrive over the resistor (tail current 2.49, 2.85 and 2.55 mA at tt, slow and fast, was
+  2.90, 2.59 and 3.43), a base divider four times stiffer near 0.82 vddh, and the top varactor
+  groups made smaller (28.21 to 24.0 um and 2.64 to 1.0 um) for the smaller swing. Now 0.524 V,
+  1.539 V and 6.0% at fast.
+
 ## doubler, dbl_bank and outdrv
 
 - The first dbl_bank followed an assumed band plan, and the free-running doubler sat 92.5 MHz
@@ -93,6 +124,22 @@ schematic at the corner named.
   9.28 GHz. Fix: the bench measures the free-running frequency first and injects 20 MHz above it.
 - ngspice took `(x < 0)` in a `let` as a file redirection. Fix: the phase is taken with ph() of a
   complex ratio.
+
+- The first lock-range ramp fed the free-running copy of the doubler from the same bias outputs as
+  the locked one, which halved both currents, and the copy stopped at slow. Fix: the copy has its
+  own bias block.
+- A ramp of the doubler bank's control alone never reached a lock edge, because the doubler stayed
+  locked out to -330 MHz at tt while the control reaches only -195 to +106 MHz. Fix: the ramp runs
+  with the doubler code offset by up to three steps from the band.
+- The point where the first slip appears on a 10 ns ramp overstated the lock range by about 20%
+  (a synthetic test read -308 MHz against 250 MHz), because the phase lags the ramp. Fix: the edge
+  is the lock range that an injection-locked phase model needs to slip at the same moment. A 24 ns
+  ramp gave 213.5 MHz against 205.8 MHz from the 10 ns ramp (tt, mid, upper side).
+- The tail was to be re-centred at 2f0 with the floorplan's 18 fF. At tt on band 8 the tail's 2f0
+  amplitude rises steadily with the tail coil (87, 102, 108 and 110 mV at 2, 3, 4 and 5 nH), with
+  no resonance peak over the band range, and 15 fF more moves it by -4 to +6%. The emitters follow
+  the higher base, so the node is driven as a follower more than as a resonator. The 3 nH coil and
+  its 30 um cap_cmim were kept.
 
 ## vco_buf, div2, cml2cmos and div16
 
@@ -135,6 +182,16 @@ schematic at the corner named.
 - The pump bench read currents 25% high. Cause: vctrl moved during the pulse on 1 pF. Fix: the
   bench holds vctrl with 1 nF and reads late in a 2.5 ns pulse.
 
+- The bias bench's operating point failed at the ss, 1.14 V, 1.425 V, -40 C crossing with bias en
+  low ("Transient op failed", NaN from the npn13G2 thermal node). Cause: npn13G2 diodes standing in
+  for the blocks' mirror inputs carried no current, and the kit's VBIC model returns NaN there at
+  ss with hbt wcs when cold. A 100 Mohm resistor across each did not help. Fix: NMOS diode loads,
+  as in the blocks' own mirror inputs.
+- The bias bench's leakage figure read ib_cp alone. Cause: a `let` holding a bare `>` wrote its
+  result to a stray file. Fix: max() of the currents.
+- The spur's charge readings disagreed from run to run at a 50 ps maximum step, and the secant
+  search on the zero-charge phase failed. Fix: 20 ps.
+
 ## Behavioural stand-ins
 
 - `ddt()` inside a B source stopped the run with "timestep too small", and an expression
@@ -151,6 +208,14 @@ schematic at the corner named.
   model reads the time into a real variable first.
 - Each `disable fork` made the next one slower, so long model runs slowed down. Fix: the divider
   and filter timers carry a generation count and ignore themselves once a newer one is set.
+
+- The jitter budget's charge kicks left a phase shift with a part that grows with the square of
+  the charge (10 fC against 5 fC moved the sensitivity's dc and quadrature terms by about
+  1e11 rad/C at slow). Fix: two runs with kicks of opposite sign, whose difference cancels that
+  part and any start-up drift.
+- The kick deck's operating point failed with div16 on the converter, and .noise at the VCO's bias
+  points failed to converge with the doubler on the tail. Fix: div16 replaced by 1 Mohm in the kick
+  deck, as in the band sweep, and the doubler left off the .noise decks.
 
 ## Control logic
 
