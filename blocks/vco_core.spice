@@ -7,7 +7,7 @@ xlp tank_p vddh vss coil l=0.6n f=5g
 xln tank_n vddh vss coil l=0.6n f=5g
 
 * fixed tank capacitance
-* Sets band 0 near 5.45 GHz, since the pair, bank and buffer add only about 0.25 pF a side.
+* Sets band 0 near 5.45 GHz, since the pair, bank and buffer add only about 0.3 pF a side.
 xct tank_p tank_n cap_cmim w=17.43u l=17.43u
 
 * cross-coupled pair

@@ -84,7 +84,10 @@ First review
        the tail current grows in the cold.
      - moderate
      - Peak Vce below 1.5 V at every corner, with the tail current bounded over temperature.
-     - ``vco`` bench at each corner, own row review_vce_peak.
+     - ``vco`` bench at each corner, own rows review_vce_peak and review_vco_vbc_forward. The
+       tail copy stands on about 90 ohm of rhigh, which holds the oscillating tail current at
+       2.49, 2.85 and 2.55 mA at tt, slow and fast while the bias block's current spreads by
+       -12% to +15%.
    * - R10
      - The CPU plan summed to 214 minutes, with the loop alone 30 minutes a corner.
      - moderate

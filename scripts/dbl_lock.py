@@ -235,9 +235,11 @@ def lock_edge(grid, slip, detune, settle_points):
 
     # bisect the range between the start's detuning and the detuning at the slip
     low, high = abs(detune[0]), abs(detune[seen])
+    # A slip no further out than the start means the ramp began at its edge, and a code
+    # nearer the band is tried.
     if not low < high:
-        raise BenchError(f"lock edge: the ramp ends at {detune[seen] / 1e6:+.1f} MHz, no "
-                         f"further out than its start at {detune[0] / 1e6:+.1f} MHz")
+        raise NotLocked(f"the ramp slips at {detune[seen] / 1e6:+.1f} MHz, no further out "
+                        f"than its start at {detune[0] / 1e6:+.1f} MHz")
     step = (grid[-1] - grid[0]) / (grid.size - 1)
     for _ in range(40):
         middle = (low + high) / 2

@@ -64,6 +64,14 @@ def test_lock_edge_fails_when_the_start_is_not_locked():
         dbl_lock.lock_edge(grid, slip, detune, 50)
 
 
+def test_lock_edge_counts_a_start_at_the_edge_as_not_locked():
+    grid = np.arange(0.0, 15 * NS, 0.02 * NS)
+    detune = np.full(grid.shape, -214 * MHZ)
+    slip = -41 * MHZ * grid
+    with pytest.raises(dbl_lock.NotLocked, match="no further out than its start"):
+        dbl_lock.lock_edge(grid, slip, detune, 50)
+
+
 def test_lock_edge_fails_on_a_slip_against_the_detuning():
     grid, slip, detune = adler(-100 * MHZ, -25 * MHZ / NS, 250 * MHZ)
     with pytest.raises(BenchError, match="runs against the detuning"):

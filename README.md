@@ -85,58 +85,201 @@ cold start.
 
 ## Results
 
-Every figure below comes from the CI run of this version: `.ci/run` in a clean clone with an
-empty HOME, which ran `signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN. The last column
-names the bench, the run inside it, and whether the figure comes from the model or from the
-schematic (transistors with estimated wire loads). Nothing is extracted from layout yet.
+The figures in the two tables below come from one CI run: `.ci/run` on commit 9c7f163 in a clean clone with an
+empty HOME, which ran the tests and `signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN
+(exit 0, 10,688 CPU-seconds, 2,347 s on 8 cores). The last column names the bench, the run inside
+it, and whether the figure comes from the model or from the schematic (transistors with
+estimated wire loads). Nothing is extracted from layout yet. Noise figures are estimates from
+simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
 
 | Figure | tt, slow, fast | Limit | Bench, run, source |
 |---|---|---|---|
-| Lock time from reset, with band search and trim | 160.4 (tt), 160.4 (slow), 160.4 (fast) us | 200 us | blocks, model |
-| Closed-loop -3 dB bandwidth after trim | 3.757 (tt), 3.763 (slow), 3.776 (fast) MHz | 3 to 5 MHz | blocks, model |
-| Closed-loop peaking | 0.45 (tt), 0.38 (slow), 0.56 (fast) dB | 1.5 dB | blocks, model |
-| Band and trim picked by the logic | 6 and 4 (tt), 3 and 5 (slow), 11 and 1 (fast) | | blocks, model |
-| Kvco at the lock point | 212 (tt), 206 (slow), 263 (fast) MHz/V | | blocks, schematic |
-| Pump current at trim 5 | 236 (tt), 198 (slow), 281 (fast) uA | | blocks, schematic |
-| C2 with the banks' load and wires | 1.45 (tt), 1.55 (slow), 1.79 (fast) pF | | blocks, schematic |
-| PFD reset pulse | 262 (tt), 366 (slow), 189 (fast) ps | | blocks, schematic |
-| Largest PFD phase error, last ten of 50 cycles after a 100 ps step | 6.2 (tt), 0.3 (slow), 6.6 (fast) ps | 50 ps | loop, settling run, schematic |
-| Output over reference frequency, ten cycles from a 30 ps step | 64.0354 (tt), 64.0365 (slow), 64.0253 (fast) | 63.96 to 64.04 | loop, whole-deck run, schematic |
-| Correction of the right sign after the step | 1 (tt), 1 (slow), 1 (fast) | 1 | loop, whole-deck run, schematic |
-| Power from vdd and vddh, locked | 29.4 (tt), 24.6 (slow), 36.3 (fast) mW | 36 mW at tt | loop, whole-deck run, schematic |
-| Model against the settling run | 23.9 (tt), 9.0 (slow), 21.1 (fast) % | 20% | loop, model and schematic |
-| Model against the whole-deck run (printed only) | 39.7 (tt), 30.6 (slow), 56.9 (fast) % | | loop, model and schematic |
+| Lock time from reset, with band search and trim | 160.4, 160.4, 160.4 us | 200 us | blocks, model |
+| Closed-loop -3 dB bandwidth after trim | 3.579, 3.994, 3.827 MHz | 3 to 5 MHz | blocks, model |
+| Closed-loop peaking | 0.48, 0.38, 0.56 dB | 1.5 dB | blocks, model |
+| Band and trim picked by the logic | 6 and 4, 3 and 5, 10 and 1 | | blocks, model |
+| Integrated jitter, 10 kHz to 78 MHz at 10 GHz | 0.371, 0.507, 0.273 ps | 1.5 ps at slow | blocks, jitter budget (estimate) |
+| Doubled phase noise less the VCO's at 1 MHz | 6.02, 6.02, 6.02 dB | 7 dB (stretch) | blocks, jitter budget (estimate) |
+| VCO phase noise at 1 MHz, free running, 5 GHz | -109.4, -107.1, -112.9 dBc/Hz | | blocks, jitter budget (estimate) |
+| Reference spur at the 10 GHz output, trim 5 | -69.5, -63.6, -72.1 dBc | -40 dBc at slow | blocks, spur run, schematic |
+| 5 GHz feedthrough, worst of 5 mismatch samples | -65.9, -59.7, -71.9 dBc | -30 dBc | doubler, schematic |
+| Kvco at the lock point | 200.6, 215.2, 263.9 MHz/V | | blocks, schematic |
+| Pump current at trim 5 | 236, 198, 281 uA | | blocks, schematic |
+| C2 with the banks' load and wires | 1.60, 1.71, 1.96 pF | | blocks, schematic |
+| PFD reset pulse | 262, 367, 189 ps | | blocks, schematic |
+| Largest PFD phase error, last ten of 50 cycles after a 100 ps step | 5.2, 5.7, 4.6 ps | 50 ps | loop, settling run, schematic |
+| Output over reference frequency, ten cycles from a 30 ps step | 64.0298, 64.0379, 64.0383 | 63.96 to 64.04 | loop, whole-deck run, schematic |
+| Correction of the right sign after the step | 1, 1, 1 | 1 | loop, whole-deck run, schematic |
+| Power from vdd and vddh, locked | 28.8, 24.9, 35.0 mW | 36 mW at tt | loop, whole-deck run, schematic |
+| Model against the settling run | 23.4, 14.1, 21.0 % | 20% | loop, model and schematic |
+| Model against the whole-deck run (printed only) | 25.1, 34.8, 39.1 % | | loop, model and schematic |
 | Logic bench failures, cases, unknown outputs after reset | 0, 26, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
-| Kvco over 0.3 V to vdd - 0.3 V, every band | 190 to 246 (tt), 174 to 227 (slow), 202 to 263 (fast) MHz/V | 150 to 300 MHz/V | vco, schematic |
-| Local Kvco near mid against the trim's chord | 7.6 (tt), 6.5 (slow), 6.7 (fast) % | 10% | vco, schematic |
-| Peak Vce of the VCO pair | 1.14 (tt), 1.12 (slow), 1.18 (fast) V | 1.5 V | vco, schematic |
-| logic_ck with bias en low | 78.14 (tt), 78.15 (slow), 78.15 (fast) MHz | 78.0 to 78.25 MHz | bias_refbuf, schematic |
-| div2 ratio at 5.45 GHz | 2.0001 (tt), 2.0001 (slow), 2.0001 (fast), and 2.0001 at slow and -40 C | 1.999 to 2.001 | div2, schematic |
+
+The design review's own rows, on the block benches of the same run (schematic):
+
+| Figure | tt, slow, fast | Limit | Bench |
+|---|---|---|---|
+| Bank Q at 5 GHz, worst code and control voltage | 29.0, 29.5, 26.9 | at least 20 | bank |
+| Kvco over 0.3 V to vdd - 0.3 V, every band | 188 to 240, 172 to 222, 203 to 258 MHz/V | 150 to 300 MHz/V | vco |
+| Local Kvco near mid against the trim's chord | 4.2, 7.1, 6.0 % | 10% | vco |
+| Peak Vce of the VCO pair | 1.18, 1.15, 1.24 V | 1.5 V | vco |
+| Forward and reverse Vbc of the VCO pair | 0.33 and 0.88, 0.20 and 0.81, 0.52 and 1.08 V | 0.56 and 3.8 V | vco |
+| Peak gate-to-drain or gate-to-source voltage on the bank's switches and varactors | 1.41, 1.32, 1.54 V | 1.6 V | vco |
+| Doubler's free-running error over its lock range, worst of three control voltages | 0.23, 0.38, 0.21 | 0.8 | dbl_lock |
+| Doubler locked at 0.3 V, vdd/2 and vdd - 0.3 V | 3, 3, 3 | 3 | dbl_lock |
+| Peak Vce and reverse Vbc in the doubler | 1.28 and 0.65, 1.17 and 0.54, 1.43 and 0.86 V | 1.6 and 3.8 V | dbl_lock |
+| Peak Vce and reverse Vbc in outdrv | 1.05 and 0.35, 1.06 and 0.38, 1.16 and 0.41 V | 1.6 and 3.8 V | dbl_lock |
+| Output swing into 100 ohm and 100 fF pads, lowest point | 526, 377, 681 mVppd | | dbl_lock |
+| Bias output 0.1 us after a 1 us supply ramp, over its operating point | 1.000, 1.000, 1.000 | 0.9 to 1.1 | bias_refbuf |
+| vdd at which the VCO's bias reaches half its current in that ramp | 0.71, 0.73, 0.69 V | 0.9 V | bias_refbuf |
+| logic_ck with bias en low | 78.14, 78.14, 78.15 MHz | 78.0 to 78.25 MHz | bias_refbuf |
+| div2 ratio at 5.45 GHz, and at slow and -40 C | 2.0001, 2.0001, 2.0001, and 2.0001 | 1.999 to 2.001 | div2 |
+
+The Kvco limits, linearity and peak Vce come from the design review's findings R2, R6, R7 and
+R9. The oxide limit is VGD_MAX of sg13_lv_nmos in the kit's PSP model parameters, the reverse
+Vbc limit the least BVCBO of npn13g2 in the SG13G2 Process Specification (section 3, Bipolar
+Parameters), and the forward Vbc limit the edge of the npn13G2 parameter set's valid range.
 
 model_error_pct misses its 20% at tt and fast. The model settles near +1 ps where the settling run
 levels off at -5 to -6 ps, and that static offset alone is worth about 20% in the cycles that
 count. The row is listed in `signoff/pending`, and the design failures log has its three
-attempts. out_ratio lies close to its upper limit at every corner, because the tank lifts vctrl by
-4 to 8 mV at start-up and the loop is still pulling the 30 ps step in during the ten cycles.
+attempts. out_ratio lies close to its upper limit at slow and fast, because the tank lifts vctrl
+by a few mV at start-up and the loop is still pulling the 30 ps step in during the ten cycles.
 
-These block benches were run by hand with `signoff sim` before this version, on the same
-circuits, and do not run in CI because no row reads them:
+### Jitter budget
 
-| Figure | Result | Bench |
-|---|---|---|
-| Doubler output over VCO frequency, band 8 | 2.0000 at tt, slow and fast | dbl_lock, schematic |
-| Doubler free-running error against twice the VCO, band 8 | -14.7 MHz (tt), -51.1 (slow), -1.5 (fast) | dbl_lock, schematic |
-| Output swing into 100 Ω differential | 573 mVppd (tt), 390 (slow), 620 (fast) | outdrv, schematic |
-| div16 ratio at 3.0 GHz | 16.000 at tt, slow and fast | div16, schematic |
-| PFD reset pulse from the down pulse alone | 293 ps (tt), 406 (slow), 215 (fast) | pfd_cp, schematic |
+`scripts/jitter.py` runs inside the blocks bench at every corner. The VCO's impulse sensitivity
+comes from 24 differential charge kicks of 5 fC in one transient, taken twice with opposite
+signs so that the part of the shift that grows with the square of the charge cancels. The device
+noise comes from .noise at 24 bias points around the cycle, with the tank held by sources. The
+pump is taken from .noise with both currents on at the lock point, over the reset pulse, and the
+refbuf (0.4 Vpp sine), pfd, div2, cml2cmos, div16 and outdrv from each stage's output noise over
+its edge slope. The filter resistor adds 4kTR. Each source is shaped by the closed-form loop
+transfer at the corner's Icp, Kvco, R, C1 and C2, which a test holds within 3% of the model's
+jitter transfer. The doubler follows twice the VCO's phase within its lock range and adds its
+own noise beyond it.
 
-The lock transient below is from the tt loop bench of the same CI run (schematic): the settling
-run after the 100 ps step, and the whole-deck run after the 30 ps step.
+| Source at slow | fs rms |
+|---|---|
+| refbuf with a 0.4 Vpp sine | 371 |
+| cp | 275 |
+| VCO | 164 |
+| lpf resistor | 88 |
+| pfd | 75 |
+| div16, cml2cmos, div2 | 41, 37, 8 |
+| doubler, outdrv | 14, 4 |
+| Root sum of squares, against 1.5 ps | 507 |
 
-![Lock transient at tt](doc/lock_transient.png)
+The refbuf and pump terms exceed the plan's 200 and 250 fs, and the VCO term is well under its
+350 fs, so the total stays near the plan's 505 fs.
 
-Rows of the specification that are not yet met or not yet built are listed, each with its
-reason, in `signoff/pending`, which CI prints.
+The estimate leaves out the flip-flops inside pfd, the TSPC stages inside div16, common-mode
+sensitivity and the filter resistor's flicker noise. The VCO's tail term moved by 6 dB between
+kick schemes, so its share is good to about 30%. pn_delta_db compares the free-running curves, so
+it is 6.02 dB by construction. The doubler's own noise at 1 MHz lies far below its tracking of
+the VCO.
+
+The plot below is the slow corner's budget from the same CI run (blocks bench, schematic,
+estimate).
+
+![Phase noise by source at the slow corner](doc/phase_noise.png)
+
+### Reference spur and feedthrough
+
+`scripts/spur.py` runs refbuf, pfd, cp at trim 5 with the bias block, lpf and both banks at the
+loop's band, with fb_ck fed through 50 ohm with 40 ps edges. A secant search finds the phase
+offset where the net charge per reference cycle is zero, which is the loop's lock state (0.9,
+1.7 and 1.7 ps of fb_ck lag at tt, slow and fast). The 156.25 MHz component of vctrl over whole
+cycles (0.26, 0.48 and 0.15 mV) is converted to the 10 GHz output as narrowband FM with twice
+the corner's Kvco.
+
+The doubler bench (`scripts/feedthrough.py`) runs the oscillator chain, both banks on vctrl
+behind the real filter with the pump idle, the doubler and outdrv into 100 ohm with 100 fF pads,
+for 10 ns at each of five mismatch samples, and takes the 5 and 10 GHz tones of the differential
+output over whole periods after 4 ns. The f0 feedthrough comes from the VCO pair's mismatch,
+which puts f0 on the tail. In hand runs on an earlier version of the banks, switching that
+mismatch off at slow sample 5 took the output from -60.6 to -96.5 dBc, while a separate filter
+on each bank's vctrl tap (pole near 180 MHz) moved it by less than 0.1 dB, so the banks' shared
+vctrl path does not set it and the tap filter was not added.
+
+### The doubler where the loop runs
+
+`scripts/bandpick.py` picks the loop's band at each corner (the band nearest 5.000 GHz at vdd/2,
+by a bisection of short free runs of the whole oscillator chain with the top level's wire
+loads). The dbl_lock bench (`scripts/dbl_lock.py`) then runs the oscillator, both banks on vctrl
+behind the real filter, the doubler with the code equal to the band (DBL_OFFSET's reset value)
+and outdrv into 100 ohm with 100 fF pads, at 0.3 V, vdd/2 and vdd - 0.3 V. A free-running copy of
+the doubler with its own bias block runs beside it on a quiet copy of the tail network, which
+gives the free-running error. The lock range is measured directly by a 10 ns ramp of the doubler
+bank's own control, with the code up to three steps from the band, while the VCO runs fixed.
+The edge is the range that a first-order injection-locked phase model needs to slip at the
+moment the doubler slips, because the phase lags the ramp.
+
+| dbl_lock, CI run | tt (band 6) | slow (band 3) | fast (band 11) |
+|---|---|---|---|
+| Free-running error at 0.3 V, vdd/2, vdd - 0.3 V | -41, -54, -54 MHz | -71, -83, -82 MHz | -25, -40, -36 MHz |
+| Lock range on that side | 177, 257, 264 MHz | 249, 235, 216 MHz | at least 198, 196, 316 MHz |
+| Tail amplitude at 2f0 | 76 to 82 mV | 60 to 63 mV | 97 to 109 mV |
+
+At fast the bench picks band 11, while the model's cold start locks on band 10, because the two
+bands lie nearly equally far from 5.000 GHz and the bench reads them at vdd/2 with the top
+level's tail load. A hand run of the same bench on band 10 at fast, on an earlier version of
+the VCO core, gave a margin of 0.11.
+
+The floorplan puts the VCO and doubler cores face to face across a 150 um gap, so the tail route
+carries 18 fF and the vctrl route to both banks 44 fF (`blocks/pll_top.spice`). The tail was not
+re-centred for that load. In hand runs on an earlier version of the VCO core, its 2f0
+amplitude rose steadily with the tail coil from 2 to 5 nH at tt on band 8 (87, 102, 108 and
+110 mV), with no resonance peak over the band range, so the node works as a driven follower
+more than as a resonator, and 15 fF more changed it by -4 to +6%. `make tail-margin
+CORNER=slow` reruns the dbl_lock bench with 15 fF more on the tail. At slow on band 3 the worst
+margin becomes 0.40 against 0.38 without the extra load, with free-running errors of -80, -92
+and -90 MHz, lock ranges of 257, 243 and 224 MHz on that side, and a tail amplitude of 58 to
+60 mV (hand run of commit 9c7f163 after its CI run).
+
+### Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the specification's
+ranges allow, with `make crossings` (configuration `benches/crossings.toml`, which includes the
+sign-off configuration and adds only corners). The vco and bank runs are on commit 9c7f163,
+the dbl_lock runs on the same commit with the bench change described below the table, and the
+others on the same blocks and benches before it.
+
+| Crossing | Process, vdd, vddh, temperature, res and cap, hbt |
+|---|---|
+| ss_cold | ss, 1.14 V, 1.425 V, -40 C, wcs, wcs |
+| ff_hot_low | ff, 1.14 V, 1.425 V, 125 C, bcs, bcs |
+| ss_rc_fast | ss, 1.14 V, 1.425 V, 125 C, bcs, wcs |
+| ff_rc_slow | ff, 1.26 V, 1.575 V, -40 C, wcs, bcs |
+
+| Bench and figure (limit) | ss_cold | ff_hot_low | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|
+| bank: worst Q at 5 GHz (20) | 35.5 | 26.3 | 29.0 | 26.4 |
+| vco: Kvco over every band (150 to 300 MHz/V) | 159 to 221 | 198 to 259 | 191 to 243 | 185 to 239 |
+| vco: local Kvco near mid against the chord (10%) | **23.3** | 9.7 | **18.9** | **22.1** |
+| vco: peak Vce of the pair (1.5 V) | 1.19 | 1.27 | 1.28 | 1.19 |
+| vco: forward Vbc of the pair (0.56 V) | 0.16 | **0.71** | **0.59** | 0.15 |
+| vco: peak oxide voltage in the bank (1.6 V) | 1.30 | 1.49 | 1.46 | 1.42 |
+| dbl_lock: band, worst margin (0.8) | 4, 0.45 | 10, 0.25 | 10, 0.40 | 3, 0.20 |
+| dbl_lock: lowest output swing, mVppd | 454 | 651 | 496 | 579 |
+| bias_refbuf: start-up ratio (0.9 to 1.1), vdd at half current (0.9 V) | 1.000, 0.77 V | 1.000, 0.70 V | 1.000, 0.79 V | 1.000, 0.69 V |
+| bias_refbuf: logic_ck with bias en low (78.0 to 78.25 MHz) | 78.15 | 78.15 | 78.14 | 78.15 |
+| div2: ratio at 5.45 GHz (1.999 to 2.001), least tail Vds | 2.0001, 0.24 V | 2.0001, 0.28 V | 2.0001, 0.24 V | 2.0001, 0.34 V |
+| div16 with cml2cmos: ratio at 2.5 and 3.0 GHz | 16, 16 | 16, 16 | 16, 16 | 16, 16 |
+| pfd_cp: pump at trim 5 up and down, reset pulse | 184 and 182 uA, 392 ps | 261 and 263 uA, 264 ps | 236 and 234 uA, 407 ps | 233 and 233 uA, 215 ps |
+| pfd_cp: idle leakage into vctrl | 0.001 nA | 1.5 nA | 1.3 nA | 0.02 nA |
+
+Figures in bold miss their row. No mend has been tried for them yet, and they are listed in
+`signoff/pending`. The Kvco linearity misses come from the varactor groups' weights, which were
+fitted at the three sign-off corners only. The forward Vbc misses appear at the two crossings
+with bcs passives at 125 C, where the rhigh under the tail mirror is at its lowest and the tail
+current at its highest. That cause is inferred and not yet checked by a run. The TSPC counter's leakage case (ff, 125 C, 1.14 V) is ff_hot_low, where div16 counts
+correctly at 2.5 and 3.0 GHz. The bias_refbuf bench failed its operating point at ss_cold until
+its npn13G2 diode loads were replaced by NMOS diodes (see the design failures log). The dbl_lock
+bench failed at ss_cold until a ramp that starts at its lock edge was counted as not locked, so
+that a code nearer the band is tried. The first dbl_lock runs at the other three crossings ran
+out of time beside other simulations, and `benches/crossings.toml` now triples every time-out.
 
 ## Running it
 
@@ -160,7 +303,10 @@ make test
 
 One bench at one corner runs with `make bench-NAME CORNER=tt` (or `slow`, `fast`), for example
 `make bench-blocks CORNER=slow`. The logic bench runs on its own with
-`python3 scripts/logic_bench.py FOLDER`.
+`python3 scripts/logic_bench.py FOLDER`. `make crossings` runs each block's shortest bench at
+the four crossings into `build/crossings/` (about 6,000 CPU-seconds), and `make tail-margin
+CORNER=slow` reruns the doubler bench with 15 fF more on the tail route into
+`build/tail-margin/`.
 
 ## The blocks bench
 
@@ -173,7 +319,7 @@ transistors and runs the model:
 2. **Band table.** The oscillator with its loads (bias, vco_core, vco_bank, vco_buf, div2,
    cml2cmos, doubler, dbl_bank and outdrv) at every band and force level, each a 1.2 ns
    transient from its own operating point. A stepped transient is too short, because the
-   varactor gates settle through about 20 kΩ.
+   varactor gates settle through about 118 kΩ.
 3. **Filter and load.** R, C1 and C2 from an AC fit of lpf, and the banks' and idle pump's load
    on vctrl at the band the loop will use.
 4. **Reset pulse.** refbuf, pfd and cp with the reference and a feedback clock in phase give
@@ -181,6 +327,12 @@ transistors and runs the model:
 5. **Model.** The parameter file, a cold start with the logic from reset, and the jitter
    transfer. A closed-form loop transfer is printed beside the model's figures, and a test
    compares the two.
+6. **Reference spur.** The pump side in lock at trim 5 with the real filter and both banks
+   (`scripts/spur.py`).
+7. **Jitter budget.** The VCO's sensitivity and noise, the other sources, and their sum through
+   the loop (`scripts/jitter.py`).
+
+The loop bench repeats steps 1 to 4 only.
 
 ## The loop bench
 
@@ -235,20 +387,27 @@ relock, the registers' reset values and read-back, and manual band and trim.
 ## Benches and CPU time
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
-bench-BENCH CORNER=CORNER`). The times are seconds of one thread from the same CI run. blocks, loop and logic print their
-own CPU time. For vco, bias_refbuf and div2 the time is the duration of their single-thread
-ngspice run, which is close to its CPU time. `.ci/run` counted 5,649 CPU-seconds for the tests
-and the whole sign-off, faults included, against 12,000, in 1,485 s on 8 cores. The loop bench
-stays within its 27 minutes of CPU at every corner.
+bench-BENCH CORNER=CORNER`). The times are seconds of one thread. For blocks, loop, logic,
+dbl_lock and doubler they are the figures that each bench printed in the CI run of 9c7f163. For
+the deck benches (vco, bank, bias_refbuf, div2) they are the durations of single-thread hand runs
+of the same files with `signoff sim`, which are close to their CPU time. `.ci/run` counted
+10,688 CPU-seconds for the tests and the whole sign-off, three faults included, against 12,000,
+in 2,347 s on 8 cores.
 
 | Bench | What it shows | tt | slow | fast |
 |---|---|---|---|---|
-| blocks | pump, band table, filter, load, reset pulse, then the model's cold start and jitter transfer | 217 | 228 | 236 |
-| loop | the blocks part, refbuf preset, two free runs, settling run, whole-deck run and the model | 940 | 925 | 1104 |
-| logic | model build and 26 cases, reset test (no corners) | 136 | | |
-| vco | every band at 0.3 V, mid and vdd - 0.3 V, Kvco, linearity, peak Vce (review rows) | about 222 | about 224 | about 260 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle with a disturbance (review rows) | about 65 | about 68 | about 68 |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow (review rows) | about 8 | about 20 | about 8 |
+| blocks | pump, band table, filter, load, reset pulse, the model's cold start and jitter transfer, spur, jitter budget | 442 | 436 | 492 |
+| loop | the blocks part, refbuf preset, two free runs, settling run, whole-deck run and the model | 925 | 959 | 1142 |
+| logic | model build and 26 cases, reset test (no corners) | 135 | | |
+| doubler | five mismatch samples, band pick and 10 ns each | 265 | 313 | 311 |
+| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | 349 | 384 | 360 |
+| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 590 | about 600 | about 780 |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 19 | about 22 | about 18 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 103 | about 122 | about 117 |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 10 | about 20 | about 10 |
+
+By the benches' figures above, the three faults take about 1,600 CPU-seconds of the total,
+most of it the filter fault's three reruns of the blocks bench.
 
 ## Layout of the repository
 
@@ -257,8 +416,8 @@ stays within its 27 minutes of CPU at every corner.
 | `blocks/` | one subcircuit a block, and the top level `pll_top.spice` |
 | `rtl/` | the control logic `pll_ctrl`, one module a file |
 | `model/` | the real-number model of the loop |
-| `benches/` | block benches (plain ngspice decks), and the behavioural stand-ins with the design deck that closed the loop first |
-| `scripts/` | the blocks, loop and logic benches, their measurements, the model wrapper and the lock plot |
+| `benches/` | block benches (plain ngspice decks), the crossings configuration, and the behavioural stand-ins with the design deck that closed the loop first |
+| `scripts/` | the blocks, loop, logic, dbl_lock and doubler benches, the band pick, spur and jitter budget, their measurements, the model wrapper and the lock plot |
 | `tests/` | tests of the measurement code and the model, the reset test, and planted faults; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, failure log and plots |
