@@ -87,7 +87,9 @@ cold start.
 
 The figures in the two tables below come from one CI run: `.ci/run` on commit 9c7f163 in a clean clone with an
 empty HOME, which ran the tests and `signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN
-(exit 0, 10,688 CPU-seconds, 2,347 s on 8 cores). The last column names the bench, the run inside
+(exit 0, 10,688 CPU-seconds, 2,347 s on 8 cores). A second CI run on f9bc7fd, which changed
+the dbl_lock bench's handling of a ramp that starts at its lock edge and the documents, gave
+the same values for every row (10,688 CPU-seconds, 2,249 s). The last column names the bench, the run inside
 it, and whether the figure comes from the model or from the schematic (transistors with
 estimated wire loads). Nothing is extracted from layout yet. Noise figures are estimates from
 simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its
