@@ -9,13 +9,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
 from blocks import KICK, MAX_STEP, bias_block, control, supplies, wire_load  # noqa: E402
+from blocks import tank_frequency as blocks_tank_frequency  # noqa: E402
 from spicerun import (BenchError, Corner, check_record, code_sources, preamble,  # noqa: E402
                       run_ngspice, write_spiceinit)
 
 TARGET = 5.0e9
 BANDS = 16
 RUN_NS = 1.2
-COUNT_FROM_NS = 0.5
 CPU_LIMIT = 120
 PAD = "100f"
 
@@ -77,26 +77,17 @@ def free_deck(corner, band, vctrl, stop_ns=RUN_NS):
 
 # Frequency of a record
 
-def tank_frequency(path, stop, start=COUNT_FROM_NS * 1e-9):
-    """Mean tank frequency after start, from the rising and the falling zero crossings,
-    each kind timed from its own first crossing so the duty cycle drops out."""
+def tank_frequency(path, stop):
+    """Mean tank frequency of a free run, counted as the blocks bench's band sweep counts it."""
     try:
         record = loopmeas.read_wrdata(path, TANK)
     except loopmeas.MeasureError as error:
         raise BenchError(f"band pick: {error}") from None
     check_record(record, stop, Path(path).name)
-    tank = record["v(tank_p)"] - record["v(tank_n)"]
-    periods, span = 0, 0.0
-    for sign in (1, -1):
-        edges = loopmeas.rising_edges(record["time"], sign * tank, 0.0)
-        edges = edges[edges >= start]
-        if edges.size >= 2:
-            periods += edges.size - 1
-            span += edges[-1] - edges[0]
-    if periods < 3:
-        raise BenchError(f"band pick: {Path(path).name} has {periods} whole tank periods "
-                         f"after {start * 1e9:g} ns, the oscillator did not start")
-    return periods / span
+    try:
+        return blocks_tank_frequency(record, Path(path).name)
+    except BenchError as error:
+        raise BenchError(f"band pick: {error}") from None
 
 
 # Search
