@@ -135,6 +135,10 @@ schematic at the corner named.
   (a synthetic test read -308 MHz against 250 MHz), because the phase lags the ramp. Fix: the edge
   is the lock range that an injection-locked phase model needs to slip at the same moment. A 24 ns
   ramp gave 213.5 MHz against 205.8 MHz from the 10 ns ramp (tt, mid, upper side).
+- The dbl_lock bench stopped at the ss, 1.14 V, 1.425 V, -40 C crossing with "the ramp ends at
+  -211.7 MHz, no further out than its start at -214.3 MHz". Cause: with the code three steps off
+  the band, the ramp began at the doubler's lock edge, so it slipped at once. Fix: such a ramp
+  counts as not locked, and the next code nearer the band is tried (margin 0.45 there).
 - The tail was to be re-centred at 2f0 with the floorplan's 18 fF. At tt on band 8 the tail's 2f0
   amplitude rises steadily with the tail coil (87, 102, 108 and 110 mV at 2, 3, 4 and 5 nH), with
   no resonance peak over the band range, and 15 fF more moves it by -4 to +6%. The emitters follow
