@@ -89,7 +89,8 @@ The figures in the two tables below come from one CI run: `.ci/run` on commit 9c
 empty HOME, which ran the tests and `signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN
 (exit 0, 10,688 CPU-seconds, 2,347 s on 8 cores). A second CI run on f9bc7fd, which changed
 the dbl_lock bench's handling of a ramp that starts at its lock edge and the documents, gave
-the same values for every row (10,688 CPU-seconds, 2,249 s). The last column names the bench, the run inside
+the same values for every row (10,688 CPU-seconds, 2,249 s), and so did a third on 24ff7a2,
+the last code commit (10,375 CPU-seconds, 2,174 s, the total that CI last counted). The last column names the bench, the run inside
 it, and whether the figure comes from the model or from the schematic (transistors with
 estimated wire loads). Nothing is extracted from layout yet. Noise figures are estimates from
 simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its
