@@ -38,6 +38,7 @@ def adler(detune_start, rate, lock_range, ramp_from=3 * NS, stop=15 * NS, settle
     (-100 * MHZ, -25 * MHZ / NS, 250 * MHZ, -250 * MHZ),
     (60 * MHZ, 25 * MHZ / NS, 180 * MHZ, 180 * MHZ),
     (-20 * MHZ, -15 * MHZ / NS, 90 * MHZ, -90 * MHZ),
+    (150 * MHZ, 25 * MHZ / NS, 250 * MHZ, 250 * MHZ),
 ])
 def test_lock_edge_finds_the_edge_of_a_first_order_lock(start, rate, lock_range, expected):
     print(f"ramp from {start / MHZ:+.0f} MHz at {rate / MHZ * NS:+.0f} MHz/ns, "
@@ -45,7 +46,7 @@ def test_lock_edge_finds_the_edge_of_a_first_order_lock(start, rate, lock_range,
     grid, slip, detune = adler(start, rate, lock_range)
     edge, reached = dbl_lock.lock_edge(grid, slip, detune, 50)
     assert reached
-    assert edge == pytest.approx(expected, abs=5 * MHZ)
+    assert edge == pytest.approx(expected, abs=1 * MHZ)
 
 
 def test_lock_edge_gives_a_lower_bound_for_a_ramp_that_stays_locked():
@@ -175,7 +176,7 @@ def test_tail_extra_from_the_environment(monkeypatch):
     monkeypatch.delenv(dbl_lock.TAIL_EXTRA_ENV, raising=False)
     assert dbl_lock.tail_extra_from_env() == 0.0
     monkeypatch.setenv(dbl_lock.TAIL_EXTRA_ENV, "15f")
-    assert dbl_lock.tail_extra_from_env() == pytest.approx(15e-15)
+    assert dbl_lock.tail_extra_from_env() == pytest.approx(15e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["15", "fifteen", "-15f", "2p"])

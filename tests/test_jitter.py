@@ -52,10 +52,10 @@ def test_isf_of_a_known_sinusoidal_response():
     phases = jitter.kick_phases(jitter.crossings(time, reference, 1), kicks, PERIOD)
     assert np.allclose(np.sort(phases), 2 * np.pi * np.arange(24) / 24, atol=1e-3)
     fit = jitter.isf_fit(phases, shifts / charge)
-    assert fit[0] == pytest.approx(1e12, rel=0.01)
-    assert fit[2] == pytest.approx(-3e12, rel=0.01)
+    assert fit[0] == pytest.approx(1e12, rel=0.01, abs=0)
+    assert fit[2] == pytest.approx(-3e12, rel=0.01, abs=0)
     assert abs(fit[1]) < 0.01e12
-    assert jitter.isf_rms(fit) == pytest.approx(math.sqrt(1e24 + 4.5e24), rel=0.01)
+    assert jitter.isf_rms(fit) == pytest.approx(math.sqrt(1e24 + 4.5e24), rel=0.01, abs=0)
 
 
 def kicked_run(sensitivity, charge, square, kicks, step=0.25e-12):
@@ -84,7 +84,7 @@ def test_opposite_kicks_cancel_the_square_term():
     second = jitter.kick_phases(jitter.crossings(time, minus, 1), kicks, PERIOD)
     phases = np.angle(np.exp(1j * first) + np.exp(1j * second)) % (2 * np.pi)
     fit = jitter.isf_fit(phases, shifts / (2 * charge))
-    assert fit[1] == pytest.approx(3e12, rel=0.01)
+    assert fit[1] == pytest.approx(3e12, rel=0.01, abs=0)
     assert abs(fit[0]) < 0.01e12
     single = jitter.isf_fit(first, jitter.kick_shifts(jitter.crossings(time, np.sin(2 * np.pi * F_OSC * time)),
                                                       jitter.crossings(time, plus), kicks, PERIOD) / charge)
@@ -126,7 +126,8 @@ def test_oscillator_psd_matches_hajimiri_for_a_sine_isf():
     phases = 2 * np.pi * np.arange(12) / 12
     sensitivity = np.cos(phases) / q_max
     psd = jitter.oscillator_psd([1e6], sensitivity, np.full(12, 1e-22))["white"]
-    assert psd[0] / 2 == pytest.approx(jitter.hajimiri_l(1e6, 1 / math.sqrt(2), 1e-22, q_max), rel=1e-6)
+    expected = jitter.hajimiri_l(1e6, 1 / math.sqrt(2), 1e-22, q_max)
+    assert psd[0] / 2 == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_tail_noise_enters_through_the_signed_mean():
@@ -162,15 +163,15 @@ def test_oscillator_noise_fails_on_bad_shapes():
 def test_integral_of_flat_l():
     freq = np.logspace(3, 9, 200)
     result = jitter.integrate_jitter(freq, np.full(200, 1e-12))
-    assert result == pytest.approx(math.sqrt(2e-12 * (78e6 - 10e3)) / (2 * math.pi * 1e10), rel=1e-3)
-    assert result == pytest.approx(198.77e-15, rel=1e-3)
+    assert result == pytest.approx(math.sqrt(2e-12 * (78e6 - 10e3)) / (2 * math.pi * 1e10), rel=1e-3, abs=0)
+    assert result == pytest.approx(198.77e-15, rel=1e-3, abs=0)
 
 
 def test_integral_of_falling_l():
     freq = np.logspace(3, 9, 200)
     level = 1e-8 * (1e4 / freq) ** 2
     expected = math.sqrt(2 * 1e-8 * 1e8 * (1 / 1e4 - 1 / 78e6)) / (2 * math.pi * 1e10)
-    assert jitter.integrate_jitter(freq, level) == pytest.approx(expected, rel=2e-3)
+    assert jitter.integrate_jitter(freq, level) == pytest.approx(expected, rel=2e-3, abs=0)
 
 
 def test_integration_fails_on_bad_curves():
@@ -181,6 +182,16 @@ def test_integration_fails_on_bad_curves():
         jitter.integrate_jitter(np.logspace(5, 9, 5), np.full(5, 1e-12))
     with pytest.raises(BenchError, match="one length"):
         jitter.integrate_jitter(freq, np.full(4, 1e-12))
+
+
+def test_time_psd_to_single_sideband():
+    report("1e-30 s^2/Hz at 10 GHz: (2 pi 1e10)^2 x 1e-30 / 2 = 1.9739e-9 /Hz, -87.05 dBc/Hz")
+    assert jitter.to_l(1e-30, 1e10) == pytest.approx(1.9739e-9, rel=1e-4, abs=0)
+    # rms of a flat one-sided time PSD S over a band B is sqrt(S B)
+    freq = np.logspace(3, 9, 200)
+    level = jitter.to_l(np.full(200, 1e-30), 1e10)
+    assert jitter.integrate_jitter(freq, level) == pytest.approx(
+        math.sqrt(1e-30 * (78e6 - 10e3)), rel=1e-3, abs=0)
 
 
 def test_doubling_adds_six_db():
@@ -197,11 +208,11 @@ def test_stage_noise_over_slope():
     psd, sigmas = jitter.stage_psd(freq, spectra, gains, [2e9, 8e9], [1.0, 1.0], 156.25e6,
                                    np.array([1e5]))
     span = 1e10 - 1e3
-    assert sigmas[0] == pytest.approx(math.sqrt(1e-16 / 4e18 * span), rel=1e-3)
-    assert sigmas[1] == pytest.approx(math.sqrt(1e-16 / 64e18 * span), rel=1e-3)
+    assert sigmas[0] == pytest.approx(math.sqrt(1e-16 / 4e18 * span), rel=1e-3, abs=0)
+    assert sigmas[1] == pytest.approx(math.sqrt(1e-16 / 64e18 * span), rel=1e-3, abs=0)
     per_hz = 1e-16 / 4e18 + 1e-16 / 64e18
     folded = 2 * per_hz * (1e10 - 156.25e6 / 2) / 156.25e6
-    assert psd[0] == pytest.approx(per_hz + folded, rel=0.01)
+    assert psd[0] == pytest.approx(per_hz + folded, rel=0.01, abs=0)
 
 
 def test_gain_below_the_crossing_frequency_is_limited():
@@ -212,7 +223,7 @@ def test_gain_below_the_crossing_frequency_is_limited():
     _, sigmas = jitter.stage_psd(freq, [density], [gain], [2 * np.pi * 1e9], [1.0], 156.25e6, freq)
     at_crossing = 1e-20 * (100 / math.sqrt(1 + 1e6)) ** 2
     expected = at_crossing * (1e9 - 1e3) + 1e-20 * 1e4 * 1e12 * (1 / 1e9 - 1 / 1e10)
-    assert sigmas[0] == pytest.approx(math.sqrt(expected) / (2 * np.pi * 1e9), rel=0.02)
+    assert sigmas[0] == pytest.approx(math.sqrt(expected) / (2 * np.pi * 1e9), rel=0.02, abs=0)
 
 
 def test_stages_fail_on_mismatched_records():
@@ -224,7 +235,7 @@ def test_stages_fail_on_mismatched_records():
 
 
 def test_sampled_psd():
-    assert jitter.sampled_psd(1e-12, 156.25e6) == pytest.approx(1.28e-32)
+    assert jitter.sampled_psd(1e-12, 156.25e6) == pytest.approx(1.28e-32, rel=1e-9, abs=0)
 
 
 def test_pump_white_noise_scales_with_duty():
@@ -232,9 +243,9 @@ def test_pump_white_noise_scales_with_duty():
     freq = np.logspace(3, math.log10(2e10), 200)
     duty, icp, f_ref = 0.0573, 200e-6, 156.25e6
     psd = jitter.pump_psd([1e5], freq, np.full(200, 1e-22), duty, icp, f_ref)
-    assert psd[0] == pytest.approx(duty * 1e-22 / (icp * f_ref) ** 2, rel=0.03)
+    assert psd[0] == pytest.approx(duty * 1e-22 / (icp * f_ref) ** 2, rel=0.03, abs=0)
     assert jitter.pump_psd([1e5], freq, np.full(200, 1e-22), 2 * duty, icp, f_ref)[0] \
-        == pytest.approx(2 * psd[0], rel=0.05)
+        == pytest.approx(2 * psd[0], rel=0.05, abs=0)
 
 
 def test_pump_slow_noise_scales_with_duty_squared():
@@ -242,7 +253,7 @@ def test_pump_slow_noise_scales_with_duty_squared():
     duty, icp, f_ref = 0.0573, 200e-6, 156.25e6
     slow = np.where(freq < 1e6, 1e-18, 1e-30)
     psd = jitter.pump_psd([1e4], freq, slow, duty, icp, f_ref)
-    assert psd[0] == pytest.approx(duty ** 2 * 1e-18 / (icp * f_ref) ** 2, rel=0.01)
+    assert psd[0] == pytest.approx(duty ** 2 * 1e-18 / (icp * f_ref) ** 2, rel=0.01, abs=0)
     with pytest.raises(BenchError, match="duty"):
         jitter.pump_psd([1e4], freq, slow, 1.5, icp, f_ref)
 
@@ -256,28 +267,40 @@ def test_low_pass_meets_the_closed_form_bandwidth():
     bandwidth, _ = blocks.closed_loop(LOOP["icp"], LOOP["kvco"], LOOP["r"], LOOP["c1"], LOOP["c2"])
     report(f"closed form {bandwidth / 1e6:.3f} MHz")
     gain = jitter.open_loop([bandwidth], **LOOP)
-    assert abs(jitter.low_pass(gain)[0]) == pytest.approx(10 ** (-3 / 20), rel=1e-3)
+    assert abs(jitter.low_pass(gain)[0]) == pytest.approx(10 ** (-3 / 20), rel=1e-3, abs=0)
     assert abs(jitter.low_pass(jitter.open_loop([1e4], **LOOP))[0]) == pytest.approx(1.0, abs=1e-3)
 
 
 def test_high_pass_rises_forty_db_a_decade():
     gain = jitter.open_loop([1e4, 2e4, 1e10], **LOOP)
     shaped = np.abs(jitter.high_pass(gain))
-    assert shaped[1] / shaped[0] == pytest.approx(4.0, rel=0.02)
+    assert shaped[1] / shaped[0] == pytest.approx(4.0, rel=0.02, abs=0)
     assert shaped[2] == pytest.approx(1.0, abs=1e-3)
     assert np.allclose(jitter.low_pass(gain) + jitter.high_pass(gain), 1.0)
 
 
 def test_resistor_noise_is_band_pass():
+    report("zero resistor to time error at 10 kHz, inside the loop, and at 1 GHz, outside it")
+    r, c1, c2, f_vco = LOOP["r"], LOOP["c1"], LOOP["c2"], 5e9
     freq = np.array([1e4, 2e4, 1e9])
     gain = jitter.open_loop(freq, **LOOP)
-    shaped = np.abs(jitter.resistor_to_time(freq, gain, LOOP["kvco"], LOOP["r"], LOOP["c1"],
-                                            LOOP["c2"], 5e9))
-    assert shaped[1] / shaped[0] == pytest.approx(2.0, rel=0.02)
-    pole = 1 / (2 * math.pi * LOOP["r"] * LOOP["c2"] * LOOP["c1"] / (LOOP["c1"] + LOOP["c2"]))
-    c_ratio = LOOP["c1"] / (LOOP["c1"] + LOOP["c2"])
-    expected = LOOP["kvco"] * c_ratio / (1e9 * math.hypot(1, 1e9 / pole)) / 5e9
-    assert shaped[2] == pytest.approx(expected, rel=0.01)
+    shaped = np.abs(jitter.resistor_to_time(freq, gain, LOOP["kvco"], r, c1, c2, f_vco))
+    assert shaped[1] / shaped[0] == pytest.approx(2.0, rel=0.02, abs=0)
+
+    # Outside the loop the pump is open, so the noise drives R, C1 and C2 in series,
+    # vctrl = vn C1 / (C1 + C2 + s R C1 C2), and the VCO integrates it to a phase
+    # 2 pi Kvco vctrl / s, a time error of that phase over 2 pi f_vco.
+    pole = (c1 + c2) / (2 * math.pi * r * c1 * c2)
+    to_vctrl = c1 / (c1 + c2) / math.hypot(1, 1e9 / pole)
+    outside = LOOP["kvco"] * to_vctrl / 1e9 / (2 * math.pi * f_vco)
+    assert shaped[2] == pytest.approx(outside, rel=1e-3, abs=0)
+
+    # Inside the loop vctrl is held, so the pump carries the current that the noise drives
+    # through R and C1, s C1 vn / (1 + s R C1), at Icp f_ref for each second of edge error.
+    zero = 1 / (2 * math.pi * r * c1)
+    current = 2 * math.pi * 1e4 * c1 / math.hypot(1, 1e4 / zero)
+    inside = current / (LOOP["icp"] * f_vco / LOOP["n_div"])
+    assert shaped[0] == pytest.approx(inside, rel=1e-3, abs=0)
 
 
 def test_injection_follows_inside_the_lock_range():
@@ -298,7 +321,7 @@ def test_dominant_in_both_orders():
 def test_slew_takes_the_crossing_slope():
     time = np.linspace(0, 1e-9, 2001)
     value = 0.3 * np.sin(2 * np.pi * 5e9 * time)
-    assert jitter.slew_at(time, value, 0.0) == pytest.approx(2 * math.pi * 5e9 * 0.3, rel=1e-3)
+    assert jitter.slew_at(time, value, 0.0) == pytest.approx(2 * math.pi * 5e9 * 0.3, rel=1e-3, abs=0)
     with pytest.raises(BenchError, match="never crosses"):
         jitter.slew_at(time, value, 1.0)
 
@@ -314,8 +337,8 @@ def test_read_spectrum_squares_the_density(tmp_path):
     path = write(tmp_path / "good.txt", "frequency noise1.onoise_spectrum\n1e3 2e-9\n1e4 1e-9\n1e5 5e-10\n")
     freq, density = jitter.read_spectrum(path)
     assert np.allclose(freq, [1e3, 1e4, 1e5])
-    assert np.allclose(density, [4e-18, 1e-18, 2.5e-19])
-    assert jitter.density_at(freq, density, 1e4) == pytest.approx(1e-18)
+    assert np.allclose(density, [4e-18, 1e-18, 2.5e-19], rtol=1e-9, atol=0)
+    assert jitter.density_at(freq, density, 1e4) == pytest.approx(1e-18, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -358,8 +381,8 @@ def test_curves_round_trip_and_plot(tmp_path):
     jitter.write_curves(tmp_path / "phase_noise.txt", freq, curves, total)
     back = jitter.read_curves(tmp_path / "phase_noise.txt")
     assert np.allclose(back["freq"], freq)
-    assert np.allclose(back["curves"]["vco"], curves["vco"])
-    assert np.allclose(back["total"], total)
+    assert np.allclose(back["curves"]["vco"], curves["vco"], rtol=1e-6, atol=0)
+    assert np.allclose(back["total"], total, rtol=1e-6, atol=0)
     jitter.plot_noise(back, tmp_path / "noise.png", "test")
     assert 0 < (tmp_path / "noise.png").stat().st_size < 100_000
 
