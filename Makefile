@@ -7,7 +7,7 @@ LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
 CROSSING_BENCHES = bank vco div2 div16 pfd_cp bias_refbuf dbl_lock
 
-.PHONY: lock test unit signoff pending bench-% tail-margin crossings
+.PHONY: lock test unit signoff pending bench-% estimates tail-margin crossings
 
 # typical lock on transistors, with its figures and plot
 lock:
@@ -29,6 +29,10 @@ pending:
 # one block bench at one corner, e.g. make bench-vco CORNER=slow
 bench-%:
 	$(SIGNOFF) sim signoff/pll.toml $* --corner $(CORNER)
+
+# jitter budget and reference spur at tt and fast, where no row reads them
+estimates:
+	BLOCKS_ESTIMATES=all $(SIGNOFF) sim signoff/pll.toml blocks --corner tt,fast --out build/estimates
 
 # doubler margins with 15 fF more on the tail route, e.g. make tail-margin CORNER=slow
 tail-margin:

@@ -47,11 +47,11 @@ xmp4_4 q4 y4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2
 xmn4_4 q4 y4 c4 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xmn5_4 c4 q3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* output buffer, sized for two flip-flop clock pins and the route to the PFD
-xmpo1 ob q4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xmno1 ob q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xmpo2 fb_ck ob vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.9p as=0.9p pd=6.6u ps=6.6u
-xmno2 fb_ck ob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u
+* output buffer, the same two kit inverters that drive ref_ck in refbuf
+* The loop settles where the two PFD clocks give equal charge, and that point moves by about
+* 0.37 ps for each ps of difference in their rise times, so fb_ck copies ref_ck's driver and load.
+xob ob q4 vdd vss sg13g2_inv_1
+xout fb_ck ob vdd vss sg13g2_inv_4
 
 * wire loads
 cw_x1 x1 vss 1f

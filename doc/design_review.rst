@@ -321,3 +321,170 @@ plan was then read by a reviewer who had only the specification and the plan.
      - model_agreement row at every corner, ``loopmeas.model_error_pct`` with
        ``test_model_error_catches_a_loop_gain_error`` (1.3 and 1/1.3 times the gain fail).
        model_error_deck_pct is printed beside it.
+
+Review of calibration and corners
+---------------------------------
+
+The logic, the model, the noise, spur and feedthrough benches and the crossings were read again
+once they had landed, with a clean-clone CI run, the blocks bench rerun at slow, logic and model
+cases outside the project's bench, a probe cell of every device kind the bank uses, and a
+mutation run of the measurement code. The rows below marked as not built wait for the range
+bench, the drawn bank or the doubler's measured tracking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - When vctrl reached a rail the model set C1 to the rail as well, which creates charge. At
+       slow one missing fb_ck edge while locked then gave about 37 pC, the next window counted
+       519 against 512, lock dropped and calibration restarted.
+     - serious
+     - Only vctrl is clamped. C1 keeps its charge and moves toward the rail through R.
+     - Logic bench cases drop_one_edge and drop_two_edges (lock kept) and drop_four_edges
+       (lock lost with lost, irq and the restart), on the slow parameter set.
+   * - K2
+     - The model settled near +1 ps where the settling run levelled off at -5 to -6 ps, so
+       model_agreement read 23.4% at tt and 21.0% at fast.
+     - serious
+     - The static phase offset is measured at each corner with the real edges at zero net pump
+       charge, and the model takes it as the parameter t_static.
+     - model_agreement row at every corner; ``test_pllmodel.py`` holds the model's settled
+       error to t_static of either sign.
+   * - K3
+     - out_ratio read 64.030, 64.038 and 64.038 against 64.04, because the deck corrected 30 to
+       39 ps in its ten cycles.
+     - serious
+     - The whole-deck run starts at the measured static offset with a 10 ps step.
+     - lock_ratio and lock_correction rows at every corner.
+   * - K4
+     - The extracted bank and the range sweep do not fit under 12,000 CPU-seconds as the
+       benches stood.
+     - serious
+     - The range bench takes over the vco and dbl_lock sweeps; jitter and spur run at slow only.
+     - Jitter and spur now run at slow only (``make estimates`` runs tt and fast). The range
+       bench is not built yet.
+   * - K5
+     - Magic's resistor generators write no EXTBlock, so LVS finds no resistors while
+       extraction still passes, and generated multi-finger devices fail DRC.
+     - serious
+     - Missing layers added to the GDS, and the drawing rules the probe cell found.
+     - Not built yet (drawn bank).
+   * - K6
+     - Writing manual_band while the search runs overrides the band while the search goes on
+       counting, and the loop ends in band_fail.
+     - moderate
+     - manual_band and manual_trim are latched when calibration starts, so a write during
+       calibration or in lock takes effect at the next start.
+     - Logic bench cases manual_band_in_search and manual_trim_in_trim, each with the restart
+       that takes the written bit.
+   * - K7
+     - The watchdog dropped lock 20 fb_ck cycles after the reference stopped, and the bench
+       accepted up to 24.
+     - low
+     - The watchdog counts 11 fb_ck cycles, so with its synchroniser and flags lock falls 15
+       fb_ck cycles after the reference stops.
+     - Logic bench case reference_stop, which needs 12 to 16 cycles.
+   * - K8
+     - pn_delta_db is 20·log10(2) by construction, since the doubler's tracking pole is fixed.
+     - moderate
+     - The doubler's tracking from its crossing shift after each VCO kick.
+     - Not built yet (the doubler's measured tracking).
+   * - K9
+     - A doubler beating just outside its lock range passes a frequency check over 2.5 ns.
+     - low
+     - The crossing phase against twice the VCO's stays within ±0.02 cycle in sub-windows
+       over at least 20 ns.
+     - Not built yet (range bench).
+   * - K10
+     - The static offset followed div16's 102 to 144 ps edge, about 0.37 ps for each ps of rise
+       time, so the whole deck locked at about -25 ps (tt) and -37.5 ps (slow). The settling
+       run's fitted 57 ps edge and missing pump wire loads sent it toward -10 ps, and its
+       lock_error was read on the slow tail of the filter's zero.
+     - serious
+     - div16's output stage is the same two kit inverters that drive ref_ck. The blocks bench
+       finds the offset at zero net pump charge with refbuf, cml2cmos, div16, pfd, cp at trim
+       5, the filter and both banks. The settling run drives div16's own output stage from its
+       fitted divider, carries the pump's wire loads and steps 12 ps from the offset. The spur
+       is taken from the same zero-charge run.
+     - Rows review_static_offset (settling run within 2 ps of the offset) and
+       review_settling_tail (slow mode under 1 ps in the last ten cycles); ``test_detector.py``
+       and ``test_loop.py`` for the search, the edge fit and the driver.
+   * - K11
+     - correction was judged against 0 ps, so a correct correction from a non-zero equilibrium
+       read 0.
+     - serious
+     - The step and its correction are judged against the measured equilibrium.
+     - ``test_correction_from_a_non_zero_equilibrium``; lock_correction rows.
+   * - K12
+     - The whole-deck preset was about 4 mV low, because the free runs counted while the tank
+       still settled, so the ten cycles were a frequency transient.
+     - moderate
+     - Each free run's frequency is the one it settles to, from an exponential fit of its
+       settling. A third free run at the preset prints the deck's frequency error there.
+     - ``test_settled_frequency_*``; preset_freq_error_mhz printed by the loop bench.
+   * - K13
+     - The jitter tests used pytest.approx with rel only, so every value in seconds passed
+       within 1 ps, and one expected value was 2π off.
+     - serious
+     - abs=0 wherever rel is given, the expected value rederived, and a known-answer test of
+       to_l.
+     - ``test_jitter.py``, among them ``test_resistor_noise_is_band_pass`` and
+       ``test_time_psd_to_single_sideband``.
+   * - K14
+     - dbl_margin's worst of three points and the choice of the error's side were untested.
+     - serious
+     - A function for both, with tests in both orders.
+     - Not built yet (range bench).
+   * - K15
+     - first_order_slip's initial phase and the spur tone's drift term were tested too loosely.
+     - moderate
+     - A large start held to ±1 MHz, and a drift of 400 µV a cycle.
+     - ``test_lock_edge_finds_the_edge_of_a_first_order_lock`` and
+       ``test_tone_under_a_steep_drift``.
+   * - K16
+     - The tail network alone is inductive at 2f0; the emitter node peaks through the tank's
+       common mode.
+     - moderate
+     - Describe the tail as measured and choose the coil for the injection it gives.
+     - Not built yet (range bench).
+   * - K17
+     - The recorded coil sweep is backwards on the landed core: the 2f0 swing falls as the
+       coil grows.
+     - moderate
+     - Rerun the sweep, choose the coil and correct the texts.
+     - Not built yet (range bench).
+   * - M1
+     - Split finger by finger, the extracted bank costs 82 to 95% more on the oscillator chain.
+     - serious
+     - Sign off on an extraction with the fingers merged back.
+     - Not built yet (drawn bank).
+   * - M2
+     - The budget rows summed past their target once the deck benches, tests and faults were
+       counted.
+     - serious
+     - A budget table for every bench on the slower machine, with jitter and spur at slow.
+     - .ci/run's printed total against the README's CPU table.
+   * - M3
+     - bank_msb_switch patches the schematic bank, which no bench simulates once the bank has
+       its layout key.
+     - serious
+     - A slip in a block that stays schematic, and the bank's slip as the layout fault.
+     - Not built yet (drawn bank). Today the schematic bank is simulated and the fault is
+       caught by review_bank_q.
+   * - M4
+     - A lock range measured at every range point costs too much, and one band's range
+       flatters another band.
+     - moderate
+     - Measure at the point of least tail amplitude and scale by tail amplitude.
+     - Not built yet (range bench).
+   * - M5
+     - The repairs and the range work were each well over three hours with their runs.
+     - moderate
+     - The repairs keep K1 to K3, K6, K7, K10 to K13 and K15, with jitter and spur at slow.
+     - This work item.

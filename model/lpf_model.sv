@@ -17,6 +17,7 @@ module lpf_model
 
   localparam real HORIZON = 1e-3;
 
+  int   clamps = 0;
   int   preset_seen = 0;
   int   generation = 0;
   bit   hit = 0;
@@ -31,6 +32,7 @@ module lpf_model
     seg.v2 = 0.0;
     seg.i = 0.0;
     seg.forced = 0;
+    seg.clamped = 0;
     seg.v_force = 0.0;
   end
 
@@ -66,10 +68,18 @@ module lpf_model
     join_none
   endtask
 
+  // Hold the clamp while the pump delivers more current than R passes on to C1
+  function automatic bit rail_holds(real level, real v1, real current);
+    real drive = current - (level - v1) / r;
+    return (level > 0.0) ? drive > 0.0 : drive < 0.0;
+  endfunction
+
   // Start a new segment whenever the drive changes. The ladder is taken as stiff, since the
-  // logic allows it at least 32 logic cycles to settle. The pump cannot drive vctrl past its
-  // supply, so a rail holds vctrl and C1's node like the force switch until the pump drives
-  // away from it.
+  // logic allows it at least 32 logic cycles to settle. A rail clamps vctrl alone, because
+  // setting C1 to the rail as well would create charge: C1 keeps its charge and moves toward the
+  // rail through R, and the pump current that R does not take flows into the pump's output
+  // devices. The clamp cannot release within a segment, since the current through R only falls
+  // while C1 approaches the rail.
   always @(ready or i_in or forced or v_ladder or preset_id or rail_reached) begin
     if (ready) begin
       automatic real      t = now();
@@ -79,21 +89,23 @@ module lpf_model
         next.v2 = preset_v2;
         preset_seen = preset_id;
         railed = 0;
+        hit = 0;
       end else begin
         next.v1 = c1_node_at(seg, t);
         next.v2 = vctrl_at(seg, t);
       end
-      if (hit) railed = 1;
-      else if (forced || (rail > 0.0 ? i_in < 0.0 : i_in > 0.0)) railed = 0;
+      if (hit) begin
+        railed = 1;
+        next.v2 = rail;
+      end
+      if (forced || (railed && !rail_holds(rail, next.v1, i_in))) railed = 0;
+      if (railed && !seg.clamped) clamps++;
       hit = 0;
       next.t0 = t;
       next.i = i_in;
-      next.forced = forced || railed;
+      next.forced = forced;
+      next.clamped = railed;
       next.v_force = forced ? v_ladder : rail;
-      if (railed && !forced) begin
-        next.v1 = rail;
-        next.v2 = rail;
-      end
       next.id = seg.id + 1;
       seg = next;
       watch_rails();

@@ -8,6 +8,7 @@ module pfd_model
   input  logic ref_ck,
   input  logic fb_ck,
   input  logic enable,
+  input  logic [3:0] trim,
   output logic up,
   output logic dn
 );
@@ -17,8 +18,35 @@ module pfd_model
     dn = 0;
   end
 
-  always @(posedge ref_ck) if (enable) up = 1;
-  always @(posedge fb_ck) if (enable) dn = 1;
+  // Set each output, the later one by the detector's skew, so that the phase monitor's
+  // undelayed edges settle t_static apart
+  always @(posedge ref_ck) begin
+    automatic real skew = detector_skew(trim);
+    if (enable && skew > 0) begin
+      fork
+        begin
+          #(skew / PS);
+          if (enable) up = 1;
+        end
+      join_none
+    end else if (enable) begin
+      up = 1;
+    end
+  end
+
+  always @(posedge fb_ck) begin
+    automatic real skew = detector_skew(trim);
+    if (enable && skew < 0) begin
+      fork
+        begin
+          #(-skew / PS);
+          if (enable) dn = 1;
+        end
+      join_none
+    end else if (enable) begin
+      dn = 1;
+    end
+  end
 
   // hold reset while disabled
   always @(negedge enable) begin

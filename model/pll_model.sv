@@ -8,6 +8,7 @@ module pll_model;
   localparam real US = 1e-6;
   localparam int  WINDOW = 256;
   localparam int  HISTORY = 64;
+  localparam real ACQUIRED_PS = 5.0;
 
   // Mode and settings
   string mode;
@@ -44,6 +45,8 @@ module pll_model;
   real         preset_v2 = 0.0;
   segment_t    seg;
   trajectory_t traj;
+  logic        fb_divided;
+  logic        fb_pass = 1;
   logic        fb_ck;
   real         f_out;
   logic        dbl_locked;
@@ -89,7 +92,7 @@ module pll_model;
     .jitter, .rise_delay, .fall_delay, .ref_ck, .logic_ck, .t_nominal, .t_shift
   );
 
-  pfd_model u_pfd (.ref_ck, .fb_ck, .enable(pfd_en), .up, .dn);
+  pfd_model u_pfd (.ref_ck, .fb_ck, .enable(pfd_en), .trim, .up, .dn);
 
   cp_model u_cp (.ready, .up, .dn, .trim, .frc, .i_out(i_pump), .forced, .v_ladder);
 
@@ -99,7 +102,10 @@ module pll_model;
 
   vco_model u_vco (.seg, .band, .traj);
 
-  divider_model u_divider (.ready, .traj, .fb_ck);
+  divider_model u_divider (.ready, .traj, .fb_ck(fb_divided));
+
+  // Gate the divider's output for the missing-edge cases, only while it is low
+  assign fb_ck = fb_divided && fb_pass;
 
   doubler_model u_doubler (.traj, .dbl_band, .f_out, .locked(dbl_locked));
 
@@ -143,6 +149,34 @@ module pll_model;
 
   int fb_edges = 0;
   always @(posedge fb_ck) fb_edges++;
+
+  // Errors and vctrl from the last loop closing to the first lock after it
+  real t_close = -1.0;
+  real acquire_t[$];
+  real acquire_error[$];
+  bit  acquire_missing[$];
+  real vctrl_low;
+  real vctrl_high;
+
+  always @(posedge pfd_en) begin
+    t_close = now();
+    acquire_t.delete();
+    acquire_error.delete();
+    acquire_missing.delete();
+    vctrl_low = vctrl_at(seg, now());
+    vctrl_high = vctrl_low;
+  end
+
+  always @(pairs) begin
+    if (pfd_en && t_close >= 0 && t_first_lock < 0) begin
+      automatic real v = vctrl_at(seg, now());
+      acquire_t.push_back(pair_t);
+      acquire_error.push_back(pair_error);
+      acquire_missing.push_back(pair_missing);
+      if (v < vctrl_low) vctrl_low = v;
+      if (v > vctrl_high) vctrl_high = v;
+    end
+  end
 
   // Output lines
 
@@ -248,6 +282,20 @@ module pll_model;
     return (n > 0) ? sum / n : 0.0;
   endfunction
 
+  // Time from the loop closing to the last error, before lock, that lies more than
+  // ACQUIRED_PS from the static error of the hold that follows
+  function automatic real acquisition_time();
+    real settled = history_mean();
+    real t_last = t_close;
+    if (t_close < 0 || t_first_lock < 0) return -1.0;
+    foreach (acquire_t[k]) begin
+      real offset = acquire_error[k] - settled;
+      if (acquire_missing[k] || offset > ACQUIRED_PS * PS || -offset > ACQUIRED_PS * PS)
+        t_last = acquire_t[k];
+    end
+    return t_last - t_close;
+  endfunction
+
   function automatic real history_peak();
     real peak = 0.0;
     int  n = (history_count < HISTORY) ? history_count : HISTORY;
@@ -303,10 +351,22 @@ module pll_model;
   // Modes
 
   task automatic run_coldstart();
-    int waited;
+    int  waited;
+    real acquisition;
     cold_start(waited);
     count_figure("wait_cycles", waited);
     if (lock) logic_cycles(hold_cycles);
+    acquisition = acquisition_time();
+    if (acquisition >= 0) begin
+      figure("acquisition_us", acquisition / US);
+      figure("acquisition_vctrl_low_v", vctrl_low);
+      figure("acquisition_vctrl_high_v", vctrl_high);
+    end else begin
+      none_figure("acquisition_us");
+      none_figure("acquisition_vctrl_low_v");
+      none_figure("acquisition_vctrl_high_v");
+    end
+    count_figure("rail_clamps", u_lpf.clamps);
     report_state();
   endtask
 
@@ -469,6 +529,83 @@ module pll_model;
     report_state();
   endtask
 
+  // Hold fb_ck low through the divider's next rising edges
+  task automatic drop_edges(int edges);
+    @(negedge fb_divided);
+    fb_pass = 0;
+    repeat (edges) @(posedge fb_divided);
+    @(negedge fb_divided);
+    fb_pass = 1;
+  endtask
+
+  // Missing fb_ck edges in lock, seen by the PFD, the logic and the monitor alike
+  task automatic run_drop();
+    int  waited, edges, watch, missing_before, fell = 0, opened = 0, relock = 0;
+    real t_fall;
+    if (!$value$plusargs("edges=%d", edges)) edges = 1;
+    if (!$value$plusargs("watch=%d", watch)) watch = 8192;
+    cold_start(waited);
+    if (lock) logic_cycles(hold_cycles);
+    count_figure("lock_before", lock);
+    count_figure("irq_before", irq);
+
+    // drop the edges, then watch the lock windows and any restart
+    missing_before = missing_count;
+    lock_falls = 0;
+    drop_edges(edges);
+    for (int k = 0; k < watch || (fell && !relock && k < watch + cycle_limit); k++) begin
+      @(posedge logic_ck);
+      if (!lock && !fell) begin
+        fell = 1;
+        t_fall = now();
+      end
+      if (fell && !pfd_en) opened = 1;
+      if (opened && lock) relock = 1;
+    end
+    count_figure("edges_dropped", edges);
+    count_figure("missing_after_drop", missing_count - missing_before);
+    count_figure("lock_fell", fell);
+    count_figure("loop_opened", opened);
+    if (relock) figure("relock_time_us", (now() - t_fall) / US);
+    else none_figure("relock_time_us");
+    report_state();
+  endtask
+
+  // A CTRL write while calibration runs, then a restart that takes the written bits
+  task automatic run_calwrite();
+    int         waited, at_state, delay, band_value, trim_value, ctrl_value;
+    logic [7:0] state;
+    if (!$value$plusargs("at_state=%d", at_state)) at_state = 2;
+    if (!$value$plusargs("delay=%d", delay)) delay = 100;
+    if (!$value$plusargs("band=%d", band_value)) band_value = 8;
+    if (!$value$plusargs("trim=%d", trim_value)) trim_value = 5;
+    if (!$value$plusargs("ctrl=%d", ctrl_value)) ctrl_value = 8'h0D;
+    ref_run = 1;
+    reset_logic();
+    apb_write(6'h02, 8'(band_value));
+    apb_write(6'h04, 8'(trim_value));
+
+    // write CTRL a set time into the chosen state
+    state = 0;
+    for (int k = 0; k < cycle_limit && state != 8'(at_state); k++) apb_read(6'h0C, state);
+    logic_cycles(delay);
+    apb_read(6'h0C, state);
+    count_figure("write_state", state);
+    apb_write(6'h00, 8'(ctrl_value));
+    wait_lock(cycle_limit, waited);
+    count_figure("wait_cycles", waited);
+    if (lock) logic_cycles(hold_cycles);
+    report_state();
+
+    // restart, and read what the second calibration chose
+    apb_write(6'h00, 8'(ctrl_value) | 8'h02);
+    logic_cycles(4);
+    wait_lock(cycle_limit, waited);
+    count_figure("restart_locked", lock);
+    count_figure("restart_band", band);
+    count_figure("restart_trim", trim);
+  endtask
+
   // Step response with the logic bypassed
   task automatic run_step();
     int  cycles, band_code, trim_code, printed = 0, index = 0;
@@ -484,11 +621,13 @@ module pll_model;
     band_set = 4'(band_code);
     trim_set = 4'(trim_code);
 
-    // preset the filter and place the reference step_ps behind the free-running fb_ck edges
+    // Preset the filter and place the reference so that the first error is t_static - step_ps,
+    // a step from the loop's own equilibrium that the PFD sees as -step_ps. A negative step
+    // starts the pump's first pulse before that fb_ck edge, which then comes slightly early.
     preset_v1 = vc1;
     preset_v2 = vctrl;
     preset_id++;
-    ref_offset = t_fb_delay + step * PS;
+    ref_offset = t_fb_delay + step * PS - t_static;
     ref_run = 1;
     fork
       begin
@@ -537,7 +676,7 @@ module pll_model;
       preset_v1 = vctrl;
       preset_v2 = vctrl;
       preset_id++;
-      ref_offset = t_fb_delay;
+      ref_offset = t_fb_delay - t_static;
       ref_run = 1;
       pfd_en_set = 1;
       repeat (hold_cycles) @(posedge ref_ck);
@@ -644,6 +783,8 @@ module pll_model;
       "duty": run_duty();
       "aligned": run_aligned();
       "jump": run_jump();
+      "drop": run_drop();
+      "calwrite": run_calwrite();
       "step": run_step();
       "jtf": run_jtf();
       default: begin

@@ -9,7 +9,9 @@ package pll_model_pkg;
   localparam int MAX_TUNE = 32;
   localparam real PS = 1e-12;
 
-  // Filter state from t0 on, with the pump current held constant
+  // Filter state from t0 on, with the pump current held constant. vctrl sits at v_force while
+  // the ladder forces it, with C1 taken along, or while a supply rail clamps it, with C1
+  // moving toward the rail through R.
   typedef struct {
     int  id;
     real t0;
@@ -17,6 +19,7 @@ package pll_model_pkg;
     real v2;
     real i;
     bit  forced;
+    bit  clamped;
     real v_force;
   } segment_t;
 
@@ -46,6 +49,7 @@ package pll_model_pkg;
   real   c2;
   real   t_reset;
   real   t_fb_delay;
+  real   t_static;
   real   dbl_lock;
 
   // Linear oscillator override, f = f_fit + kvco_fit * (v - v_fit) on every band
@@ -123,8 +127,8 @@ package pll_model_pkg;
     bit    band_seen[BANDS];
     bit    up_seen[TRIMS];
     bit    dn_seen[TRIMS];
-    string required[13] = '{"corner", "vdd", "f_ref", "n_div", "vforce", "tune_v", "leak", "r",
-                            "c1", "c2", "t_reset", "t_fb_delay", "dbl_lock"};
+    string required[14] = '{"corner", "vdd", "f_ref", "n_div", "vforce", "tune_v", "leak", "r",
+                            "c1", "c2", "t_reset", "t_fb_delay", "t_static", "dbl_lock"};
 
     fd = $fopen(path, "r");
     if (fd == 0) fail($sformatf("cannot open parameter file %s", path));
@@ -196,6 +200,7 @@ package pll_model_pkg;
           expect_words(words, 2, where);
           t_fb_delay = to_real(words[1], where);
         end
+        "t_static": begin expect_words(words, 2, where); t_static = to_real(words[1], where); end
         "dbl_lock": begin expect_words(words, 2, where); dbl_lock = to_real(words[1], where); end
         default: fail($sformatf("%s: unknown key '%s'", where, words[0]));
       endcase
@@ -219,12 +224,33 @@ package pll_model_pkg;
       fail($sformatf("%s: vdd, f_ref or n_div out of range", path));
     if (r <= 0 || c1 <= 0 || c2 <= 0 || t_reset < 0 || t_fb_delay < 0)
       fail($sformatf("%s: r, c1, c2, t_reset or t_fb_delay out of range", path));
+    if (t_static > 1e-9 || t_static < -1e-9)
+      fail($sformatf("%s: t_static lies beyond 1 ns", path));
+  endfunction
+
+  // Detector's own static offset at a trim, positive when fb_ck lags: the pump's mismatch over
+  // the reset pulse and its leakage over the rest of the cycle, made up by one current alone
+  function automatic real own_offset(int trim);
+    real period = 1.0 / f_ref;
+    real charge = (icp_up[trim] - icp_dn[trim]) * t_reset + leak * (period - t_reset);
+    if (charge > 0) return -charge / (icp_dn[trim] + leak);
+    return -charge / (icp_up[trim] - leak);
+  endfunction
+
+  // Reference delay at the detector, negative for a fb_ck delay, that settles the undelayed
+  // edges t_static apart
+  function automatic real detector_skew(int trim);
+    return t_static - own_offset(trim);
   endfunction
 
   // Loop filter: R in series with C1, C2 on vctrl, driven by a constant current
 
   function automatic real tau();
     return r * c1 * c2 / (c1 + c2);
+  endfunction
+
+  function automatic bit held(segment_t seg);
+    return seg.forced || seg.clamped;
   endfunction
 
   // vctrl(t) = a + b * s + c * exp(-s / tau) with s = t - seg.t0
@@ -240,7 +266,7 @@ package pll_model_pkg;
 
   function automatic real vctrl_at(segment_t seg, real t);
     real a, b, c, s;
-    if (seg.forced) return seg.v_force;
+    if (held(seg)) return seg.v_force;
     coefficients(seg, a, b, c);
     s = t - seg.t0;
     return a + b * s + c * $exp(-s / tau());
@@ -249,6 +275,7 @@ package pll_model_pkg;
   function automatic real c1_node_at(segment_t seg, real t);
     real d0, d_end;
     if (seg.forced) return seg.v_force;
+    if (seg.clamped) return seg.v_force + (seg.v1 - seg.v_force) * $exp(-(t - seg.t0) / (r * c1));
     d0 = seg.v2 - seg.v1;
     d_end = seg.i * r * c1 / (c1 + c2);
     return vctrl_at(seg, t) - (d_end + (d0 - d_end) * $exp(-(t - seg.t0) / tau()));
@@ -257,7 +284,7 @@ package pll_model_pkg;
   // Integral of vctrl over [sa, sb], times relative to seg.t0
   function automatic real vctrl_integral(segment_t seg, real sa, real sb);
     real a, b, c;
-    if (seg.forced) return seg.v_force * (sb - sa);
+    if (held(seg)) return seg.v_force * (sb - sa);
     coefficients(seg, a, b, c);
     return a * (sb - sa) + 0.5 * b * (sb - sa) * (sb + sa)
            + c * tau() * ($exp(-sa / tau()) - $exp(-sb / tau()));
@@ -283,7 +310,9 @@ package pll_model_pkg;
     return band_f[band][j] + slope(band, j) * (v - tune_v[j]);
   endfunction
 
-  // Find s in [lo, hi] where a monotone vctrl crosses level, by safeguarded Newton steps
+  // Find s in [lo, hi] where a monotone vctrl crosses level, by safeguarded Newton steps. Stop
+  // on the converged point before stepping on, since an exact root lands on a bracket end and
+  // the safeguard would swap it for the bracket's midpoint.
   function automatic real crossing(segment_t seg, real level, real lo, real hi);
     real a, b, c, s;
     bit  rising;
@@ -294,21 +323,23 @@ package pll_model_pkg;
       real decay = $exp(-s / tau());
       real error = a + b * s + c * decay - level;
       real gradient = b - c / tau() * decay;
+      if (error < 1e-12 && error > -1e-12) break;
       if ((error < 0) == rising) lo = s;
       else hi = s;
       if (gradient != 0.0) s = s - error / gradient;
       if (gradient == 0.0 || s <= lo || s >= hi) s = 0.5 * (lo + hi);
-      if (error < 1e-12 && error > -1e-12) break;
     end
     return s;
   endfunction
 
-  // First time after seg.t0 at which vctrl reaches level, or -1 if it stays short of it
+  // First time after seg.t0 at which vctrl reaches level, or -1 if it stays short of it. The
+  // start is taken as seg.v2 itself, since the closed form there can round past a rail that a
+  // released clamp leaves, which would find that rail again at once.
   function automatic real reach_time(segment_t seg, real level, real horizon);
     real a, b, c, ratio;
     real ends[3];
     int  pieces = 0;
-    if (seg.forced) return -1.0;
+    if (held(seg)) return -1.0;
     coefficients(seg, a, b, c);
     ends[0] = 0.0;
     ratio = (c != 0.0) ? b * tau() / c : 0.0;
@@ -319,7 +350,7 @@ package pll_model_pkg;
     pieces++;
     ends[pieces] = horizon;
     for (int k = 0; k < pieces; k++) begin
-      real va = vctrl_at(seg, seg.t0 + ends[k]);
+      real va = (k == 0) ? seg.v2 : vctrl_at(seg, seg.t0 + ends[k]);
       real vb = vctrl_at(seg, seg.t0 + ends[k + 1]);
       if ((va < level && vb >= level) || (va > level && vb <= level))
         return seg.t0 + crossing(seg, level, ends[k], ends[k + 1]);
@@ -356,7 +387,7 @@ package pll_model_pkg;
     coefficients(seg, a, b, c);
     turns[0] = sa;
     ratio = (c != 0.0) ? b * tau() / c : 0.0;
-    if (!seg.forced && ratio > 0.0) begin
+    if (!held(seg) && ratio > 0.0) begin
       real se = -tau() * $ln(ratio);
       if (se > sa && se < sb) begin
         turns[parts] = se;
@@ -369,7 +400,7 @@ package pll_model_pkg;
       real s = turns[m];
       real va = vctrl_at(seg, seg.t0 + turns[m]);
       real vb = vctrl_at(seg, seg.t0 + turns[m + 1]);
-      if (!linear && !seg.forced) begin
+      if (!linear && !held(seg)) begin
         for (int n = 1; n <= n_tune - 2; n++) begin
           int  j = (vb > va) ? n : n_tune - 1 - n;
           real level = tune_v[j];

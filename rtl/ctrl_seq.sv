@@ -121,6 +121,8 @@ module ctrl_seq #(
   logic signed [ERROR_WIDTH-1:0] running_error;
   logic [3:0]                    good_windows;
   logic [WINDOW_COUNT_WIDTH-1:0] windows;
+  logic                          band_manual_run;
+  logic                          trim_manual_run;
 
   logic trim_start;
   logic trim_busy;
@@ -214,7 +216,7 @@ module ctrl_seq #(
   logic [TIMER_WIDTH-1:0] after_band_load;
 
   always_comb begin
-    if (manual_trim) begin
+    if (trim_manual_run) begin
       after_band      = CLOSE_FORCE;
       after_band_load = CLOSE_FORCE_LOAD;
     end else begin
@@ -250,30 +252,32 @@ module ctrl_seq #(
   // Sequence
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= IDLE;
-      phase         <= SETTLING;
-      timer         <= '0;
-      bit_index     <= 2'd3;
-      search_result <= '0;
-      pair_count    <= '0;
-      pair_upper    <= 1'b0;
-      count_low     <= '0;
-      kvco          <= '0;
-      trim_pending  <= 1'b0;
-      running_error <= '0;
-      good_windows  <= '0;
-      windows       <= '0;
-      band          <= START_BAND;
-      cp_trim       <= START_TRIM;
-      locked        <= 1'b0;
-      cal_done      <= 1'b0;
-      band_fail     <= 1'b0;
-      trim_fail     <= 1'b0;
-      lock_timeout  <= 1'b0;
-      mark          <= 1'b0;
-      take          <= 1'b0;
-      lost_event    <= 1'b0;
-      trim_start    <= 1'b0;
+      state           <= IDLE;
+      phase           <= SETTLING;
+      timer           <= '0;
+      bit_index       <= 2'd3;
+      search_result   <= '0;
+      pair_count      <= '0;
+      pair_upper      <= 1'b0;
+      count_low       <= '0;
+      kvco            <= '0;
+      trim_pending    <= 1'b0;
+      running_error   <= '0;
+      good_windows    <= '0;
+      windows         <= '0;
+      band_manual_run <= 1'b0;
+      trim_manual_run <= 1'b0;
+      band            <= START_BAND;
+      cp_trim         <= START_TRIM;
+      locked          <= 1'b0;
+      cal_done        <= 1'b0;
+      band_fail       <= 1'b0;
+      trim_fail       <= 1'b0;
+      lock_timeout    <= 1'b0;
+      mark            <= 1'b0;
+      take            <= 1'b0;
+      lost_event      <= 1'b0;
+      trim_start      <= 1'b0;
     end else begin
       mark       <= 1'b0;
       take       <= 1'b0;
@@ -304,22 +308,26 @@ module ctrl_seq #(
         locked   <= 1'b0;
         cal_done <= 1'b0;
       end else if (begin_start) begin
-        state        <= START;
-        timer        <= START_LOAD;
-        band         <= START_BAND;
-        cp_trim      <= START_TRIM;
-        locked       <= 1'b0;
-        cal_done     <= 1'b0;
-        band_fail    <= 1'b0;
-        trim_fail    <= 1'b0;
-        lock_timeout <= 1'b0;
-        trim_pending <= 1'b0;
+        // Take the manual bits only here, so that a write during calibration cannot move the
+        // band or trim under a measurement that is already counting
+        band_manual_run <= manual_band;
+        trim_manual_run <= manual_trim;
+        state           <= START;
+        timer           <= START_LOAD;
+        band            <= START_BAND;
+        cp_trim         <= START_TRIM;
+        locked          <= 1'b0;
+        cal_done        <= 1'b0;
+        band_fail       <= 1'b0;
+        trim_fail       <= 1'b0;
+        lock_timeout    <= 1'b0;
+        trim_pending    <= 1'b0;
       end else begin
         case (state)
           START: begin
             if (timer_done) begin
               phase <= SETTLING;
-              if (manual_band) begin
+              if (band_manual_run) begin
                 state <= after_band;
                 timer <= after_band_load;
               end else begin
@@ -388,7 +396,7 @@ module ctrl_seq #(
           // Apply the clamped code even when it misses, and flag the miss
           CLOSE_FORCE: begin
             if (timer_done && !trim_busy && !trim_start) begin
-              if (trim_pending && !manual_trim) begin
+              if (trim_pending && !trim_manual_run) begin
                 cp_trim   <= trim_code;
                 trim_fail <= trim_miss;
               end
@@ -459,10 +467,10 @@ module ctrl_seq #(
         endcase
       end
 
-      if (manual_band) begin
+      if (band_manual_run) begin
         band <= band_manual;
       end
-      if (manual_trim) begin
+      if (trim_manual_run) begin
         cp_trim <= trim_manual;
       end
     end

@@ -10,8 +10,12 @@ module ref_watchdog #(
   output logic ref_missing
 );
 
+  // Count five cycles fewer than LIMIT. The synchroniser, the edge register and the flag take
+  // four fb_ck cycles after the last heartbeat toggle, and a first stage that resolves late one
+  // more, so the flag rises within LIMIT cycles of the reference stopping.
+  localparam int LATENCY = 5;
   localparam int IDLE_WIDTH = $clog2(LIMIT + 1);
-  localparam logic [IDLE_WIDTH-1:0] IDLE_LIMIT = IDLE_WIDTH'(LIMIT);
+  localparam logic [IDLE_WIDTH-1:0] IDLE_LIMIT = IDLE_WIDTH'(LIMIT - LATENCY);
 
   logic heartbeat_sync;
   logic heartbeat_last;

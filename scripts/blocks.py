@@ -2,6 +2,7 @@
 # Blocks bench and model figures
 
 import math
+import os
 import re
 import resource
 import sys
@@ -10,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import detector  # noqa: E402
 import loopmeas  # noqa: E402
 import pllmodel  # noqa: E402
 from spicerun import (BenchError, Corner, bits, check_record, code_sources,  # noqa: E402
@@ -39,12 +41,11 @@ FIT_STOP = 300e6
 FIT_TOLERANCE = 0.02
 LOAD_HZ = 100e6
 
-PFD_STEP = "5p"
-PFD_EDGE = 40e-12
-PFD_CYCLES = 3
-ALIGN_TOLERANCE = 30e-12
-
 JTF_SPAN = (1e5, 1e9)
+
+# The jitter and spur rows are read at the slow corner, so the estimates run there unless
+# BLOCKS_ESTIMATES=all asks for every corner.
+ESTIMATE_CORNERS = ("slow",)
 
 
 def log(text):
@@ -370,66 +371,7 @@ def control_load(corner, band, vctrl):
     return values["load"], values["leak"], cpu
 
 
-# PFD reset pulse with the clocks in phase
-
-def pfd_deck(corner, title, fb_delay, stop, vectors, pump_on):
-    high = corner.vdd
-    fb = "vfb fb_src 0 0"
-    if fb_delay is not None:
-        fb = (f"vfb fb_src 0 pulse(0 {high:g} {fb_delay - PFD_EDGE / 2:.6e} {PFD_EDGE:.3e} "
-              f"{PFD_EDGE:.3e} {1 / F_REF / 2 - PFD_EDGE:.6e} {1 / F_REF:.6e})")
-    lines = [preamble(corner, title), *supplies(),
-             f"vref ref_src 0 sin({high / 2:g} 0.4 {F_REF:g})", "rref ref_src ref_in 50",
-             "xrefbuf vdd 0 ref_in ref_ck logic_ck refbuf",
-             fb, "rfb fb_src fb_ck 50",
-             "xpfd vdd 0 ref_ck fb_ck en up upb dn dnb pfd",
-             *(f"cw_{net} {net} 0 {wire_load(net):.4e}"
-               for net in ("ref_ck", "fb_ck", "up", "upb", "dn", "dnb"))]
-    if pump_on:
-        lines += [*bias_block(),
-                  "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 0 0 vctrl cp",
-                  "xlpf vctrl 0 lpf", f"cw_vctrl vctrl 0 {wire_load('vctrl'):.4e}",
-                  *code_sources(corner, "t", TRIM_RESET),
-                  f".ic v(vctrl)={high / 2:.4f} v(xlpf.mid)={high / 2:.4f}"]
-    name = title.replace(" ", "_")
-    lines += control([f"tran 1p {stop:.6e} 0 {PFD_STEP}",
-                      f"wrdata {name}.txt {' '.join(vectors)}"])
-    return name, "\n".join(lines)
-
-
-def reset_pulse(corner):
-    period = 1 / F_REF
-    threshold = corner.vdd / 2
-
-    # time the reference buffer's second edge, nearer its settled phase than the first
-    stop = 2.2 * period
-    name, text = pfd_deck(corner, "refbuf edge", None, stop, ["v(ref_ck)"], False)
-    _, cpu_edge = run_ngspice(corner, name, text)
-    record = read_record(corner.dir / f"{name}.txt", ["v(ref_ck)"], stop)
-    edges = loopmeas.rising_edges(record["time"], record["v(ref_ck)"], threshold)
-    if edges.size < 2:
-        raise BenchError("refbuf edge: no ref_ck edge in the first two cycles")
-    phase = edges[-1] % period
-
-    # clocks in phase through the pump and filter
-    first = phase if phase > 2 * PFD_EDGE else phase + period
-    stop = first + (PFD_CYCLES - 0.4) * period
-    vectors = ["v(ref_ck)", "v(fb_ck)", "v(upb)", "v(dn)"]
-    name, text = pfd_deck(corner, "reset pulse", first, stop, vectors, True)
-    _, cpu_pulse = run_ngspice(corner, name, text)
-    record = read_record(corner.dir / f"{name}.txt", vectors, stop)
-    overlap, offset = overlaps(record, threshold, period)
-    return overlap, offset, cpu_edge + cpu_pulse
-
-
-def read_record(path, vectors, stop):
-    try:
-        record = loopmeas.read_wrdata(path, vectors)
-    except loopmeas.MeasureError as error:
-        raise BenchError(str(error)) from None
-    check_record(record, stop, Path(path).name)
-    return record
-
+# PFD reset pulse at the lock state
 
 def overlaps(record, threshold, period):
     """Mean time that both currents are on, and the mean offset of fb_ck from ref_ck
@@ -472,8 +414,10 @@ def overlaps(record, threshold, period):
 
 # Characterisation
 
-def characterise(corner):
-    """Parameters of the model at the corner, and the CPU seconds of each step."""
+def characterise(corner, spur_corner=False):
+    """Parameters of the model at the corner, the CPU seconds of each step, and the detector's
+    search at zero net charge (detector.static_offset's result, with the band and control
+    voltage it ran at). With spur_corner the search ends close enough for the spur."""
     cpu = {}
     icp_up, icp_dn, vforce, leak_pump, cpu["pump"] = pump(corner)
     log("pump at trim 5: up {:.1f} uA, down {:.1f} uA; force {} V".format(
@@ -489,14 +433,21 @@ def characterise(corner):
     r, c1, c2_filter, cpu["filter"] = filter_fit(corner)
     load, leak, cpu["load"] = control_load(corner, band, vforce[1])
     wires = wire_load("vctrl")
+    c2 = c2_filter + load + wires
     log(f"filter R {r / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2_filter * 1e12:.4f} pF; "
         f"banks and pump {load * 1e15:.1f} fF, wires {wires * 1e15:.0f} fF, "
         f"leakage {leak * 1e9:.3f} nA at band {band}")
 
-    t_reset, offset, cpu["pfd"] = reset_pulse(corner)
-    log(f"reset pulse {t_reset * 1e12:.1f} ps with fb_ck {offset * 1e12:+.1f} ps from ref_ck")
-    if abs(offset) > ALIGN_TOLERANCE:
-        raise BenchError(f"reset pulse: fb_ck is {offset * 1e12:.1f} ps from ref_ck, not in phase")
+    # find the static phase offset at the band's lock point, closer where the spur is taken
+    v_lock, _ = lock_point({"tune_v": vforce, "band_f": table}, band)
+    icp = (icp_up[TRIM_RESET] + icp_dn[TRIM_RESET]) / 2
+    tolerance = detector.SPUR_TOLERANCE if spur_corner else detector.OFFSET_TOLERANCE
+    found = detector.static_offset(corner, wire_load, band, v_lock, c1, c2, icp, tolerance)
+    cpu["detector"] = found["cpu"]
+    found.update(band=band, v_lock=v_lock)
+    t_reset = detector.reset_pulse(found, corner.vdd, overlaps)
+    log(f"static offset {found['offset'] * 1e12:+.2f} ps at band {band}, {v_lock:.4f} V, "
+        f"after {len(found['tried'])} runs; reset pulse {t_reset * 1e12:.1f} ps")
 
     # Write zero for the divider delay and the doubler's lock range, which this bench does not
     # measure. A 300 ps delay would cost 0.3 degree at the crossover, and the model reads the
@@ -505,10 +456,21 @@ def characterise(corner):
         "corner": corner.name, "vdd": corner.vdd, "f_ref": F_REF, "n_div": N_DIV,
         "vforce": vforce, "tune_v": list(vforce), "band_f": table,
         "icp_up": icp_up, "icp_dn": icp_dn, "leak": leak,
-        "r": r, "c1": c1, "c2": c2_filter + load + wires,
+        "r": r, "c1": c1, "c2": c2,
         "t_reset": t_reset, "t_fb_delay": 0.0, "dbl_lock": 0.0,
+        "t_static": found["offset"],
     }
-    return params, cpu
+    return params, cpu, found
+
+
+def estimate_corners():
+    """Corners where the jitter budget and the spur run, from BLOCKS_ESTIMATES."""
+    choice = os.environ.get("BLOCKS_ESTIMATES", "slow")
+    if choice == "slow":
+        return ESTIMATE_CORNERS
+    if choice == "all":
+        return None
+    raise BenchError(f"BLOCKS_ESTIMATES is '{choice}'; it must be 'slow' or 'all'")
 
 
 # Closed-form loop
@@ -621,7 +583,9 @@ def main():
     corner = Corner()
     write_spiceinit(corner.dir)
     log(f"corner {corner.name}, vdd {corner.vdd} V, vddh {corner.vddh} V, run folder {corner.dir}")
-    params, cpu = characterise(corner)
+    corners = estimate_corners()
+    estimates = corners is None or corner.name in corners
+    params, cpu, found = characterise(corner, estimates)
     figures, cpu["model"] = model_figures(corner, params)
     band, trim = int(figures["band"]), int(figures["trim"])
     bandwidth, peaking = closed_form(params, band, trim)
@@ -648,21 +612,27 @@ def main():
     print(f"kvco_count = {figures['kvco_count']}")
     print(f"trim_fail = {figures['trim_fail']}")
 
-    # reference spur at the loop's band and the reset trim
-    import spur
-    ripple, cpu["spur"] = spur.measure(corner, params, band)
-    print(f"ref_spur_dbc = {ripple['ref_spur_dbc']:.4f}")
-    print(f"vctrl_ripple_mv = {ripple['vctrl_ripple_mv']:.4f}")
-    print(f"static_offset_ps = {ripple['static_offset_ps']:.2f}")
+    print(f"static_offset_ps = {params['t_static'] * 1e12:.3f}")
 
-    # jitter budget, an estimate from simulated sensitivities
-    import jitter
-    noise, shares, _ = jitter.budget(corner, params, band, trim, corner.dir / "jitter")
-    cpu["jitter"] = noise["cpu_s"]
-    for name in ("jitter_ps", "pn_delta_db", "pn_vco_1mhz_dbc"):
-        print(f"{name} = {noise[name]:.4f}")
-    for name, seconds in shares.items():
-        print(f"jitter_{name}_fs = {seconds * 1e15:.1f}")
+    # reference spur and jitter budget where their rows are read
+    if estimates:
+        import jitter
+        import spur
+
+        ripple = spur.measure(params, found)
+        print(f"ref_spur_dbc = {ripple['ref_spur_dbc']:.4f}")
+        print(f"vctrl_ripple_mv = {ripple['vctrl_ripple_mv']:.4f}")
+
+        # jitter budget, an estimate from simulated sensitivities
+        noise, shares, _ = jitter.budget(corner, params, band, trim, corner.dir / "jitter")
+        cpu["jitter"] = noise["cpu_s"]
+        for name in ("jitter_ps", "pn_delta_db", "pn_vco_1mhz_dbc"):
+            print(f"{name} = {noise[name]:.4f}")
+        for name, seconds in shares.items():
+            print(f"jitter_{name}_fs = {seconds * 1e15:.1f}")
+    else:
+        log(f"jitter budget and reference spur not run at {corner.name}: their rows are read at "
+            "the slow corner; BLOCKS_ESTIMATES=all runs them here")
     for name, seconds in cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_total_s = {sum(cpu.values()):.1f}")

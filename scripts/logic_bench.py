@@ -22,8 +22,10 @@ BW_TARGET = 1704
 TRIM_MISS = 0.10
 KVCO_SLACK = 2.0
 WATCHDOG_FB = 16
-WATCHDOG_SLACK = 8
-MODES = ("coldstart", "manual", "registers", "refstop", "duty", "aligned", "jump")
+WATCHDOG_EARLY = 4
+LOCKED_STATE = 9
+MODES = ("coldstart", "manual", "registers", "refstop", "duty", "aligned", "jump", "drop",
+         "calwrite")
 
 # Register values straight after reset, by address; None where the contract fixes no value
 RESET_VALUES = {0x00: 0x05, 0x01: 0x00, 0x02: 8, 0x03: 0x00, 0x04: 5, 0x05: 1704 & 0xFF,
@@ -198,9 +200,12 @@ def check_refstop(result, expect):
     for name, wanted in (("lock_before", 1), ("irq_before", 0), ("lock_stopped", 0),
                          ("irq_stopped", 1), ("ref_lost_restarted", 1), ("ref_lost_cleared", 0)):
         expect_equal(reasons, result, name, wanted)
+    # The heartbeat leaves at most three fb_ck cycles between toggles, so a watchdog that
+    # fires more than WATCHDOG_EARLY cycles before its limit has lost its margin.
     cycles = result["unlock_fb_cycles"]
-    if cycles < WATCHDOG_FB or cycles > WATCHDOG_FB + WATCHDOG_SLACK:
-        reasons.append(f"lock dropped {cycles} fb_ck cycles after the reference stopped")
+    if cycles < WATCHDOG_FB - WATCHDOG_EARLY or cycles > WATCHDOG_FB:
+        reasons.append(f"lock dropped {cycles} fb_ck cycles after the reference stopped, "
+                       f"{WATCHDOG_FB - WATCHDOG_EARLY} to {WATCHDOG_FB} expected")
     return reasons
 
 
@@ -237,9 +242,48 @@ def check_jump(result, expect):
     return reasons
 
 
+def check_drop(result, expect):
+    """Missing fb_ck edges in lock: held, or lost with lost, irq and a relock by restart."""
+    reasons = []
+    for name, wanted in (("lock_before", 1), ("irq_before", 0)):
+        expect_equal(reasons, result, name, wanted)
+    if result["missing_after_drop"] < result["edges_dropped"]:
+        reasons.append(f"the monitor saw {result['missing_after_drop']} missing edges of "
+                       f"{result['edges_dropped']} dropped")
+    if int(expect.get("lock", 1)):
+        for name, wanted in (("lock_fell", 0), ("loop_opened", 0), ("lock_falls", 0),
+                             ("locked", 1), ("status_locked", 1), ("lost", 0), ("irq", 0),
+                             ("state", LOCKED_STATE)):
+            expect_equal(reasons, result, name, wanted)
+        return reasons
+    for name, wanted in (("lock_fell", 1), ("loop_opened", 1), ("lost", 1), ("irq", 1),
+                         ("locked", 1), ("cal_done", 1), ("state", LOCKED_STATE)):
+        expect_equal(reasons, result, name, wanted)
+    relock = result["relock_time_us"]
+    if relock is None or relock > LOCK_TIME_US:
+        reasons.append(f"relock {relock} us after the loss, limit {LOCK_TIME_US}")
+    if "band" in expect and result["band"] not in bands(expect["band"]):
+        reasons.append(f"band {result['band']} after the relock, expected {expect['band']}")
+    return reasons
+
+
+def check_calwrite(result, expect):
+    """A manual bit written during calibration leaves it alone, and the restart takes it."""
+    reasons = check_lock(result, expect) + check_calibration(result, expect)
+    if "write_state" in expect:
+        expect_equal(reasons, result, "write_state", int(expect["write_state"]))
+    expect_equal(reasons, result, "restart_locked", 1)
+    if "restart_band" in expect and result["restart_band"] not in bands(expect["restart_band"]):
+        reasons.append(f"band {result['restart_band']} after the restart, "
+                       f"expected {expect['restart_band']}")
+    if "restart_trim" in expect:
+        expect_equal(reasons, result, "restart_trim", int(expect["restart_trim"]))
+    return reasons
+
+
 CHECKS = {"coldstart": check_coldstart, "manual": check_manual, "registers": check_registers,
           "refstop": check_refstop, "duty": check_held, "aligned": check_aligned,
-          "jump": check_jump}
+          "jump": check_jump, "drop": check_drop, "calwrite": check_calwrite}
 
 
 # Runs

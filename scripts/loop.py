@@ -11,11 +11,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import loopmeas  # noqa: E402
+from detector import pfd_enable, reference  # noqa: E402
 from spicerun import (BenchError, Corner, check_record, code_sources,  # noqa: E402
                       preamble, run_ngspice, write_spiceinit)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "blocks" / "pll_top.spice"
+DIV16 = ROOT / "blocks" / "div16.spice"
 F_REF = 156.25e6
 T_REF = 1.0 / F_REF
 N_DIV = 32
@@ -25,11 +27,16 @@ MAX_STEP = "2p"
 SETTLE_MAX_STEP = "10p"
 
 # Steps and run lengths
-SETTLE_STEP = 100e-12
+# Both runs start at the loop's static offset, which the blocks bench measures with the
+# detector's real edges, and step away from it. With a damping near 2 the filter's zero leaves
+# a slow mode of about 0.9 us and some 7% of the step, so the settling run's step keeps that
+# mode under 1 ps in its last ten cycles. div16's real output stage lands the settling run's
+# first edge a few ps past its intended step, and the model is stepped to each run's own first
+# error. The whole deck's output ratio moves by about 0.001 for each ps corrected in its ten
+# cycles, so its step keeps the ratio within 0.02 of 64.
+SETTLE_STEP = 10e-12
 SETTLE_CYCLES = 50
-# The whole deck settles with fb_ck some 25 ps early at the slow corner, so its 30 ps step is
-# taken the other way, with fb_ck late, to stay clear of that offset.
-DECK_STEP = -30e-12
+DECK_STEP = -10e-12
 DECK_CYCLES = 10
 STEP_TOLERANCE = 10e-12
 END_MARGIN = 0.25e-9
@@ -37,19 +44,22 @@ FREE_NS = 12.0
 COUNT_FROM_NS = 2.0
 CLOSE_AFTER_NS = 3.0
 PFD_ON_MIN = 0.2e-9
-REFBUF_NS = 240.0
-REFBUF_DRIFT = 0.5e-12
+SETTLE_BIN = 1e-9
+SETTLE_BINS = 6
+SETTLE_TAUS = np.geomspace(1e-9, 30e-9, 61)
 FIRST_SECANT_MHZ_PER_V = 200.0
 MIN_SEPARATION_V = 0.05
+LAST_CYCLES = 10
 
 # CPU limits of each run, a few times what it takes at the fast corner
-CPU_LIMIT = {"free": 300, "refbuf": 100, "bank_load": 60, "settling": 1200, "deck": 3600}
+CPU_LIMIT = {"free": 300, "bank_load": 60, "settling": 1200, "deck": 3600}
 
 # A held .ic above vddh stalls the fast corner, so the tanks start from a current kick.
 KICK = "pulse(0 4m 10p 20p 20p 100p 1)"
 
-FREE_VECTORS = ["v(xtop.ref_ck)", "v(fb_ck)", "v(vctrl)", "v(xtop.tank_p)", "v(xtop.tank_n)"]
-DECK_VECTORS = FREE_VECTORS + ["v(out_p)", "v(out_n)", "i(vvdd)", "i(vvddh)"]
+FREE_VECTORS = ["v(xtop.ref_ck)", "v(fb_ck)", "v(vctrl)", "v(xtop.tank_p)", "v(xtop.tank_n)",
+                "v(xtop.xdiv16.q4)"]
+DECK_VECTORS = FREE_VECTORS[:5] + ["v(out_p)", "v(out_n)", "i(vvdd)", "i(vvddh)"]
 SETTLING_VECTORS = ["v(ref_ck)", "v(fb_ck)", "v(vctrl)"]
 DECK_NAMES = {"ref": "v(xtop.ref_ck)", "fb": "v(fb_ck)", "vctrl": "v(vctrl)",
               "out_p": "v(out_p)", "out_n": "v(out_n)", "i_vdd": "i(vvdd)", "i_vddh": "i(vvddh)"}
@@ -57,6 +67,10 @@ DECK_NAMES = {"ref": "v(xtop.ref_ck)", "fb": "v(fb_ck)", "vctrl": "v(vctrl)",
 # Lines of pll_top left out of the free runs, where pfd_en is low and the pump idles
 IDLE_INSTANCES = ("xpfd", "xcp")
 IDLE_NETS = ("up", "upb", "dn", "dnb")
+
+# div16's output stage, which the settling run keeps on transistors behind its fitted divider
+DRIVER_LINES = ("xob", "xout", "cw_ob", "cw_fb_ck")
+RISE_AGREEMENT = 0.05
 
 
 def log(text):
@@ -223,63 +237,6 @@ def idle_top(corner):
     return path
 
 
-def refbuf_state(corner):
-    """Coupling-node voltage of refbuf over one period of its steady state, from phase 0.
-
-    refbuf's input coupling settles with a time constant of about 40 ns and moves ref_ck by
-    some 60 ps on the way, so every run presets that node from this table instead.
-    Returns the times within the period (s), the voltages and the CPU seconds.
-    """
-    tstop = REFBUF_NS * 1e-9
-    lines = [preamble(corner, "refbuf steady state"),
-             "vvdd vdd 0 {vdd}",
-             f"vref ref_src 0 sin({corner.vdd / 2:g} 0.4 {F_REF:g} 0)",
-             "rref ref_src ref_in 50",
-             "xrefbuf vdd 0 ref_in ref_ck logic_ck refbuf",
-             "cw_ref_ck ref_ck 0 14f",
-             ".save v(ref_ck) v(xrefbuf.n1)",
-             ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
-             f"tran 1p {tstop:.6e} 0 {SETTLE_MAX_STEP}",
-             "wrdata refbuf.txt v(ref_ck) v(xrefbuf.n1)",
-             "quit", ".endc", ".end", ""]
-    table, cpu = run_record(corner, "refbuf", "\n".join(lines), ["v(ref_ck)", "v(xrefbuf.n1)"],
-                            tstop, CPU_LIMIT["refbuf"])
-    return steady_period(table, corner.vdd) + (cpu,)
-
-
-def steady_period(table, vdd):
-    """The last whole reference period of a refbuf record that has settled."""
-    time = table["time"]
-    level = vdd / 2
-    edges = loopmeas.rising_edges(time, table["v(ref_ck)"], level, 0.1 * level)
-    if edges.size < 6:
-        raise BenchError(f"refbuf: {edges.size} ref_ck edges, the reference does not pass")
-    periods = np.diff(edges[-6:])
-    if np.max(np.abs(periods - T_REF)) > REFBUF_DRIFT:
-        raise BenchError(f"refbuf: ref_ck periods still differ from {T_REF * 1e9:.1f} ns by up to "
-                         f"{np.max(np.abs(periods - T_REF)) * 1e12:.2f} ps")
-    start = (math.floor(time[-1] / T_REF * (1 + 1e-9)) - 1) * T_REF
-    within = np.linspace(0.0, T_REF, 641)
-    return within, np.interp(start + within, time, table["v(xrefbuf.n1)"])
-
-
-def reference(corner, delay, state, node):
-    """The reference source delayed by delay, and refbuf's coupling node preset to match.
-
-    The sine runs from time 0 with a phase offset, so refbuf starts in its steady state.
-    """
-    phase = (-F_REF * delay) % 1.0
-    times, volts = state
-    preset = float(np.interp(phase * T_REF, times, volts))
-    return [f"vref ref_src 0 sin({corner.vdd / 2:g} 0.4 {F_REF:g} 0 0 {phase * 360:.6f})",
-            "rref ref_src ref_in 50",
-            f".ic v({node})={preset:.6f}"]
-
-
-def pfd_enable(corner, at):
-    return f"vpfd pfd_en 0 pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {corner.vdd:g})"
-
-
 def top_deck(corner, title, band, vctrl, tstop, ref_delay, state, pfd_on, vectors, top):
     """The whole deck; with top pll_top_idle the pump side is left out and pfd_on is None."""
     pfd_en = "vpfd pfd_en 0 0" if pfd_on is None else pfd_enable(corner, pfd_on)
@@ -305,14 +262,36 @@ def top_deck(corner, title, band, vctrl, tstop, ref_delay, state, pfd_on, vector
     return "\n".join(lines)
 
 
+def fb_driver(corner):
+    """div16's output stage from q4 to fb_ck, written into the run folder as subcircuit
+    fb_driver."""
+    try:
+        text = DIV16.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {DIV16}: {error.strerror}") from None
+    kept = [line for line in text.splitlines()
+            if line.split() and line.split()[0].lower() in DRIVER_LINES]
+    found = sorted(line.split()[0].lower() for line in kept)
+    if found != sorted(DRIVER_LINES):
+        raise BenchError(f"{DIV16}: the output stage should have one line each of "
+                         f"{', '.join(DRIVER_LINES)}, found {', '.join(found) or 'none'}")
+    path = Path(corner.dir) / "fb_driver.spice"
+    path.write_text("\n".join([".subckt fb_driver vdd vss q4 fb_ck", *kept, ".ends fb_driver",
+                               ""]))
+    return path
+
+
 def free_run(corner, name, band, vctrl, state):
     """Oscillator frequency of a free run from vctrl, the mean vctrl while it is counted, the
     run as (vctrl, tank edges, feedback edges, reference edges), its vctrl waveform as
-    (time, volts), and the CPU seconds.
+    (time, volts), the edges of div16's output stage (fb_ck's and q4's rise times and the
+    delay between them) and the CPU seconds.
 
     The tank lifts vctrl by a few millivolts as it starts, and the lift decays through the
     filter over some 15 ns. The preset is fitted to the starting vctrl, as the whole-deck run
-    starts the same way, and the mean is logged beside it.
+    starts the same way, and the mean is logged beside it. The tank's amplitude and bias still
+    settle for some 8 ns, which pulls the frequency down by about 1 MHz, so the frequency is
+    the one the run settles to, not its mean.
     """
     tstop = FREE_NS * 1e-9
     text = top_deck(corner, name, band, vctrl, tstop, 0.0, state, None, FREE_VECTORS,
@@ -320,16 +299,69 @@ def free_run(corner, name, band, vctrl, state):
     table, cpu = run_record(corner, name, text, FREE_VECTORS, tstop, CPU_LIMIT["free"])
     time = table["time"]
     tank = table["v(xtop.tank_p)"] - table["v(xtop.tank_n)"]
-    try:
-        freq = loopmeas.frequency(time, tank, 0.0, start=COUNT_FROM_NS * 1e-9)
-    except loopmeas.MeasureError as error:
-        raise BenchError(f"{name}: tank {error}") from None
+    freq, tau, mean = settled_frequency(time, tank, COUNT_FROM_NS * 1e-9)
+    log(f"{name}: tank settles to {freq / 1e9:.5f} GHz with {tau * 1e9:.1f} ns, mean "
+        f"{mean / 1e9:.5f} GHz")
     held = loopmeas.window_mean(time, table["v(vctrl)"], COUNT_FROM_NS * 1e-9, time[-1])
     level = corner.vdd / 2
     edges = loopmeas.rising_edges(time, tank, 0.0)
     fb = loopmeas.rising_edges(time, table["v(fb_ck)"], level, 0.1 * level)
     ref = loopmeas.rising_edges(time, table["v(xtop.ref_ck)"], level, 0.1 * level)
-    return freq, held, (vctrl, edges, fb, ref), (time, table["v(vctrl)"]), cpu
+    q4 = table["v(xtop.xdiv16.q4)"]
+    edge = {"fb_rise": rise_time(time, table["v(fb_ck)"], corner.vdd),
+            "q4_rise": rise_time(time, q4, corner.vdd),
+            "delay": driver_delay(loopmeas.rising_edges(time, q4, level, 0.1 * level), fb)}
+    return freq, held, (vctrl, edges, fb, ref), (time, table["v(vctrl)"]), edge, cpu
+
+
+def driver_delay(q4_edges, fb_edges):
+    """Median delay from each rising edge of q4 to the next of fb_ck (s)."""
+    q4_edges, fb_edges = np.asarray(q4_edges, dtype=float), np.asarray(fb_edges, dtype=float)
+    delays = []
+    for edge in q4_edges:
+        later = fb_edges[fb_edges > edge]
+        if later.size and later[0] - edge < T_REF / 4:
+            delays.append(later[0] - edge)
+    if len(delays) < 2:
+        raise BenchError(f"{len(delays)} q4 edges followed by an fb_ck edge, at least 2 needed")
+    return float(np.median(delays))
+
+
+def settled_frequency(time, value, start, bin_width=SETTLE_BIN):
+    """Frequency that an oscillator's record settles to, the settling time constant and the
+    mean frequency after start.
+
+    Periods between rising zero crossings are averaged in bins of bin_width from start, and
+    the bins are fitted as f + a exp(-t / tau) by least squares over a grid of tau.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = loopmeas.rising_edges(time, np.asarray(value, dtype=float), 0.0)
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise BenchError(f"tank: {edges.size} rising zero crossings after {start * 1e9:.1f} ns")
+    middles = (edges[1:] + edges[:-1]) / 2
+    periods = np.diff(edges)
+    centres, freqs = [], []
+    for low in np.arange(start, time[-1], bin_width):
+        inside = (middles >= low) & (middles < low + bin_width)
+        if np.any(inside):
+            centres.append(float(np.mean(middles[inside])))
+            freqs.append(1 / float(np.mean(periods[inside])))
+    if len(freqs) < SETTLE_BINS:
+        raise BenchError(f"tank: {len(freqs)} bins of {bin_width * 1e9:g} ns with periods, "
+                         f"{SETTLE_BINS} needed to fit its settling")
+    centres, freqs = np.asarray(centres), np.asarray(freqs)
+
+    # fit the settling at each time constant and keep the closest
+    best = None
+    for tau in SETTLE_TAUS:
+        basis = np.column_stack([np.ones(centres.size), np.exp(-(centres - centres[0]) / tau)])
+        weights = np.linalg.lstsq(basis, freqs, rcond=None)[0]
+        residual = float(np.sum((basis @ weights - freqs) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(weights[0]), float(tau))
+    mean = (edges.size - 1) / (edges[-1] - edges[0])
+    return best[1], best[2], float(mean)
 
 
 def free_baseline(wave1, wave2, v1, v2, vctrl):
@@ -355,10 +387,34 @@ def bank_load(corner, band, vctrl):
     return parse_bank_load(output), cpu
 
 
-def settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop):
-    """Pump side on transistors, with the oscillator and dividers as a fitted phase integrator."""
+def rise_time(time, value, vdd):
+    """Median 10 to 90% rise time of a clock's rising edges (s)."""
+    low = loopmeas.rising_edges(time, value, 0.1 * vdd, 0.02 * vdd)
+    high = loopmeas.rising_edges(time, value, 0.9 * vdd, 0.02 * vdd)
+    rises = []
+    for edge in high:
+        before = low[low < edge]
+        if before.size and edge - before[-1] < T_REF / 4:
+            rises.append(edge - before[-1])
+    if len(rises) < 2:
+        raise BenchError(f"{len(rises)} whole rising edges of fb_ck, at least 2 needed")
+    return float(np.median(rises))
+
+
+def edge_sharpness(rise):
+    """k of the fitted clock vdd/2 (1 + tanh(k sin(2 pi f t))) whose 10 to 90% rise time is
+    rise: tanh reaches 0.8 at 1.0986, and sin(x) is x near the crossing."""
+    if not 0 < rise < T_REF / 8:
+        raise BenchError(f"fb_ck rise time {rise * 1e12:.1f} ps is not a clock edge")
+    return math.atanh(0.8) / (math.pi * F_REF * rise)
+
+
+def settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop, edge):
+    """Pump side on transistors, with the oscillator and dividers as a fitted phase integrator
+    that drives div16's own output stage."""
     f_fit, kvco, v_fit = fit
-    theta = (F_REF * t_fb) % 1.0
+    theta = (F_REF * (t_fb - edge["delay"])) % 1.0
+    sharpness = edge_sharpness(edge["q4_rise"])
     lines = [preamble(corner, "settling run"),
              "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}",
              *reference(corner, ref_delay, state, "xrefbuf.n1"),
@@ -370,16 +426,21 @@ def settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop):
              "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 frc0 frc1 vctrl cp",
              "xlpf vctrl 0 lpf",
              f"cbanks vctrl 0 {load:.6e}",
-             f"cw_vctrl vctrl 0 {blocks.wire_load('vctrl'):.4e}", "cw_fb_ck fb_ck 0 11f", "cw_ref_ck ref_ck 0 11f",
+             *(f"cw_{net} {net} 0 {blocks.wire_load(net):.4e}"
+               for net in ("vctrl", "ref_ck", "up", "upb", "dn", "dnb", "ib_cp")),
              *code_sources(corner, "t", TRIM),
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
              pfd_enable(corner, pfd_on),
              "* oscillator and dividers: excess feedback phase in cycles, fitted tuning line",
-             "* fb_ck edges of about 40 ps, as div16 drives them, since a slow edge shifts the flip-flop by tens of ps",
+             "* The fitted divider drives div16's q4 with the deck's own q4 edge, so that fb_ck",
+             "* comes from div16's real output stage with the edge the whole deck gives the PFD.",
              f"bphase 0 phase i = 1e-9 * ({f_fit - F_VCO:.6e} + {kvco:.6e} * (v(vctrl) - {v_fit:.6f})) / {N_DIV}",
              "cphase phase 0 1e-9",
-             f"bfb fb_ck 0 v = {corner.vdd / 2:g} * (1 + tanh(40 * sin(6.283185307 * "
+             f"bq4 q4 0 v = {corner.vdd / 2:g} * (1 + tanh({sharpness:.4f} * sin(6.283185307 * "
              f"({F_REF:g} * time + v(phase) - {theta:.9f}))))",
+             f".include {Path(corner.dir) / 'fb_driver.spice'}",
+             "xdriver vdd 0 q4 fb_ck fb_driver",
+             f"cw_fb_ck fb_ck 0 {blocks.wire_load('fb_ck'):.4e}",
              f".ic v(vctrl)={v_fit:.6f} v(xlpf.mid)={v_fit:.6f} v(phase)=0",
              f".save {' '.join(SETTLING_VECTORS)}",
              ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
@@ -387,6 +448,23 @@ def settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop):
              f"wrdata settling.txt {' '.join(SETTLING_VECTORS)}",
              "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def check_rise(settling, deck, agreement=RISE_AGREEMENT):
+    """The settling run's fb_ck rise time, which must lie within agreement of the deck's."""
+    if abs(settling - deck) > agreement * deck:
+        raise BenchError(f"settling run: fb_ck rises in {settling * 1e12:.1f} ps against the "
+                         f"deck's {deck * 1e12:.1f} ps, more than {agreement * 100:g}% apart")
+    return settling
+
+
+def settled_gap(errors_ps, offset_ps, cycles=LAST_CYCLES):
+    """Largest distance (ps) of the last cycles' phase errors from the static offset."""
+    errors_ps = np.asarray(errors_ps, dtype=float)
+    if errors_ps.size < cycles or not np.all(np.isfinite(errors_ps[-cycles:])):
+        raise BenchError(f"{errors_ps.size} cycles to judge against the static offset, "
+                         f"{cycles} finite ones needed")
+    return float(np.max(np.abs(errors_ps[-cycles:] - offset_ps)))
 
 
 def response_after(ref_times, errors, t_on, cycles):
@@ -410,6 +488,12 @@ def model_binary(corner):
         raise BenchError(f"model: {error}") from None
 
 
+def model_step(offset, first_error_ps):
+    """Step (s) that starts the model's step mode, whose first error is its static offset
+    less the step, at a transistor run's own first error (ps)."""
+    return offset - first_error_ps * 1e-12
+
+
 def model_response(corner, binary, params, band, fit, step, cycles):
     """Per-cycle phase errors (ps) of the model's step mode from the preset, with CPU seconds.
 
@@ -421,7 +505,7 @@ def model_response(corner, binary, params, band, fit, step, cycles):
     path = Path(corner.dir) / "params.txt"
     pllmodel.write_params(path, params, f"loop model parameters at corner {corner.name}")
     f_fit, kvco, v_fit = fit
-    name = f"model_step_{round(step / 1e-12)}ps"
+    name = f"model_step_{step / 1e-12:.1f}ps"
     try:
         result = pllmodel.run(binary, path, "step", log_path=Path(corner.dir) / f"{name}.log",
                               band=band, trim=TRIM, vctrl=f"{v_fit:.6f}", vc1=f"{v_fit:.6f}",
@@ -457,52 +541,41 @@ def main():
     log(f"corner {corner.name}, vdd {corner.vdd} V, vddh {corner.vddh} V, run folder {corner.dir}")
 
     # characterise the blocks and pick the band at the middle force level
-    params, block_cpu = blocks.characterise(corner)
+    params, block_cpu, found = blocks.characterise(corner)
     cpu = {"blocks": sum(block_cpu.values())}
+    offset = params["t_static"]
     mid = params["vforce"][1]
     freqs = [blocks.tuning(params, code, mid)[0] for code in range(16)]
     band = pick_band(freqs)
-    log(f"band {band}: {freqs[band] / 1e9:.4f} GHz at {mid:.4f} V")
+    log(f"band {band}: {freqs[band] / 1e9:.4f} GHz at {mid:.4f} V; static offset "
+        f"{offset * 1e12:+.2f} ps")
 
     # preset vctrl from two free runs with the pump side idle
-    times, volts, cpu["refbuf"] = refbuf_state(corner)
-    state = (times, volts)
+    state = found["state"]
     idle_top(corner)
     v1 = mid
-    f1, held1, run1, wave1, cpu["free1"] = free_run(corner, "free1", band, v1, state)
+    fb_driver(corner)
+    f1, held1, run1, wave1, edge, cpu["free1"] = free_run(corner, "free1", band, v1, state)
     v2 = second_voltage(v1, f1, corner.vdd)
-    f2, held2, run2, wave2, cpu["free2"] = free_run(corner, "free2", band, v2, state)
+    f2, held2, run2, wave2, _, cpu["free2"] = free_run(corner, "free2", band, v2, state)
     kvco, vctrl = secant_preset(v1, f1, v2, f2, corner.vdd)
     log(f"band {band}: {f1 / 1e9:.5f} GHz from {v1:.4f} V (mean {held1:.4f} V), "
         f"{f2 / 1e9:.5f} GHz from {v2:.4f} V (mean {held2:.4f} V), "
         f"Kvco {kvco / 1e6:.1f} MHz/V, preset {vctrl:.4f} V")
     fit = (F_VCO, kvco, vctrl)
 
-    # settle from a 100 ps step
-    after = CLOSE_AFTER_NS * 1e-9
-    t_fb, ref_delay, pfd_on = step_alignment(run1, run2, vctrl, after, SETTLE_STEP)
-    log(f"settling run: feedback edge at {t_fb * 1e9:.4f} ns, reference delayed "
-        f"{ref_delay * 1e12:.1f} ps, loop closes at {pfd_on * 1e9:.3f} ns")
-    load, cpu["bank_load"] = bank_load(corner, band, vctrl)
-    log(f"banks load vctrl with {load * 1e15:.1f} fF")
-    tstop = t_fb + SETTLE_STEP + (SETTLE_CYCLES - 1) * T_REF + END_MARGIN
-    text = settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop)
-    settling, cpu["settling"] = run_record(corner, "settling", text, SETTLING_VECTORS, tstop,
-                                           CPU_LIMIT["settling"])
-    ref_times, errors = loopmeas.cycle_errors(settling, "v(ref_ck)", "v(fb_ck)", corner.vdd)
-    report_cycles("settling run", ref_times, errors)
-    settling_first, _ = first_error(ref_times, errors, pfd_on)
-    check_step(settling_first, SETTLE_STEP)
-    settling_response = response_after(ref_times, errors, pfd_on, SETTLE_CYCLES)
-    settling_error = loopmeas.lock_error_ps(settling_response)
-    end = settling["time"][-1]
-    settled = loopmeas.window_mean(settling["time"], settling["v(vctrl)"], end - 10 * T_REF, end)
+    # check the preset with a third free run
+    f3, held3, run3, wave3, _, cpu["free3"] = free_run(corner, "free3", band, vctrl, state)
+    log(f"band {band}: {f3 / 1e9:.5f} GHz from the preset {vctrl:.4f} V (mean {held3:.4f} V)")
+    log(f"free run: fb_ck rises in {edge['fb_rise'] * 1e12:.1f} ps and q4 in "
+        f"{edge['q4_rise'] * 1e12:.1f} ps (10 to 90%), fb_ck {edge['delay'] * 1e12:.1f} ps after q4")
 
-    # run the whole deck from the preset with a 30 ps error
-    t_fb, ref_delay, pfd_on_deck = step_alignment(run1, run2, vctrl, after, DECK_STEP)
+    # run the whole deck from the preset with a step off the static offset
+    after = CLOSE_AFTER_NS * 1e-9
+    t_fb, ref_delay, pfd_on_deck = step_alignment(run3, run1, vctrl, after, DECK_STEP - offset)
     log(f"whole-deck run: feedback edge at {t_fb * 1e9:.4f} ns, reference delayed "
         f"{ref_delay * 1e12:.1f} ps, loop closes at {pfd_on_deck * 1e9:.3f} ns")
-    tstop = t_fb + DECK_STEP + DECK_CYCLES * T_REF + END_MARGIN
+    tstop = t_fb + (DECK_STEP - offset) + DECK_CYCLES * T_REF + END_MARGIN
     text = top_deck(corner, "deck", band, vctrl, tstop, ref_delay, state, pfd_on_deck,
                     DECK_VECTORS, "pll_top")
     deck, cpu["deck"] = run_record(corner, "deck", text, DECK_VECTORS, tstop, CPU_LIMIT["deck"])
@@ -510,27 +583,53 @@ def main():
                                                     corner.vdd)
     report_cycles("whole-deck run", deck_times, deck_errors)
     deck_first, _ = first_error(deck_times, deck_errors, pfd_on_deck)
-    check_step(deck_first, DECK_STEP)
+    check_step(deck_first, DECK_STEP - offset)
     deck_response = response_after(deck_times, deck_errors, pfd_on_deck, DECK_CYCLES)
-    baseline = free_baseline(wave1, wave2, v1, v2, vctrl)
+    baseline = free_baseline(wave3, wave1, vctrl, v1, vctrl)
     figures, failures, cycles = loopmeas.loop_measure(
         deck, vdd=corner.vdd, vddh=corner.vddh, t_step=pfd_on_deck, kvco_sign=int(np.sign(kvco)),
-        names=DECK_NAMES, baseline=baseline)
+        names=DECK_NAMES, baseline=baseline, equilibrium=offset / 1e-12)
     log(f"whole-deck run: correction: {cycles['correction_note']}")
     if failures:
         raise BenchError("whole-deck run: " + "; ".join(f"{name}: {text}"
                                                         for name, text in failures.items()))
 
-    # run the model from the same preset
+    # settle from a step off the static offset, with the deck's own fb_ck edge
+    deck_rise = rise_time(deck["time"], deck[DECK_NAMES["fb"]], corner.vdd)
+    t_fb, ref_delay, pfd_on = step_alignment(run3, run1, vctrl, after, SETTLE_STEP - offset)
+    log(f"settling run: feedback edge at {t_fb * 1e9:.4f} ns, reference delayed "
+        f"{ref_delay * 1e12:.1f} ps, loop closes at {pfd_on * 1e9:.3f} ns")
+    load, cpu["bank_load"] = bank_load(corner, band, vctrl)
+    log(f"banks load vctrl with {load * 1e15:.1f} fF")
+    tstop = t_fb + SETTLE_STEP + (SETTLE_CYCLES - 1) * T_REF + END_MARGIN
+    text = settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop, edge)
+    settling, cpu["settling"] = run_record(corner, "settling", text, SETTLING_VECTORS, tstop,
+                                           CPU_LIMIT["settling"])
+    settling_rise = check_rise(rise_time(settling["time"], settling["v(fb_ck)"], corner.vdd),
+                               deck_rise)
+    ref_times, errors = loopmeas.cycle_errors(settling, "v(ref_ck)", "v(fb_ck)", corner.vdd)
+    report_cycles("settling run", ref_times, errors)
+    settling_first, _ = first_error(ref_times, errors, pfd_on)
+    check_step(settling_first, SETTLE_STEP - offset)
+    settling_response = response_after(ref_times, errors, pfd_on, SETTLE_CYCLES)
+    settling_error = loopmeas.lock_error_ps(settling_response)
+    offset_gap = settled_gap(settling_response, offset / 1e-12)
+    end = settling["time"][-1]
+    settled = loopmeas.window_mean(settling["time"], settling["v(vctrl)"], end - 10 * T_REF, end)
+
+    # run the model from the same preset and offset, stepped to each run's own first error
     binary, cpu["model"] = model_binary(corner)
-    model_settling, model_cpu = model_response(corner, binary, params, band, fit, SETTLE_STEP,
-                                               SETTLE_CYCLES)
+    model_settling, model_cpu = model_response(corner, binary, params, band, fit,
+                                               model_step(offset, settling_first), SETTLE_CYCLES)
     cpu["model"] += model_cpu
-    model_deck, model_cpu = model_response(corner, binary, params, band, fit, DECK_STEP,
-                                           DECK_CYCLES)
+    model_deck, model_cpu = model_response(corner, binary, params, band, fit,
+                                           model_step(offset, deck_first), DECK_CYCLES)
     cpu["model"] += model_cpu
-    model_error = loopmeas.model_error_pct(settling_response, model_settling)
-    model_error_deck = loopmeas.model_error_pct(deck_response, model_deck)
+    offset_ps = offset / 1e-12
+    model_error = loopmeas.model_error_pct(settling_response - offset_ps,
+                                           model_settling - offset_ps)
+    model_error_deck = loopmeas.model_error_pct(deck_response - offset_ps, model_deck - offset_ps)
+    model_tail = settled_gap(model_settling, offset_ps)
     log("model against settling run: " + " ".join(f"{m:.1f}/{s:.1f}" for m, s in
                                                    zip(model_settling, settling_response)))
 
@@ -538,9 +637,17 @@ def main():
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"preset_error_mv = {(settled - vctrl) * 1e3:.2f}")
+    print(f"preset_freq_error_mhz = {(f3 - F_VCO) / 1e6:.4f}")
+    print(f"static_offset_ps = {offset_ps:.3f}")
+    print(f"fb_rise_ps = {deck_rise * 1e12:.1f}")
+    print(f"fb_rise_settling_ps = {settling_rise * 1e12:.1f}")
+    print(f"settling_step_ps = {SETTLE_STEP / 1e-12:.1f}")
+    print(f"deck_step_ps = {DECK_STEP / 1e-12:.1f}")
     print(f"first_error_settling_ps = {settling_first:.2f}")
     print(f"first_error_deck_ps = {deck_first:.2f}")
     print(f"lock_error_ps = {settling_error:.6g}")
+    print(f"offset_gap_ps = {offset_gap:.4g}")
+    print(f"model_tail_ps = {model_tail:.4g}")
     for name in ("out_ratio", "correction", "power_mw"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"model_error_pct = {model_error:.4g}")

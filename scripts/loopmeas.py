@@ -279,17 +279,19 @@ def out_ratio(time, out_p, out_n, ref_edges, cycles=LAST_CYCLES):
 
 
 def correction(ref_times, errors, time, vctrl, t_step, kvco_sign, min_move=1e-4,
-               baseline=None):
+               baseline=None, equilibrium=0.0):
     """Whether the loop corrects the phase step that starts at t_step. Returns (flag, note).
 
+    The step and its correction are taken from equilibrium, the loop's static phase error (ps).
     The first compared cycle is the first reference edge after t_step with a valid error.
     vctrl must move by at least min_move (V) across that cycle in the direction that removes
-    the error: up for a lagging fb_ck when Kvco is positive. The move is the mean of vctrl
+    the step: up for an fb_ck lagging its equilibrium when Kvco is positive. The move is the mean of vctrl
     from an eighth to a quarter period after the cycle's last edge, less its mean from a
     quarter to an eighth period before its first edge, so that the tank ripple on vctrl
     averages out. baseline, a (time, vctrl) pair, is what vctrl does without the loop (a free
-    run from the same preset), and its mean over each window is taken off first. The largest |error| over cycles
-    3 to 6 after the first must also be smaller than its own.
+    run from the same preset), and its mean over each window is taken off first. The largest
+    distance from equilibrium over cycles 3 to 6 after the first must also be smaller than its
+    own.
     """
     if kvco_sign not in (1, -1):
         raise ValueError("kvco_sign must be 1 or -1")
@@ -311,14 +313,14 @@ def correction(ref_times, errors, time, vctrl, t_step, kvco_sign, min_move=1e-4,
     if np.isnan(later).any():
         raise MeasureError("fb_ck has no edge within half a reference period in cycles "
                            f"{STEP_CYCLES[0]} to {STEP_CYCLES[1] - 1} after the step")
-    initial = errors[first]
+    initial = errors[first] - equilibrium
     if initial == 0:
-        return 0, "no phase error at the first cycle after the step"
+        return 0, "no step from equilibrium at the first cycle after the step"
 
     # direction of vctrl across the first cycle
     period = float(np.median(np.diff(ref_times)))
     ref_edge = ref_times[first]
-    fb_edge = ref_edge + initial * PS
+    fb_edge = ref_edge + errors[first] * PS
     earliest, latest = min(ref_edge, fb_edge), max(ref_edge, fb_edge)
     windows = ((max(earliest - period / 4, time[0]), earliest - period / 8),
                (latest + period / 8, min(latest + period / 4, time[-1])))
@@ -333,14 +335,14 @@ def correction(ref_times, errors, time, vctrl, t_step, kvco_sign, min_move=1e-4,
     wanted = np.sign(initial) * kvco_sign
     right_way = move * wanted >= min_move
 
-    # error shrinking a few cycles on
-    worst = float(np.max(np.abs(later)))
+    # step shrinking a few cycles on
+    worst = float(np.max(np.abs(later - equilibrium)))
     shrinks = worst < abs(initial)
 
-    note = (f"error {initial:+.1f} ps at {ref_edge / NS:.3f} ns, vctrl moved "
-            f"{move * 1e3:+.3f} mV ({'right' if right_way else 'wrong or too little'}), "
-            f"largest |error| in cycles {STEP_CYCLES[0]} to {STEP_CYCLES[1] - 1} "
-            f"{worst:.1f} ps")
+    note = (f"error {errors[first]:+.1f} ps at {ref_edge / NS:.3f} ns, {initial:+.1f} ps from "
+            f"equilibrium at {equilibrium:+.1f} ps, vctrl moved {move * 1e3:+.3f} mV "
+            f"({'right' if right_way else 'wrong or too little'}), largest distance from "
+            f"equilibrium in cycles {STEP_CYCLES[0]} to {STEP_CYCLES[1] - 1} {worst:.1f} ps")
     return int(right_way and shrinks), note
 
 
@@ -387,12 +389,14 @@ def model_error_pct(reference, model, share=0.25):
     return float(np.max(difference)) * 100
 
 
-def loop_measure(table, vdd, vddh, t_step, kvco_sign, names=None, baseline=None):
+def loop_measure(table, vdd, vddh, t_step, kvco_sign, names=None, baseline=None,
+                 equilibrium=0.0):
     """Every loop figure from one closed-loop record.
 
     vdd and vddh are the rail voltages, as numbers or as arrays over the record. baseline is
-    vctrl without the loop, as correction takes it. Returns the figures, the failures (figure
-    name to message) and the per-cycle details.
+    vctrl without the loop and equilibrium the loop's static phase error (ps), as correction
+    takes them. Returns the figures, the failures (figure name to message) and the per-cycle
+    details.
     """
     names = dict(NAMES, **(names or {}))
     time = table["time"]
@@ -421,7 +425,7 @@ def loop_measure(table, vdd, vddh, t_step, kvco_sign, names=None, baseline=None)
 
     def judge():
         flag, note = correction(ref_times, errors, time, vctrl, t_step, kvco_sign,
-                                baseline=baseline)
+                                baseline=baseline, equilibrium=equilibrium)
         notes.append(note)
         return flag
 

@@ -17,7 +17,9 @@ PACKAGE = "pll_model_pkg.sv"
 BANDS = 16
 TRIMS = 16
 
-SCALARS = ("vdd", "f_ref", "leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "dbl_lock")
+SCALARS = ("vdd", "f_ref", "leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "t_static",
+           "dbl_lock")
+T_STATIC_LIMIT = 1e-9
 BEGIN = "pllmodel "
 END = "pllmodel end"
 VERILATOR_LINE = re.compile(r"^- \S+:\d+: Verilog \$finish$")
@@ -31,7 +33,8 @@ COMMON = ("locked", "lock_time_us", "lock_rises", "lock_falls", "band", "dbl_ban
           "lock_timeout", "vctrl_v", "f_out_ghz", "dbl_locked", "phase_error_ps",
           "phase_error_peak_ps", "missing_edges", "sim_time_us")
 REQUIRED = {
-    "coldstart": ("wait_cycles",) + COMMON,
+    "coldstart": ("wait_cycles", "acquisition_us", "acquisition_vctrl_low_v",
+                  "acquisition_vctrl_high_v", "rail_clamps") + COMMON,
     "manual": ("wait_cycles",) + COMMON,
     "registers": (),
     "refstop": ("lock_before", "irq_before", "lock_stopped", "irq_stopped", "unlock_fb_cycles",
@@ -39,6 +42,10 @@ REQUIRED = {
     "duty": ("fb_offset_ps",) + COMMON,
     "aligned": ("fb_offset_ps", "windows", "fb_early", "fb_late") + COMMON,
     "jump": ("lock_before", "band_before", "lock_fell", "relock_time_us") + COMMON,
+    "drop": ("lock_before", "irq_before", "edges_dropped", "missing_after_drop", "lock_fell",
+             "loop_opened", "relock_time_us") + COMMON,
+    "calwrite": ("write_state", "wait_cycles", "restart_locked", "restart_band",
+                 "restart_trim") + COMMON,
     "step": ("vctrl_v",),
     "jtf": ("band", "trim", "bandwidth_mhz", "peaking_db"),
 }
@@ -110,6 +117,11 @@ def check_params(params):
     for key in ("t_reset", "t_fb_delay"):
         if params[key] < 0:
             raise ModelError(f"{key} must not be negative")
+    static = params["t_static"]
+    if not isinstance(static, (int, float)) or not math.isfinite(static):
+        raise ModelError(f"t_static '{static}' is not a finite number")
+    if abs(static) > T_STATIC_LIMIT:
+        raise ModelError(f"t_static {static:.4g} s lies beyond {T_STATIC_LIMIT * 1e9:.0f} ns")
 
 
 def write_params(path, params, title=None):
@@ -127,7 +139,7 @@ def write_params(path, params, title=None):
     for key in ("icp_up", "icp_dn"):
         for trim, current in enumerate(params[key]):
             lines.append(f"{key} {trim} {current:.6g}")
-    for key in ("leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "dbl_lock"):
+    for key in ("leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "t_static", "dbl_lock"):
         lines.append(f"{key} {params[key]:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -1,5 +1,6 @@
 # Loop bench tests
 
+import math
 import os
 import sys
 import types
@@ -153,36 +154,112 @@ def test_first_error_is_the_edge_after_the_loop_closes():
         loop.first_error(times, errors, 30 * NS)
 
 
-# Reference preset
+# Settled frequency of a free run
 
-def refbuf_record(drift_ps):
-    time = np.arange(0, 64 * NS + 1e-15, 5 * PS)
-    stretch = 1 + drift_ps * PS / T_REF
-    phase = (time / (T_REF * stretch)) % 1.0
-    ref_ck = np.where(phase < 0.5, 1.2, 0.0)
-    return {"time": time, "v(ref_ck)": ref_ck,
-            "v(xrefbuf.n1)": 0.6 + 0.3 * np.sin(2 * np.pi * time / T_REF)}
+def settling_tank(f_end, pull, tau, stop=12 * NS, step=2 * PS):
+    """A tank whose frequency falls from f_end + pull to f_end with time constant tau."""
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * (f_end * time + pull * tau * (1 - np.exp(-time / tau)))
+    return time, 0.5 * np.sin(phase)
 
 
-def test_steady_period_is_the_last_whole_period():
-    times, volts = loop.steady_period(refbuf_record(0.0), 1.2)
-    assert times[0] == pytest.approx(0.0, abs=1e-15)
-    assert times[-1] == pytest.approx(T_REF, abs=1e-15)
-    assert np.interp(T_REF / 4, times, volts) == pytest.approx(0.9, abs=1e-4)
-    with pytest.raises(BenchError, match="still differ"):
-        loop.steady_period(refbuf_record(2.0), 1.2)
+def test_settled_frequency_finds_the_end_of_the_settling():
+    print("a tank at 5.0195 GHz plus 1.2 MHz decaying in 11 ns")
+    time, tank = settling_tank(5.0195e9, 1.2e6, 11 * NS)
+    freq, tau, mean = loop.settled_frequency(time, tank, 2 * NS)
+    assert freq == pytest.approx(5.0195e9, rel=0, abs=30e3)
+    assert tau == pytest.approx(11 * NS, rel=0.15)
+    pulled = 1.2e6 * 11 / 10 * (math.exp(-2 / 11) - math.exp(-12 / 11))
+    assert mean - freq == pytest.approx(pulled, rel=0.05)
+
+    # a pull upward is found as well
+    time, tank = settling_tank(5.0e9, -0.8e6, 6 * NS)
+    freq, _, mean = loop.settled_frequency(time, tank, 2 * NS)
+    assert freq == pytest.approx(5.0e9, rel=0, abs=30e3)
+    assert mean < freq
 
 
-def test_reference_phase_and_preset_follow_the_delay():
-    corner = types.SimpleNamespace(vdd=1.2)
-    times = np.linspace(0, T_REF, 641)
-    state = (times, 0.6 + 0.3 * np.sin(2 * np.pi * times / T_REF))
-    source, _, preset = loop.reference(corner, T_REF / 4, state, "xrefbuf.n1")
-    assert source.endswith(" 0 0 270.000000)")
-    assert preset == ".ic v(xrefbuf.n1)=0.300000"
-    source, _, preset = loop.reference(corner, 0.0, state, "xtop.xrefbuf.n1")
-    assert source.endswith(" 0 0 0.000000)")
-    assert preset == ".ic v(xtop.xrefbuf.n1)=0.600000"
+def test_settled_frequency_of_a_steady_tank_is_its_frequency():
+    time, tank = settling_tank(4.98e9, 0.0, 5 * NS)
+    freq, _, mean = loop.settled_frequency(time, tank, 2 * NS)
+    assert freq == pytest.approx(4.98e9, rel=1e-6, abs=0)
+    assert mean == pytest.approx(4.98e9, rel=1e-6, abs=0)
+
+
+def test_settled_frequency_fails_on_a_short_or_dead_record():
+    time, tank = settling_tank(5e9, 0.0, 5 * NS, stop=6 * NS)
+    with pytest.raises(BenchError, match="bins"):
+        loop.settled_frequency(time, tank, 2 * NS)
+    with pytest.raises(BenchError, match="zero crossings"):
+        loop.settled_frequency(time, np.zeros(time.size), 2 * NS)
+
+
+# Fitted feedback edge
+
+def clock(time, rise, vdd=1.2):
+    """Rising ramps of a given 0 to 100% time every reference period."""
+    phase = time % T_REF
+    return vdd * np.clip(phase / rise, 0, 1) * (phase < T_REF / 2)
+
+
+def test_rise_time_known_answer():
+    time = np.arange(0, 4 * T_REF, 1 * PS)
+    assert loop.rise_time(time, clock(time, 100 * PS), 1.2) == pytest.approx(80 * PS, abs=1 * PS)
+    assert loop.rise_time(time, clock(time, 50 * PS), 1.2) == pytest.approx(40 * PS, abs=1 * PS)
+    with pytest.raises(BenchError, match="whole rising edges"):
+        loop.rise_time(time, np.full(time.size, 0.6), 1.2)
+
+
+def test_edge_sharpness_reproduces_the_rise_time():
+    print("the fitted source's 10 to 90% rise time equals the measured one")
+    time = np.arange(0, 3 * T_REF, 0.2 * PS)
+    for rise in (57 * PS, 80 * PS, 144 * PS):
+        k = loop.edge_sharpness(rise)
+        source = 0.6 * (1 + np.tanh(k * np.sin(2 * np.pi * time / T_REF)))
+        assert loop.rise_time(time, source, 1.2) == pytest.approx(rise, rel=0.01)
+    assert loop.edge_sharpness(57 * PS) == pytest.approx(39.3, rel=0.01)
+    with pytest.raises(BenchError, match="not a clock edge"):
+        loop.edge_sharpness(0.0)
+
+
+def test_settled_gap_is_the_worst_distance_from_the_offset():
+    errors = [-40.0] * 5 + [-14.0, -15.5, -14.9, -13.2, -15.0, -14.6, -14.8, -15.1, -14.7, -14.4]
+    assert loop.settled_gap(errors, -14.7) == pytest.approx(1.5, abs=1e-9)
+    assert loop.settled_gap(errors[::-1][:10] + errors[:0], -14.7) == pytest.approx(1.5, abs=1e-9)
+    with pytest.raises(BenchError, match="10 finite ones"):
+        loop.settled_gap(errors[:9], -14.7)
+    with pytest.raises(BenchError, match="10 finite ones"):
+        loop.settled_gap(errors[:-1] + [float("nan")], -14.7)
+
+
+def test_driver_delay_is_the_next_fb_ck_edge():
+    q4 = 1 * NS + T_REF * np.arange(4)
+    assert loop.driver_delay(q4, q4 + 41 * PS) == pytest.approx(41 * PS, rel=1e-9, abs=0)
+    assert loop.driver_delay(q4, np.concatenate([[0.5 * NS], q4 + 41 * PS])) == pytest.approx(
+        41 * PS, rel=1e-9, abs=0)
+    with pytest.raises(BenchError, match="0 q4 edges"):
+        loop.driver_delay(q4, q4 - 41 * PS)
+
+
+def test_rise_check_fails_past_five_percent():
+    assert loop.check_rise(70 * PS, 72 * PS) == 70 * PS
+    assert loop.check_rise(75.5 * PS, 72 * PS) == 75.5 * PS
+    with pytest.raises(BenchError, match="more than 5% apart"):
+        loop.check_rise(67 * PS, 72 * PS)
+    with pytest.raises(BenchError, match="more than 5% apart"):
+        loop.check_rise(77 * PS, 72 * PS)
+
+
+def test_fb_driver_is_div16s_output_stage(tmp_path, monkeypatch):
+    corner = types.SimpleNamespace(dir=tmp_path)
+    text = loop.fb_driver(corner).read_text().splitlines()
+    assert text[0] == ".subckt fb_driver vdd vss q4 fb_ck" and text[-1] == ".ends fb_driver"
+    assert sorted(line.split()[0] for line in text[1:-1]) == sorted(loop.DRIVER_LINES)
+    broken = tmp_path / "div16.spice"
+    broken.write_text(loop.DIV16.read_text().replace("xout ", "xlast "))
+    monkeypatch.setattr(loop, "DIV16", broken)
+    with pytest.raises(BenchError, match="found cw_fb_ck, cw_ob, xob"):
+        loop.fb_driver(corner)
 
 
 # Bank load
@@ -297,6 +374,13 @@ def test_code_sources_bits():
 
 # Model rows
 
+def test_model_step_starts_at_the_runs_first_error():
+    print("a settling run that starts at -33.9 ps from a -15.1 ps offset steps the model 18.8 ps")
+    assert loop.model_step(-15.1 * PS, -33.9) == pytest.approx(18.8 * PS, rel=1e-9, abs=0)
+    assert loop.model_step(-15.1 * PS, 1.5) == pytest.approx(-16.6 * PS, rel=1e-9, abs=0)
+    assert loop.model_step(8 * PS, 8.0) == pytest.approx(0.0, abs=1e-18)
+
+
 def test_model_rows_are_read_in_order():
     rows = [[4.2, -100.0], [10.6, -88.5], [17.0, -70.25]]
     assert loop.model_errors(rows, 3) == pytest.approx([-100.0, -88.5, -70.25])
@@ -316,10 +400,15 @@ def test_free_run_end_to_end_with_the_stand_in(tmp_path, monkeypatch):
                                    netlist=tmp_path / "cells.spice")
     times = np.linspace(0, T_REF, 641)
     state = (times, np.full_like(times, 0.58))
-    freq, held, run, wave, _ = loop.free_run(corner, "free1", 6, 0.6, state)
+    freq, held, run, wave, edge, _ = loop.free_run(corner, "free1", 6, 0.6, state)
     assert freq == pytest.approx(1e9, rel=1e-3)
     assert run[0] == 0.6 and run[1].size >= 9 and run[2].size >= 9
     assert held == pytest.approx(0.6, abs=0.05)
+    print("the stand-in's columns are 1 GHz sines a radian apart, fb_ck second and q4 sixth")
+    sine_rise = 2 * math.asin(0.8) / (2 * math.pi * 1e9)
+    assert edge["fb_rise"] == pytest.approx(sine_rise, abs=10 * PS)
+    assert edge["q4_rise"] == pytest.approx(sine_rise, abs=10 * PS)
+    assert edge["delay"] == pytest.approx(4 / (2 * math.pi * 1e9), abs=10 * PS)
     assert wave[0][-1] == pytest.approx(loop.FREE_NS * NS)
     deck = (tmp_path / "free1.sp").read_text()
     assert ".ic v(xtop.xrefbuf.n1)=0.580000" in deck and "pll_top_idle" in deck

@@ -159,14 +159,14 @@ def test_out_ratio_fails_without_output():
 
 # Correction
 
-def correction_case(errors, move, kvco_sign, t_step=0.0):
+def correction_case(errors, move, kvco_sign, t_step=0.0, equilibrium=0.0):
     period = 6.4 * NS
     ref = 2 * NS + period * np.arange(len(errors))
     time = np.arange(0, ref[-1] + period, 0.1 * NS)
     begin = ref[ref >= t_step][0] - 0.5 * NS
     vctrl = 0.6 + move * (1 - np.exp(-np.clip(time - begin, 0, None) / (3 * NS)))
     return loopmeas.correction(ref, np.array(errors, dtype=float), time, vctrl,
-                               t_step, kvco_sign)[0]
+                               t_step, kvco_sign, equilibrium=equilibrium)[0]
 
 
 LAGGING = [100, 95, 88, 80, 71, 62, 55, 50]
@@ -183,6 +183,18 @@ def test_correction_for_early_feedback():
     early = [-value for value in LAGGING]
     assert correction_case(early, -0.02, 1) == 1
     assert correction_case(early, 0.02, 1) == 0
+
+
+def test_correction_from_a_non_zero_equilibrium():
+    print("a 15 ps step late of a -25 ps equilibrium, corrected by 8 ps in ten cycles")
+    errors = [-10.0, -11.2, -12.6, -13.9, -15.0, -16.0, -16.9, -17.7]
+    assert correction_case(errors, 0.02, 1, equilibrium=-25.0) == 1
+    assert correction_case(errors, -0.02, 1, equilibrium=-25.0) == 0
+    # judged against zero, the same record reads as an error that grows
+    assert correction_case(errors, 0.02, 1) == 0
+    early = [-40.0, -38.8, -37.4, -36.1, -35.0, -34.0, -33.1, -32.3]
+    assert correction_case(early, -0.02, 1, equilibrium=-25.0) == 1
+    assert correction_case(early, 0.02, 1, equilibrium=-25.0) == 0
 
 
 def test_correction_needs_the_error_to_shrink():

@@ -101,6 +101,29 @@ def test_params_rejects(tmp_path, edit, message):
         pllmodel.read_params(path)
 
 
+@pytest.mark.parametrize("value, message", [
+    (1.5e-9, "beyond 1 ns"), (-1.5e-9, "beyond 1 ns"), (math.nan, "not a finite number"),
+    (math.inf, "not a finite number"), ("8e-12", "not a finite number"),
+])
+def test_params_reject_static_offset(tmp_path, value, message):
+    params = make_logic_cases.design_set("tt")
+    params["t_static"] = value
+    with pytest.raises(pllmodel.ModelError, match=message):
+        pllmodel.write_params(tmp_path / "bad.params", params)
+
+
+def test_params_static_offset_reads_back(tmp_path):
+    params = make_logic_cases.design_set("tt")
+    params["t_static"] = -8.25e-12
+    path = tmp_path / "static.params"
+    pllmodel.write_params(path, params)
+    assert pllmodel.read_params(path)["t_static"] == pytest.approx(-8.25e-12, rel=1e-6, abs=0)
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("t_static")) + "\n")
+    with pytest.raises(pllmodel.ModelError, match="lacks t_static"):
+        pllmodel.read_params(path)
+
+
 def test_params_missing_file(tmp_path):
     with pytest.raises(pllmodel.ModelError, match="cannot read"):
         pllmodel.read_params(tmp_path / "absent.params")
@@ -159,6 +182,45 @@ def test_lock_check_orders():
     assert logic_bench.check_lock(dict(base, lock_time_us=200.5), {})
     assert logic_bench.check_lock(dict(base, lock_time_us=None), {})
     assert logic_bench.check_lock(dict(base, phase_error_peak_ps=-60.0), {})
+
+
+def refstop_result(cycles):
+    return {"lock_before": 1, "irq_before": 0, "lock_stopped": 0, "irq_stopped": 1,
+            "ref_lost_restarted": 1, "ref_lost_cleared": 0, "unlock_fb_cycles": cycles}
+
+
+def test_watchdog_bound():
+    assert logic_bench.check_refstop(refstop_result(15), {}) == []
+    assert logic_bench.check_refstop(refstop_result(16), {}) == []
+    assert logic_bench.check_refstop(refstop_result(17), {})
+    assert logic_bench.check_refstop(refstop_result(20), {})
+    assert logic_bench.check_refstop(refstop_result(11), {})
+    assert logic_bench.check_refstop(refstop_result(-1), {})
+
+
+def drop_result(**changes):
+    result = {"lock_before": 1, "irq_before": 0, "edges_dropped": 2, "missing_after_drop": 2,
+              "lock_fell": 0, "loop_opened": 0, "lock_falls": 0, "locked": 1,
+              "status_locked": 1, "lost": 0, "irq": 0, "state": 9, "cal_done": 1,
+              "relock_time_us": None, "band": 4}
+    result.update(changes)
+    return result
+
+
+def test_drop_checks():
+    assert logic_bench.check_drop(drop_result(), {"lock": "1"}) == []
+    assert logic_bench.check_drop(drop_result(missing_after_drop=1), {"lock": "1"})
+    assert logic_bench.check_drop(drop_result(lock_fell=1), {"lock": "1"})
+    assert logic_bench.check_drop(drop_result(state=2), {"lock": "1"})
+    lost = drop_result(lock_fell=1, loop_opened=1, lock_falls=1, lost=1, irq=1,
+                       relock_time_us=160.4)
+    assert logic_bench.check_drop(lost, {"lock": "0", "band": "4"}) == []
+    assert logic_bench.check_drop(lost, {"lock": "1"})
+    assert logic_bench.check_drop(dict(lost, lost=0), {"lock": "0"})
+    assert logic_bench.check_drop(dict(lost, loop_opened=0), {"lock": "0"})
+    assert logic_bench.check_drop(dict(lost, relock_time_us=None), {"lock": "0"})
+    assert logic_bench.check_drop(dict(lost, relock_time_us=200.5), {"lock": "0"})
+    assert logic_bench.check_drop(lost, {"lock": "0", "band": "5"})
 
 
 def test_case_list_reads():
@@ -235,3 +297,112 @@ def test_step_known_answer(model, tmp_path):
     assert errors[0] == pytest.approx(-100.0, abs=0.005)
     assert errors[1] == pytest.approx(expected, abs=0.01)
     assert -99.0 < errors[1] < -95.0
+
+
+def railed_step(params, step, f_vco, kvco, v_start, cycles, dt=0.1e-12):
+    """Phase errors of the step mode's first cycles, from fine time steps of the filter.
+
+    vctrl stops at a rail while the pump drives into it, and C1 charges through R meanwhile.
+    The oscillator is linear about v_start, where it runs at n_div times the reference.
+    """
+    period = 1 / params["f_ref"]
+    r, c1, c2, vdd = params["r"], params["c1"], params["c2"], params["vdd"]
+    i_up, i_dn = params["icp_up"][5], params["icp_dn"][5]
+    refs = [k * period + step for k in range(1, cycles + 2)]
+    t_on = period / 2
+
+    def slopes(v1, v2, current):
+        through = (v2 - v1) / r
+        if (v2 >= vdd and current > through) or (v2 <= 0 and current < through):
+            return through / c1, 0.0
+        return through / c1, (current - through) / c2
+
+    v1 = v2 = v_start
+    phase, t = 0.0, 0.0
+    up = dn = False
+    t_clear = None
+    next_ref, next_fb = 0, params["n_div"]
+    fb_times = []
+    while len(fb_times) < cycles:
+        current = (i_up if up else 0.0) - (i_dn if dn else 0.0)
+
+        # step to the next event at most, by the midpoint rule
+        h = min(dt, refs[next_ref] - t, dt if t_clear is None else t_clear - t)
+        a1, a2 = slopes(v1, v2, current)
+        m1, m2 = v1 + a1 * h / 2, min(max(v2 + a2 * h / 2, 0.0), vdd)
+        rate = f_vco + kvco * (m2 - v_start)
+        if phase + rate * h >= next_fb:
+            h = (next_fb - phase) / rate
+        b1, b2 = slopes(m1, m2, current)
+        v1 += b1 * h
+        v2 = min(max(v2 + b2 * h, 0.0), vdd)
+        phase += rate * h
+        t += h
+
+        # detector edges and reset
+        if t >= refs[next_ref] - 1e-18:
+            up = up or t >= t_on
+            next_ref += 1
+        if phase >= next_fb - 1e-12:
+            fb_times.append(t)
+            next_fb += params["n_div"]
+            dn = dn or t >= t_on
+        if t_clear is not None and t >= t_clear - 1e-18:
+            up = dn = False
+            t_clear = None
+        if up and dn and t_clear is None:
+            t_clear = t + params["t_reset"]
+    return [fb - ref for fb, ref in zip(fb_times, refs)]
+
+
+@pytest.mark.parametrize("vctrl, step", [(1.1, -1000e-12), (0.1, 1000e-12)])
+def test_rail_clamp_known_answer(model, tmp_path, vctrl, step):
+    """A 1 ns pulse from 0.1 V of a rail clamps vctrl for about 0.4 ns; setting C1 to the rail
+    as well moves the second error by about 3 ps."""
+    params = make_logic_cases.design_set("tt", matched=True)
+    path = tmp_path / "matched.params"
+    pllmodel.write_params(path, params)
+    result = pllmodel.run(model, path, "step", band=7, trim=5, vctrl=vctrl, f_fit=5e9,
+                          kvco_fit=200e6, v_fit=vctrl, step_ps=step / 1e-12, cycles=3)
+    errors = [row[1] for row in result["cycle"]]
+    expected = [error / 1e-12 for error in railed_step(params, step, 5e9, 200e6, vctrl, 3)]
+    print(f"rail clamp from {vctrl} V: model {errors}, fine steps {expected}")
+    assert errors == pytest.approx(expected, abs=0.02)
+    assert abs(errors[1] - errors[0]) > 20.0
+
+
+def test_cold_start_stays_within_the_rails(model):
+    """The typical blocks set rails vctrl on the first pulses after the loop closes."""
+    path = ROOT / "tests" / "cases" / "blocks_params_tt.txt"
+    vdd = pllmodel.read_params(path)["vdd"]
+    result = pllmodel.run(model, path, "coldstart")
+    print(f"rail clamps {result['rail_clamps']}, vctrl {result['acquisition_vctrl_low_v']} to "
+          f"{result['acquisition_vctrl_high_v']} V, acquisition {result['acquisition_us']} us")
+    assert result["locked"] == 1
+    assert result["rail_clamps"] > 0
+    assert result["acquisition_vctrl_low_v"] >= 0.0
+    assert result["acquisition_vctrl_high_v"] <= vdd
+    assert 0.0 < result["acquisition_us"] < 10.0
+
+
+@pytest.mark.parametrize("offset", [-8e-12, 8e-12])
+def test_static_offset_settles(model, tmp_path, offset):
+    params = make_logic_cases.design_set("tt", matched=True)
+    params["t_static"] = offset
+    path = tmp_path / "static.params"
+    pllmodel.write_params(path, params)
+    result = pllmodel.run(model, path, "step", band=7, trim=5, vctrl=0.6, f_fit=5e9,
+                          kvco_fit=200e6, v_fit=0.6, step_ps=30, cycles=600)
+    errors = [row[1] for row in result["cycle"]]
+    print(f"t_static {offset / 1e-12:+.0f} ps: first error {errors[0]} ps, "
+          f"last ten {min(errors[-10:])} to {max(errors[-10:])} ps")
+    assert errors[0] == pytest.approx(offset / 1e-12 - 30.0, abs=0.005)
+    assert max(abs(error - offset / 1e-12) for error in errors[-10:]) < 0.5
+
+
+def test_model_rejects_static_offset(model, tmp_path):
+    path = tmp_path / "far.params"
+    pllmodel.write_params(path, make_logic_cases.design_set("tt"))
+    path.write_text(path.read_text().replace("t_static 0\n", "t_static 1.2e-9\n"))
+    with pytest.raises(pllmodel.ModelError, match="t_static lies beyond 1 ns"):
+        pllmodel.run(model, path, "step", cycles=3)

@@ -70,7 +70,7 @@ def design_set(corner, scale=1.0, kvco_scale=1.0, matched=False):
         "icp_up": up, "icp_dn": [mismatch * current for current in up],
         "leak": 0.0 if matched else setting["leak"], "r": 12e3, "c1": 80e-12, "c2": 1.33e-12,
         "t_reset": 290e-12, "t_fb_delay": 0.0 if matched else setting["t_fb_delay"],
-        "dbl_lock": 150e6,
+        "t_static": 0.0, "dbl_lock": 150e6,
     }
 
 
@@ -190,6 +190,25 @@ def main():
     band = nearer_bands(params)[0]
     add("manual_band_trim", "manual", ("tt", params), args=(f"band={band}", "trim=9"),
         lock=1, band=band, trim=9)
+
+    # manual_band written during the band search, manual_trim during the trim; the restart
+    # after lock takes them
+    kvco = f"{kvco_count(params, band):.2f}"
+    add("manual_band_in_search", "calwrite", ("tt", params),
+        args=("at_state=2", "delay=100", f"band={band + 1}", "trim=5", "ctrl=13"),
+        lock=1, band=bands(params), kvco=kvco, trim_fail=0, write_state=2,
+        restart_band=band + 1)
+    add("manual_trim_in_trim", "calwrite", ("tt", params),
+        args=("at_state=4", "delay=100", f"band={band + 1}", "trim=9", "ctrl=21"),
+        lock=1, band=bands(params), kvco=kvco, trim_fail=0, write_state=4,
+        restart_band=bands(params), restart_trim=9)
+
+    # fb_ck edges missing in lock at slow: one or two keep lock, four lose it and relock
+    params = design_set("slow")
+    add("drop_one_edge", "drop", ("slow", params), args=("edges=1",), lock=1)
+    add("drop_two_edges", "drop", ("slow", params), args=("edges=2",), lock=1)
+    add("drop_four_edges", "drop", ("slow", params), args=("edges=4",), lock=0,
+        band=bands(params))
 
     CASE_LIST.write_text(f"# {GENERATED}\n" + "\n".join(cases) + "\n")
     print(f"make_logic_cases: wrote {len(cases)} cases to {CASE_LIST}", file=sys.stderr)

@@ -45,9 +45,10 @@ Calibration stops with band_fail when the kept band misses the target by more th
 with lock_timeout when lock detect has not passed within 32 windows. Both leave the loop open with
 irq high until software restarts it. A clamped trim whose gain misses BW_TARGET by more than 10%
 sets trim_fail and irq, and the loop still closes with it. In lock, a running error past ±2
-counts drops lock, sets lost and irq, and restarts calibration when auto_relock is set. A watchdog
-in the fb_ck domain drops lock and sets ref_lost within 16 fb_ck cycles of the reference stopping,
-without any logic_ck edge.
+counts drops lock, sets lost and irq, and restarts calibration when auto_relock is set. One or
+two missing fb_ck edges in lock do not drop it. A watchdog in the fb_ck domain drops lock and
+sets ref_lost within 16 fb_ck cycles of the reference stopping (15 in the logic bench), without
+any logic_ck edge.
 
 | Addr | Register | Fields | Reset |
 |---|---|---|---|
@@ -61,6 +62,9 @@ without any logic_ck edge.
 | 0x09, 0x0A | COUNT | last window count | 0 |
 | 0x0B | LOCK_CFG | [3:0] lock windows, [5:4] tolerance | 0x14 |
 | 0x0C | STATE | [3:0] sequencer state, read only | 0 |
+
+manual_band and manual_trim are taken when calibration starts (after reset, a restart or a
+relock), so a write to either during calibration or in lock takes effect at the next start.
 
 The STATE register is an addition to the architecture's register table, because STATUS has no
 room for the state field. Its codes are 0 idle, 1 start, 2 search, 3 check, 4 trim low, 5 trim
@@ -79,7 +83,10 @@ it.
 Its parameters come from the blocks bench at each corner, which writes them into
 `params.txt` in its run folder: the tuning table of all 16 bands at the three force levels, the
 pump's up and down current at every trim, its leakage, R, C1 and C2 (with the banks' load and
-wires), and the PFD reset pulse. Lock time is taken from reset, and the
+wires), the PFD reset pulse and the loop's static phase offset (t_static). The model's detector
+is skewed so that the loop settles with the phase error at t_static, whatever offset its own
+pump mismatch and leakage would give. When vctrl reaches a rail, only vctrl is clamped, and C1
+keeps its charge and moves toward the rail through R. Lock time is taken from reset, and the
 bandwidth and peaking from sinusoidal reference phase modulation between 0.3 and 30 MHz after a
 cold start.
 
@@ -152,7 +159,8 @@ by a few mV at start-up and the loop is still pulling the 30 ps step in during t
 
 ### Jitter budget
 
-`scripts/jitter.py` runs inside the blocks bench at every corner. The VCO's impulse sensitivity
+`scripts/jitter.py` runs inside the blocks bench at the slow corner, where the jitter row is
+read, and at tt and fast with `make estimates`. The VCO's impulse sensitivity
 comes from 24 differential charge kicks of 5 fC in one transient, taken twice with opposite
 signs so that the part of the shift that grows with the square of the charge cancels. The device
 noise comes from .noise at 24 bias points around the cycle, with the tank held by sources. The
@@ -190,12 +198,11 @@ estimate).
 
 ### Reference spur and feedthrough
 
-`scripts/spur.py` runs refbuf, pfd, cp at trim 5 with the bias block, lpf and both banks at the
-loop's band, with fb_ck fed through 50 ohm with 40 ps edges. A secant search finds the phase
-offset where the net charge per reference cycle is zero, which is the loop's lock state (0.9,
-1.7 and 1.7 ps of fb_ck lag at tt, slow and fast). The 156.25 MHz component of vctrl over whole
-cycles (0.26, 0.48 and 0.15 mV) is converted to the 10 GHz output as narrowband FM with twice
-the corner's Kvco.
+`scripts/spur.py` takes the last run of the blocks bench's static-offset search: refbuf, pfd,
+cp at trim 5 with the bias block, lpf and both banks at the loop's band, with fb_ck from
+cml2cmos and div16, at the offset where the net charge per reference cycle is zero, which is the
+loop's lock state. The 156.25 MHz component of vctrl over whole cycles is converted to the
+10 GHz output as narrowband FM with twice the corner's Kvco.
 
 The doubler bench (`scripts/feedthrough.py`) runs the oscillator chain, both banks on vctrl
 behind the real filter with the pump idle, the doubler and outdrv into 100 ohm with 100 fF pads,
@@ -305,7 +312,8 @@ make test
 ```
 
 One bench at one corner runs with `make bench-NAME CORNER=tt` (or `slow`, `fast`), for example
-`make bench-blocks CORNER=slow`. The logic bench runs on its own with
+`make bench-blocks CORNER=slow`. `make estimates` runs the jitter budget and the spur at tt
+and fast, where no row reads them. The logic bench runs on its own with
 `python3 scripts/logic_bench.py FOLDER`. `make crossings` runs each block's shortest bench at
 the four crossings into `build/crossings/` (about 6,000 CPU-seconds), and `make tail-margin
 CORNER=slow` reruns the doubler bench with 15 fF more on the tail route into
@@ -325,42 +333,59 @@ transistors and runs the model:
    varactor gates settle through about 118 kΩ.
 3. **Filter and load.** R, C1 and C2 from an AC fit of lpf, and the banks' and idle pump's load
    on vctrl at the band the loop will use.
-4. **Reset pulse.** refbuf, pfd and cp with the reference and a feedback clock in phase give
-   the time that both pump currents are on.
+4. **Static phase offset.** The detector path at the band's lock point: refbuf from its
+   0.4 Vpp reference, cml2cmos and div16 from a 2.5 GHz drive at div2's level and source
+   impedance, pfd, cp at trim 5, lpf and both banks, with the top level's wire loads
+   (`scripts/detector.py`). A short probe finds where div16 puts its edges, and a secant search
+   over the reference's delay finds the offset where the net pump charge over a reference cycle
+   is zero. The model takes it as t_static, and the reset pulse (the time both pump currents are
+   on) is read from the same run.
 5. **Model.** The parameter file, a cold start with the logic from reset, and the jitter
    transfer. A closed-form loop transfer is printed beside the model's figures, and a test
    compares the two.
-6. **Reference spur.** The pump side in lock at trim 5 with the real filter and both banks
-   (`scripts/spur.py`).
+6. **Reference spur.** The 156.25 MHz component of vctrl in the last zero-charge run of step 4,
+   which is the loop's lock state with div16's own edge (`scripts/spur.py`). At the slow corner
+   the search ends within 0.2 ps of zero charge for it, elsewhere within 1 ps.
 7. **Jitter budget.** The VCO's sensitivity and noise, the other sources, and their sum through
    the loop (`scripts/jitter.py`).
 
-The loop bench repeats steps 1 to 4 only.
+Steps 6 and 7 run at the slow corner only, where their rows are read. `make estimates` runs them
+at tt and fast as well (BLOCKS_ESTIMATES=all), into `build/estimates/`. The loop bench repeats
+steps 1 to 4 only. `make bench-detector CORNER=tt` runs step 4 alone at the reset band.
 
 ## The loop bench
 
 `scripts/loop.py` is the sign-off bench `loop`. It starts with the blocks bench's
-characterisation, and takes the band nearest 5.000 GHz at the middle force level from it. The
-doubler bank gets the same code, which is the reset value of DBL_OFFSET. Then, each step a plain
-ngspice deck in the run folder:
+characterisation, and takes the band nearest 5.000 GHz at the middle force level from it and
+the static offset from step 4. The doubler bank gets the same code, which is the reset value of
+DBL_OFFSET. Then, each step a plain ngspice deck in the run folder:
 
-1. **Preset.** A short run of refbuf alone presets its input coupling, whose 38 ns time constant
-   would otherwise move the reference edges by tens of picoseconds. Two free runs of 12 ns, with
-   pfd and cp left out because they are idle with pfd_en low, give the band's Kvco (its sign is
-   checked) and, by a secant step, the control voltage for 5.000 GHz.
-2. **Settling run.** 50 reference cycles after a 100 ps step, with refbuf, bias, pfd, cp and
-   lpf as transistors. The oscillator and dividers are a phase integrator fitted to the free
-   runs, and the banks' control-side load is a capacitor of the value an AC run measures.
-   lock_error_ps comes from this run.
-3. **Whole-deck run.** The whole deck on transistors for ten reference cycles, started in lock
-   from the preset with fb_ck 30 ps late. out_ratio, correction and power_mw come from this
-   run. The step is taken with fb_ck late because the whole deck settles with fb_ck about 25 ps
-   early at the slow corner, where a step the other way would hardly move the loop.
-4. **Model.** The model runs the same two steps from the same preset, sharing the settling run's
-   oscillator fit. model_error_pct is the largest difference between its per-cycle phase error
-   and the settling run's, as a share of the settling run's error in that cycle, over the cycles
-   where that error exceeds a quarter of its peak. The same comparison against the whole-deck run
-   is printed as model_error_deck_pct.
+1. **Preset.** refbuf's input coupling is preset from the steady state of a run of refbuf alone,
+   because its 38 ns time constant would otherwise move the reference edges by tens of
+   picoseconds. Two free runs of 12 ns, with pfd and cp left out because they are idle with
+   pfd_en low, give the band's Kvco (its sign is checked) and, by a secant step, the control
+   voltage for 5.000 GHz. The tank's amplitude and bias settle with a time constant of about
+   11 ns, which holds the mean frequency about 1 MHz above the settled one, so each run's
+   frequency is the end point of an exponential fit of its settling. A third free run at the
+   preset prints the deck's frequency error there (preset_freq_error_mhz).
+2. **Whole-deck run.** The whole deck on transistors for ten reference cycles, started in lock
+   from the preset with fb_ck 10 ps late of the static offset. out_ratio, correction and
+   power_mw come from this run, and correction is judged against the static offset.
+3. **Settling run.** 50 reference cycles after fb_ck is stepped 10 ps early of the static offset,
+   with refbuf, bias, pfd, cp and lpf as transistors and the pump's wire loads. The oscillator
+   and dividers are a phase integrator fitted to the free runs, which drives div16's own output
+   stage (`xob` and `xout`, taken from `blocks/div16.spice`) with the free runs' q4 edge, so the
+   PFD sees the edge the whole deck gives it. The run fails unless its fb_ck rises within 5% of
+   the whole deck's. The banks' control-side load is a capacitor of the value an AC run
+   measures. lock_error_ps comes from this run, and offset_gap_ps is the largest distance of its
+   last ten errors from the static offset.
+4. **Model.** The model runs both steps from the same preset, stepped to each run's own first
+   error, and shares the settling run's oscillator fit. model_error_pct is the largest
+   difference between its per-cycle phase error and the settling run's, as a share of the
+   settling run's distance from the static offset in that cycle, over the cycles where that
+   distance exceeds a quarter of its peak. The same comparison against the whole-deck run is
+   printed as model_error_deck_pct, and model_tail_ps is the model's largest distance from the
+   static offset over the last ten cycles, which is the slow mode that the step leaves.
 
 The first error of each run must lie within 10 ps of its intended step, every record must reach
 its stop time, and an ngspice error, an "aborted" line or a run past its CPU limit fails the
@@ -371,6 +396,10 @@ negative error means fb_ck leads.
 
 This is the specification's two-run form. The whole deck at a 2 ps step needs about 10 s of CPU a
 simulated nanosecond at tt, so 50 reference cycles on transistors would take about an hour.
+
+With a damping near 2, the filter's zero leaves a slow mode of about 0.9 us that carries some 7%
+of a phase step, so the steps are small and start from the loop's own equilibrium. The whole
+deck's output ratio moves by about 0.001 for each picosecond the loop corrects in its ten cycles.
 
 `benches/loop_behavioural.sp` is the design deck that closed the loop first, on the stand-ins in
 `benches/behavioural/`, which have the blocks' ports.
@@ -383,9 +412,12 @@ under Verilator, runs the cases in `tests/cases/logic_cases.txt` on the paramete
 `tests/logic/reset_tb.sv` in Icarus Verilog, which counts output bits that are unknown after
 reset. The cases cover a cold start at tt, slow and fast, the target 0.9 of a band step below a
 band and ten placements across one step, the trim at each end of its reach and beyond, a
-calibration with no band that reaches the target, the reference stopped while locked, an uneven
-logic_ck duty cycle, fb_ck phase-aligned to logic_ck for 10,000 windows, a frequency jump with
-relock, the registers' reset values and read-back, and manual band and trim.
+calibration with no band that reaches the target, the reference stopped while locked (lock must
+fall 12 to 16 fb_ck cycles later), an uneven logic_ck duty cycle, fb_ck phase-aligned to
+logic_ck for 10,000 windows, a frequency jump with relock, the registers' reset values and
+read-back, manual band and trim, manual_band written during the band search and manual_trim
+during the trim, and one, two and four fb_ck edges dropped in lock on the slow parameter set
+(lock held, held, and lost with lost, irq and the restart).
 
 ## Benches and CPU time
 
@@ -420,7 +452,7 @@ most of it the filter fault's three reruns of the blocks bench.
 | `rtl/` | the control logic `pll_ctrl`, one module a file |
 | `model/` | the real-number model of the loop |
 | `benches/` | block benches (plain ngspice decks), the crossings configuration, and the behavioural stand-ins with the design deck that closed the loop first |
-| `scripts/` | the blocks, loop, logic, dbl_lock and doubler benches, the band pick, spur and jitter budget, their measurements, the model wrapper and the lock plot |
+| `scripts/` | the blocks, loop, logic, detector, dbl_lock and doubler benches, the band pick, spur and jitter budget, their measurements, the model wrapper and the lock plot |
 | `tests/` | tests of the measurement code and the model, the reset test, and planted faults; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, failure log and plots |

@@ -42,8 +42,9 @@ schematic at the corner named.
   averaged over short windows, and the free run's own drift from the same preset is taken off.
 - The model's step response ends near +1 ps while the settling run levels off at -5 to -6 ps,
   so model_error_pct reads 22.9% at tt and 20.6% at fast against 20%. In the cycles that count,
-  that static offset alone is worth about 20%. Three attempts are recorded, and the row is open
-  in signoff/pending:
+  that static offset alone is worth about 20%. Three attempts are recorded here. The row was
+  open in signoff/pending until the static offset was measured with the real edges and given to
+  the model (entries below):
   1. The model as first built, with the pump's measured up and down currents, reset pulse and
      leakage, gave 22.9% at tt and 20.6% at fast (loop bench).
   2. A detector skew, taken from the pump's net charge in each cycle with the reference and a
@@ -53,8 +54,36 @@ schematic at the corner named.
   3. The tt settling run rerun at a 4 ps maximum step in place of 10 ps gave the same errors
      within 0.2 ps, so the offset is not numerical.
   The open-loop detector and the closed settling run differ in the shape of the fb_ck edge (a
-  fitted source with tanh edges in the settling run) and in the ripple on vctrl. Which of these
-  sets the 4 to 5 ps is not known yet.
+  fitted source with tanh edges in the settling run) and in the ripple on vctrl. The entries
+  below trace the offset to the fb_ck edge.
+- The whole deck locked with fb_ck well early of ref_ck: the detector bench's zero net charge
+  lay at -24.0 ps at tt, -39.9 ps at slow and -15.2 ps at fast. Cause: div16's output inverter
+  gave fb_ck a 103 ps rise (10 to 90%) at tt against ref_ck's 81 ps, and the zero-charge point
+  moves by about 0.37 ps for each ps of rise-time difference. Fix: div16's output stage is the
+  kit's inv_1 and inv_4 that drive ref_ck in refbuf, with the same wire load. The offsets are
+  now -14.7, -26.4 and -8.9 ps (detector bench, hand runs at tt, slow and fast). The rest belongs
+  to pfd and cp: their up and down currents differ by 1.5 to 1.9% over a 262 to 367 ps reset
+  pulse, which accounts for 4 to 7 ps of it.
+- The settling run headed for -10 ps at tt while the detector bench and the whole deck locked at
+  -15.1 ps. Cause: its fitted fb_ck source had a 67 ps tanh edge, fitted to the free runs'
+  fb_ck, which has no PFD to drive, and an ideal source's edge is not an inverter's. With a
+  72.6 ps edge it moved to about -12 ps in a 150-cycle hand run and was still drifting. Fix: the
+  fitted divider drives div16's own output stage, with q4's edge from the free run, and the run
+  checks that its fb_ck rises within 5% of the whole deck's. It then settles at -14.3 ps,
+  0.9 ps from the offset, which is the slow mode's overshoot.
+- model_agreement read 20.2% at tt with the static offset in the model. Cause: through div16's
+  real output stage the settling run's first error came 3.8 ps past its intended step, while the
+  model started at the intended step. Fix: the model is stepped to each run's own first error,
+  which gave 10.96% against the same settling run.
+- The model with the static offset settled 3.5 ps past it at tt (-18.6 against -15.1 ps).
+  Cause: the model's own pump mismatch, reset pulse and leakage add an offset of their own, and
+  the detector skew was added on top. Fix: the skew is t_static less the model detector's own
+  offset at the trim in use.
+- The whole-deck preset was about 4.6 mV low at tt. Cause: the free runs counted from 2 to 12 ns
+  while the tank's amplitude and bias settle with about 11 ns, which holds the mean frequency
+  about 1 MHz above the settled one. Fix: each free run's frequency is the end point of an
+  exponential fit of its settling, and a third free run at the preset prints the deck's
+  remaining error there (0.07 MHz at tt).
 
 ## vco_core, vco_bank and coil
 
@@ -221,7 +250,28 @@ schematic at the corner named.
   points failed to converge with the doubler on the tail. Fix: div16 replaced by 1 Mohm in the kick
   deck, as in the band sweep, and the doubler left off the .noise decks.
 
+- When vctrl reached a rail the model set C1 to the rail too, which creates charge, so at slow
+  one missing fb_ck edge in lock lost lock and restarted calibration. Fix: vctrl alone is
+  clamped, C1 moves through R with its time constant, and the clamp holds only while the pump
+  delivers more than R passes on.
+- The phase monitor reported an unpaired reference edge in the same time step as the next
+  edge's pair, and listeners saw only one, so missing_edges read 0 in every run where a cold
+  start has about 175 with the loop open. Fix: an unpaired edge is reported half a period later.
+- The filter's crossing solver replaced an exact Newton root with the bracket's midpoint, so
+  rail hits came late and vctrl reached -0.136 V in the tt cold start. Fix: convergence is
+  tested before the step.
+- Releasing the clamp could loop for ever: the closed form at a segment's start rounded just
+  past the rail it had left, found it again at once and hung. Fix: the rail search starts from
+  the segment's own vctrl.
+
 ## Control logic
+
+- Writing manual_band during the band search moved the band output while the search went on
+  counting band 8 at each trial, and calibration ended in band_fail. Fix: manual_band and
+  manual_trim are latched when calibration starts.
+- The reference watchdog dropped lock 20 fb_ck cycles after the reference stopped, against the
+  16 in the register description. Cause: the synchroniser, edge and flag registers add latency
+  to the 16-cycle count. Fix: it counts 11, and lock falls after 15.
 
 - STATUS.ref_lost read 0 after the reference stopped, because the sticky bit is set only on a
   logic_ck edge, and logic_ck had stopped with the reference. Fix: the register reads the sticky
