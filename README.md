@@ -92,39 +92,47 @@ cold start.
 
 ## Results
 
-The figures in the two tables below come from one CI run: `.ci/run` on commit 9c7f163 in a clean clone with an
-empty HOME, which ran the tests and `signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN
-(exit 0, 10,688 CPU-seconds, 2,347 s on 8 cores). A second CI run on f9bc7fd, which changed
-the dbl_lock bench's handling of a ramp that starts at its lock edge and the documents, gave
-the same values for every row (10,688 CPU-seconds, 2,249 s), and so did a third on 24ff7a2,
-the last code commit (10,375 CPU-seconds, 2,174 s, the total that CI last counted). The last column names the bench, the run inside
-it, and whether the figure comes from the model or from the schematic (transistors with
-estimated wire loads). Nothing is extracted from layout yet. Noise figures are estimates from
-simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient.
+The figures in the two tables below come from one CI run: `.ci/run` on commit f757a15 in a
+clean clone beside a copy of the shared folder, with an empty HOME, which ran the tests and
+`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 7,532 CPU-seconds, 1,645 s
+on 8 cores, faults 3 of 3). The jitter and spur figures at tt and fast come from a hand run of
+`make estimates` on the same blocks, detector, spur and jitter code. The last column names the
+bench, the run inside it, and whether the figure comes from the model or from the schematic
+(transistors with estimated wire loads). Nothing is extracted from layout yet. Noise figures are
+estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
 
 | Figure | tt, slow, fast | Limit | Bench, run, source |
 |---|---|---|---|
 | Lock time from reset, with band search and trim | 160.4, 160.4, 160.4 us | 200 us | blocks, model |
-| Closed-loop -3 dB bandwidth after trim | 3.579, 3.994, 3.827 MHz | 3 to 5 MHz | blocks, model |
+| Closed-loop -3 dB bandwidth after trim | 3.580, 3.995, 3.827 MHz | 3 to 5 MHz | blocks, model |
 | Closed-loop peaking | 0.48, 0.38, 0.56 dB | 1.5 dB | blocks, model |
 | Band and trim picked by the logic | 6 and 4, 3 and 5, 10 and 1 | | blocks, model |
-| Integrated jitter, 10 kHz to 78 MHz at 10 GHz | 0.371, 0.507, 0.273 ps | 1.5 ps at slow | blocks, jitter budget (estimate) |
-| Doubled phase noise less the VCO's at 1 MHz | 6.02, 6.02, 6.02 dB | 7 dB (stretch) | blocks, jitter budget (estimate) |
-| VCO phase noise at 1 MHz, free running, 5 GHz | -109.4, -107.1, -112.9 dBc/Hz | | blocks, jitter budget (estimate) |
-| Reference spur at the 10 GHz output, trim 5 | -69.5, -63.6, -72.1 dBc | -40 dBc at slow | blocks, spur run, schematic |
+| Integrated jitter, 10 kHz to 78 MHz at 10 GHz | 0.371, 0.507, 0.274 ps | 1.5 ps at slow | blocks, jitter budget (estimate; tt and fast from `make estimates`) |
+| Doubled phase noise less the VCO's at 1 MHz | 6.02, 6.02, 6.02 dB | 7 dB (stretch) | blocks, jitter budget (estimate; tt and fast from `make estimates`) |
+| VCO phase noise at 1 MHz, free running, 5 GHz | -109.4, -107.1, -112.9 dBc/Hz | | blocks, jitter budget (estimate; tt and fast from `make estimates`) |
+| Reference spur at the 10 GHz output, trim 5 | -69.7, -63.8, -72.4 dBc | -40 dBc at slow | blocks, zero-charge detector run, schematic (tt and fast from `make estimates`) |
 | 5 GHz feedthrough, worst of 5 mismatch samples | -65.9, -59.7, -71.9 dBc | -30 dBc | doubler, schematic |
+| Static phase offset, fb_ck against ref_ck at zero net pump charge | -15.1, -24.6, -7.7 ps | | blocks, detector runs, schematic |
 | Kvco at the lock point | 200.6, 215.2, 263.9 MHz/V | | blocks, schematic |
 | Pump current at trim 5 | 236, 198, 281 uA | | blocks, schematic |
 | C2 with the banks' load and wires | 1.60, 1.71, 1.96 pF | | blocks, schematic |
-| PFD reset pulse | 262, 367, 189 ps | | blocks, schematic |
-| Largest PFD phase error, last ten of 50 cycles after a 100 ps step | 5.2, 5.7, 4.6 ps | 50 ps | loop, settling run, schematic |
-| Output over reference frequency, ten cycles from a 30 ps step | 64.0298, 64.0379, 64.0383 | 63.96 to 64.04 | loop, whole-deck run, schematic |
+| PFD reset pulse | 262, 369, 191 ps | | blocks, detector runs, schematic |
+| Largest PFD phase error, last ten of 50 cycles after a step from the static offset | 14.5, 23.3, 6.8 ps | 50 ps | loop, settling run, schematic |
+| Settling run's largest distance from the static offset, last ten cycles | 0.67, 1.49, 0.91 ps | 2 ps (own row) | loop, settling run, schematic |
+| Slow mode left in the last ten cycles, from the model's response to the same step | 0.81, 0.79, 0.52 ps | 1 ps (own row) | loop, model |
+| Deck's frequency error at the preset | +0.07, -0.18, +0.36 MHz | | loop, third free run, schematic |
+| Output over reference frequency, ten cycles from a 10 ps step off the static offset | 64.0081, 64.0087, 64.0159 | 63.96 to 64.04 | loop, whole-deck run, schematic |
 | Correction of the right sign after the step | 1, 1, 1 | 1 | loop, whole-deck run, schematic |
 | Power from vdd and vddh, locked | 28.8, 24.9, 35.0 mW | 36 mW at tt | loop, whole-deck run, schematic |
-| Model against the settling run | 23.4, 14.1, 21.0 % | 20% | loop, model and schematic |
-| Model against the whole-deck run (printed only) | 25.1, 34.8, 39.1 % | | loop, model and schematic |
-| Logic bench failures, cases, unknown outputs after reset | 0, 26, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
+| Model against the settling run | 13.4, 19.8, 14.9 % | 20% | loop, model and schematic |
+| Model against the whole-deck run (printed only) | 18.7, 97.2, 187.1 % | | loop, model and schematic |
+| Logic bench failures, cases, unknown outputs after reset | 0, 31, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
+
+The lock transient below is the tt corner's settling and whole-deck runs from the same CI run
+(loop bench, schematic).
+
+![PFD phase error and vctrl of the settling and whole-deck runs at tt](doc/lock_transient.png)
 
 The design review's own rows, on the block benches of the same run (schematic):
 
@@ -151,11 +159,21 @@ R9. The oxide limit is VGD_MAX of sg13_lv_nmos in the kit's PSP model parameters
 Vbc limit the least BVCBO of npn13g2 in the SG13G2 Process Specification (section 3, Bipolar
 Parameters), and the forward Vbc limit the edge of the npn13G2 parameter set's valid range.
 
-model_error_pct misses its 20% at tt and fast. The model settles near +1 ps where the settling run
-levels off at -5 to -6 ps, and that static offset alone is worth about 20% in the cycles that
-count. The row is listed in `signoff/pending`, and the design failures log has its three
-attempts. out_ratio lies close to its upper limit at slow and fast, because the tank lifts vctrl
-by a few mV at start-up and the loop is still pulling the 30 ps step in during the ten cycles.
+The static offset is what pfd and cp leave with refbuf's edge and div16's own edge. div16's
+output stage is the same two kit inverters that drive ref_ck, so both PFD clocks rise in about
+72 ps at tt (100 ps at slow). Before that change div16's edge was 103 ps at tt, and the offset
+read -24.0, -39.9 and -15.2 ps at tt, slow and fast against -14.7, -26.4 and -8.9 ps after it
+(hand runs of `make bench-detector` at the reset band). What remains comes from the pump: its up
+and down currents differ by 1.5 to 1.9% over the reset pulse, which accounts for 4 to 7 ps of it.
+
+model_error_pct at slow, 19.8%, leaves little margin. The settling run ends 0.7 to 1.5 ps short
+of the detector bench's offset at the three corners, and that gap counts most in the cycles
+near a quarter of the step's peak. The whole-deck comparison is printed only. With a 10 ps step
+the deck's ten cycles stay within a few ps of the offset, so small differences give large shares
+there.
+
+The stretch row pn_doubling reads "not measured" at tt and fast in the sign-off, because the
+jitter budget runs at slow only. `make estimates` gives 6.02 dB at both.
 
 ### Jitter budget
 
@@ -174,11 +192,11 @@ own noise beyond it.
 | Source at slow | fs rms |
 |---|---|
 | refbuf with a 0.4 Vpp sine | 371 |
-| cp | 275 |
+| cp | 276 |
 | VCO | 164 |
 | lpf resistor | 88 |
 | pfd | 75 |
-| div16, cml2cmos, div2 | 41, 37, 8 |
+| cml2cmos, div16, div2 | 37, 29, 8 |
 | doubler, outdrv | 14, 4 |
 | Root sum of squares, against 1.5 ps | 507 |
 
@@ -191,8 +209,9 @@ kick schemes, so its share is good to about 30%. pn_delta_db compares the free-r
 it is 6.02 dB by construction. The doubler's own noise at 1 MHz lies far below its tracking of
 the VCO.
 
-The plot below is the slow corner's budget from the same CI run (blocks bench, schematic,
-estimate).
+The table and the plot below are the slow corner's budget from the CI run of f757a15 (blocks
+bench, schematic, estimate). div16's term fell from 41 fs when its output stage became the kit's
+inv_1 and inv_4.
 
 ![Phase noise by source at the slow corner](doc/phase_noise.png)
 
@@ -253,8 +272,9 @@ and -90 MHz, lock ranges of 257, 243 and 224 MHz on that side, and a tail amplit
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's
 ranges allow, with `make crossings` (configuration `benches/crossings.toml`, which includes the
 sign-off configuration and adds only corners). The vco and bank runs are on commit 9c7f163,
-the dbl_lock runs on the same commit with the bench change described below the table, and the
-others on the same blocks and benches before it.
+the dbl_lock runs on the same commit with the bench change described below the table, the div16
+runs on commit f757a15 with div16's new output stage, and the others on the same blocks and
+benches before 9c7f163.
 
 | Crossing | Process, vdd, vddh, temperature, res and cap, hbt |
 |---|---|
@@ -276,7 +296,7 @@ others on the same blocks and benches before it.
 | bias_refbuf: start-up ratio (0.9 to 1.1), vdd at half current (0.9 V) | 1.000, 0.77 V | 1.000, 0.70 V | 1.000, 0.79 V | 1.000, 0.69 V |
 | bias_refbuf: logic_ck with bias en low (78.0 to 78.25 MHz) | 78.15 | 78.15 | 78.14 | 78.15 |
 | div2: ratio at 5.45 GHz (1.999 to 2.001), least tail Vds | 2.0001, 0.24 V | 2.0001, 0.28 V | 2.0001, 0.24 V | 2.0001, 0.34 V |
-| div16 with cml2cmos: ratio at 2.5 and 3.0 GHz | 16, 16 | 16, 16 | 16, 16 | 16, 16 |
+| div16 with cml2cmos: ratio at 2.5 and 3.0 GHz (rerun with the kit-cell output stage) | 16, 16 | 16, 16 | 16, 16 | 16, 16 |
 | pfd_cp: pump at trim 5 up and down, reset pulse | 184 and 182 uA, 392 ps | 261 and 263 uA, 264 ps | 236 and 234 uA, 407 ps | 233 and 233 uA, 215 ps |
 | pfd_cp: idle leakage into vctrl | 0.001 nA | 1.5 nA | 1.3 nA | 0.02 nA |
 
@@ -422,27 +442,34 @@ during the trim, and one, two and four fb_ck edges dropped in lock on the slow p
 ## Benches and CPU time
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
-bench-BENCH CORNER=CORNER`). The times are seconds of one thread. For blocks, loop, logic,
-dbl_lock and doubler they are the figures that each bench printed in the CI run of 9c7f163. For
-the deck benches (vco, bank, bias_refbuf, div2) they are the durations of single-thread hand runs
-of the same files with `signoff sim`, which are close to their CPU time. `.ci/run` counted
-10,688 CPU-seconds for the tests and the whole sign-off, three faults included, against 12,000,
-in 2,347 s on 8 cores.
+bench-BENCH CORNER=CORNER`). The times are seconds of one thread from the CI run of f757a15.
+For blocks, loop, logic, dbl_lock and doubler they are the CPU figures that each bench printed.
+For the deck benches (vco, bank, bias_refbuf, div2) they are the durations of their
+single-thread runs in that CI run, which are close to their CPU time. `.ci/run` counted 7,532
+CPU-seconds for the tests and the whole sign-off, three faults included, against 12,000, in
+1,645 s on 8 cores. The same CI run of the previous landed commit, a5f822c, on the same
+machine the same day counted 8,123 CPU-seconds in 1,830 s. On this machine `make bench-blocks
+CORNER=slow` on a5f822c took 318 CPU-seconds, against the 333 on the faster machine that the
+plan's budget table quotes, so these runs sit on about the faster machine's scale. The last column is
+the plan's budget on the slower machine, about 1.3 times the faster machine's figures.
 
-| Bench | What it shows | tt | slow | fast |
-|---|---|---|---|---|
-| blocks | pump, band table, filter, load, reset pulse, the model's cold start and jitter transfer, spur, jitter budget | 442 | 436 | 492 |
-| loop | the blocks part, refbuf preset, two free runs, settling run, whole-deck run and the model | 925 | 959 | 1142 |
-| logic | model build and 26 cases, reset test (no corners) | 135 | | |
-| doubler | five mismatch samples, band pick and 10 ns each | 265 | 313 | 311 |
-| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | 349 | 384 | 360 |
-| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 590 | about 600 | about 780 |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 19 | about 22 | about 18 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 103 | about 122 | about 117 |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 10 | about 20 | about 10 |
+| Bench | What it shows | tt | slow | fast | Budget, slower machine |
+|---|---|---|---|---|---|
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; spur and jitter budget at slow | 246 | 365 | 258 | 360 (600 at slow) |
+| loop | the blocks part, three free runs, whole-deck run, settling run and the model | 727 | 705 | 842 | 780 |
+| logic | model build and 31 cases, reset test (no corners) | 121 | | | 360 with the tests |
+| doubler | five mismatch samples, band pick and 10 ns each | 183 | 185 | 240 | 60 a sample |
+| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | 223 | 257 | 242 | taken over by the range bench |
+| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 443 | about 455 | about 588 | taken over by the range bench |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 12 | about 13 | about 12 | 420 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 64 | about 57 | about 62 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 11 | about 21 | about 12 | |
+| detector (by hand) | the static offset alone at the reset band | about 110 | about 110 | about 110 | not in the sign-off |
 
-By the benches' figures above, the three faults take about 1,600 CPU-seconds of the total,
-most of it the filter fault's three reruns of the blocks bench.
+The faults took 591 s of wall time, most of it the filter fault's three reruns of the blocks
+bench. The loop bench is over its budget on the slower machine's scale (about 920 to 1,100
+against 780 CPU-seconds), because it still characterises all 16 bands where its own runs use
+one.
 
 ## Layout of the repository
 

@@ -57,11 +57,12 @@ schematic at the corner named.
   fitted source with tanh edges in the settling run) and in the ripple on vctrl. The entries
   below trace the offset to the fb_ck edge.
 - The whole deck locked with fb_ck well early of ref_ck: the detector bench's zero net charge
-  lay at -24.0 ps at tt, -39.9 ps at slow and -15.2 ps at fast. Cause: div16's output inverter
+  lay at -24.0 ps at tt, -39.9 ps at slow and -15.2 ps at fast (hand runs at the reset band). Cause: div16's output inverter
   gave fb_ck a 103 ps rise (10 to 90%) at tt against ref_ck's 81 ps, and the zero-charge point
   moves by about 0.37 ps for each ps of rise-time difference. Fix: div16's output stage is the
   kit's inv_1 and inv_4 that drive ref_ck in refbuf, with the same wire load. The offsets are
-  now -14.7, -26.4 and -8.9 ps (detector bench, hand runs at tt, slow and fast). The rest belongs
+  now -14.7, -26.4 and -8.9 ps in the same hand runs, and -15.1, -24.6 and -7.7 ps at the
+  loop's band in the CI run of f757a15. The rest belongs
   to pfd and cp: their up and down currents differ by 1.5 to 1.9% over a 262 to 367 ps reset
   pulse, which accounts for 4 to 7 ps of it.
 - The settling run headed for -10 ps at tt while the detector bench and the whole deck locked at
