@@ -447,10 +447,14 @@ For blocks, loop, logic, dbl_lock and doubler they are the CPU figures that each
 For the deck benches (vco, bank, bias_refbuf, div2) they are the durations of their
 single-thread runs in that CI run, which are close to their CPU time. `.ci/run` counted 7,532
 CPU-seconds for the tests and the whole sign-off, three faults included, against 12,000, in
-1,645 s on 8 cores. The same CI run of the previous landed commit, a5f822c, on the same
-machine the same day counted 8,123 CPU-seconds in 1,830 s. On this machine `make bench-blocks
-CORNER=slow` on a5f822c took 318 CPU-seconds, against the 333 on the faster machine that the
-plan's budget table quotes, so these runs sit on about the faster machine's scale. The last column is
+1,645 s on 8 cores. A single run's total moves with the machine's state: a second CI run of
+the same code (commit 121e6cc, which changes only documents, with identical figures) counted
+8,866 CPU-seconds, and a run of the previous landed commit a5f822c between the two counted
+8,123. Run side by side on the same machine, a5f822c counted 10,538 and 121e6cc 10,670
+CPU-seconds (1.3% more): blocks fell by about 190 (1,363 to 1,171 over the three corners),
+loop rose by about 340 (3,004 to 3,345), and the unchanged dbl_lock and doubler benches agreed
+within 1%. On this machine `make bench-blocks CORNER=slow` on a5f822c took 318 CPU-seconds,
+against the 333 on the faster machine that the plan's budget table quotes. The last column is
 the plan's budget on the slower machine, about 1.3 times the faster machine's figures.
 
 | Bench | What it shows | tt | slow | fast | Budget, slower machine |
