@@ -7,7 +7,7 @@ LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
 CROSSING_BENCHES = bank vco div2 div16 pfd_cp bias_refbuf dbl_lock
 
-.PHONY: lock test unit signoff pending bench-% estimates tail-margin crossings
+.PHONY: lock test unit signoff pending bench-% estimates tail-margin crossings cpu-reference
 
 # typical lock on transistors, with its figures and plot
 lock:
@@ -25,6 +25,10 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# the reference job that CPU figures are counted in, as many copies at once as there are cores
+cpu-reference:
+	$(PYTHON) scripts/cpu_units.py reference build/cpu-reference
 
 # one block bench at one corner, e.g. make bench-vco CORNER=slow
 bench-%:

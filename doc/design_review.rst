@@ -302,7 +302,8 @@ plan was then read by a reviewer who had only the specification and the plan.
        free runs, each band stepped through the force levels in one transient and faults aimed
        at short benches.
      - .ci/run prints the CPU time of the tests and the whole sign-off, faults included, and fails
-       it above 12,000 s. The README's table gives each bench's CPU from that run.
+       it above 12,000 units of the reference job. The README's table gives each bench's CPU
+       from that run.
    * - L12
      - A 20-cycle whole-deck run after a 100 ps step still drifted 21 ps over its last ten
        cycles at tt, and at slow the drift put out_ratio at 63.965 against 63.96.
@@ -488,3 +489,109 @@ bench, the drawn bank or the doubler's measured tracking.
      - moderate
      - The repairs keep K1 to K3, K6, K7, K10 to K13 and K15, with jitter and spur at slow.
      - This work item.
+
+Review of the repairs
+---------------------
+
+The repairs were read against their netlists and code, the logic cases were rerun on the
+repaired model, and the whole deck was run longer than its bench at each corner. The rows
+below are the faults that remained, then those found in the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - In LOCKED the running count error is never re-zeroed, so three single slips absorbed
+       at any time apart drop lock at slow and start a 160 µs recalibration.
+     - serious
+     - Loss of lock judged on per-window errors summed over two spans, so an absorbed slip
+       is forgotten.
+     - Not built yet (the lock detector over two spans).
+   * - N2
+     - On a restart from lock, band jumps to 8 one logic cycle before pfd_en falls.
+     - minor
+     - Open the loop before band, dbl_band or trim change.
+     - Not built yet (the restart with the loop opened first).
+   * - N3
+     - The model sets C1 to the force level at once, while the circuit's C1 follows through R,
+       about 85 mV above mid when the loop closes at tt.
+     - moderate
+     - Model the force as the circuit applies it, and change the close if it costs windows.
+     - Not built yet (the model's close).
+   * - N4
+     - The jitter budget takes bias points and kicks while the VCO's swing still settles,
+       about 0.7 dB optimistic.
+     - moderate
+     - Bias points and kicks on a settled oscillator, with the swing at the first kick
+       printed against the settled swing.
+     - Not built yet (the jitter budget on a settled oscillator).
+   * - N5
+     - The CPU gate counted seconds, which move with the machine by more than two times, so
+       the slowest machine failed CI with nothing changed.
+     - serious
+     - CPU stated in units of a fixed reference job timed in the same CI run.
+     - .ci/run prints the reference job's timings, the scale, the raw and scaled totals, and
+       gates the scaled total; ``test_cpu_units.py``.
+   * - N6
+     - The whole deck's operating point failed at tt for a reference phase 0.01 ps from the one
+       CI uses.
+     - moderate
+     - The whole deck finds its operating point with the reference held at a level.
+     - The loop bench at tt at three start phases a few tenths of a picosecond apart, once,
+       outside CI (README, The loop bench).
+   * - N7
+     - A reference job timed alone does not see the sign-off's own load, and two CI runs side
+       by side count 20 to 40% more each.
+     - serious
+     - The reference job runs as many copies at once as the sign-off has job slots, before
+       and after the run, and the scale is their mean. Wall time and the longest chain are
+       printed beside the units.
+     - .ci/run's printed scale, spread, units, wall time and longest chain; the constant's
+       runs in the README.
+   * - N8
+     - A detector on the running error's change over a short span has a dead zone: a steady
+       error under 2/k counts a window, or a slip every third window, never drops lock.
+     - serious
+     - Sums of the per-window errors over two spans, about two windows and 256 windows, with
+       the same ±2 threshold.
+     - Not built yet (the lock detector over two spans).
+   * - N9
+     - Binding range rows taken on the schematic bank would leave the pending list and then
+       fail CI when the extracted bank moves the tank.
+     - moderate
+     - The range bench prints its schematic figures under names of its own.
+     - Not built yet (range bench).
+   * - N10
+     - The planned work items were each too large to land in one session.
+     - moderate
+     - Smaller items in the order of the plan's list of work.
+     - The order of work.
+   * - N11
+     - Register writes reach band, dbl_band and trim with the loop closed, so a DBL_OFFSET
+       write in lock steps the doubler's bank by 100 to 140 MHz.
+     - moderate
+     - BAND, CP_TRIM and DBL_OFFSET take effect at the next start.
+     - Not built yet (register writes with the loop closed).
+   * - N12
+     - Read kick by kick, the doubler's tracking reads about half of what it is.
+     - minor
+     - A first-order fit over the whole doubler-phase record, or kicks about 9 ns apart.
+     - Not built yet (the doubler's measured tracking).
+   * - N13
+     - The doubler's free-running frequency lies below twice the VCO's at every point, so the
+       margins at slow's top bands are thin.
+     - moderate
+     - Re-centre the doubler on twice the VCO's frequency.
+     - Not built yet (range bench).
+   * - N14
+     - The lower lock range at band 15 cannot be measured by the doubler's code, and a ramp
+       may start at its lock edge.
+     - serious
+     - Ramp the VCO's own control, and tighten the start check.
+     - Not built yet (range bench).
