@@ -8,8 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from blocks import KICK, MAX_STEP, bias_block, control, supplies, wire_load  # noqa: E402
-from blocks import tank_frequency as blocks_tank_frequency  # noqa: E402
+from benchparts import KICK, MAX_STEP, bias_block, control, supplies, wire_load  # noqa: E402
+from benchparts import tank_frequency as record_frequency  # noqa: E402
 from spicerun import (BenchError, Corner, check_record, code_sources, preamble,  # noqa: E402
                       run_ngspice, write_spiceinit)
 
@@ -85,7 +85,7 @@ def tank_frequency(path, stop):
         raise BenchError(f"band pick: {error}") from None
     check_record(record, stop, Path(path).name)
     try:
-        return blocks_tank_frequency(record, Path(path).name)
+        return record_frequency(record, Path(path).name)
     except BenchError as error:
         raise BenchError(f"band pick: {error}") from None
 

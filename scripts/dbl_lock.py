@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bandpick  # noqa: E402
 import loopmeas  # noqa: E402
-from blocks import KICK, MAX_STEP, control, spice_number, wire_load  # noqa: E402
+from benchparts import KICK, MAX_STEP, control, spice_number, wire_load  # noqa: E402
 from spicerun import (BenchError, Corner, check_record, preamble, run_ngspice,  # noqa: E402
                       write_spiceinit)
 

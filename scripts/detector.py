@@ -9,15 +9,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopmeas  # noqa: E402
-from spicerun import (BenchError, check_record, code_sources, preamble,  # noqa: E402
-                      run_ngspice)
+from benchparts import (F_REF, T_REF, TRIM_RESET, control, control_load, filter_fit,  # noqa: E402
+                        overlaps, pump, read_record, supplies, wire_load)
+from spicerun import (BenchError, Corner, code_sources, preamble, run_ngspice,  # noqa: E402
+                      write_spiceinit)
 
-ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "blocks" / "pll_top.spice"
-F_REF = 156.25e6
-T_REF = 1 / F_REF
 F_DRIVE = 16 * F_REF
-TRIM_RESET = 5
 MAX_STEP = "10p"
 SETTLE_MAX_STEP = "10p"
 
@@ -123,15 +120,6 @@ def pfd_enable(corner, at):
     return f"vpfd pfd_en 0 pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {corner.vdd:g})"
 
 
-def read_record(path, vectors, stop):
-    try:
-        record = loopmeas.read_wrdata(path, vectors)
-    except loopmeas.MeasureError as error:
-        raise BenchError(str(error)) from None
-    check_record(record, stop, Path(path).name)
-    return record
-
-
 # Net charge per cycle
 
 def cycle_state(record, vdd, c1, c2, t_on, edges=EDGES, dropped=DROPPED):
@@ -207,17 +195,8 @@ def feedback_path(corner):
             "xdiv16 vdd 0 div_ck fb_ck div16"]
 
 
-def supplies():
-    return ["vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "ven en 0 {vdd}"]
-
-
 def wires(wire_load, nets=WIRES):
     return [f"cw_{net} {net} 0 {wire_load(net):.4e}" for net in nets]
-
-
-def control(lines):
-    return [".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
-            *lines, "quit", ".endc", ".end", ""]
 
 
 def probe_deck(corner, wire_load, stop):
@@ -321,25 +300,22 @@ def static_offset(corner, wire_load, band, vctrl, c1, c2, icp, tolerance=OFFSET_
             "window": window, "tried": tried, "t_on": t_on, "state": state, "cpu": cpu}
 
 def main():
-    import blocks
-    from spicerun import Corner, write_spiceinit
-
     corner = Corner()
     write_spiceinit(corner.dir)
     log(f"corner {corner.name}, vdd {corner.vdd} V, vddh {corner.vddh} V, run folder {corner.dir}")
 
     # take the pump and the filter as the blocks bench does, at the reset band
-    icp_up, icp_dn, vforce, _, cpu = blocks.pump(corner)
+    icp_up, icp_dn, vforce, _, cpu = pump(corner)
     icp = (icp_up[TRIM_RESET] + icp_dn[TRIM_RESET]) / 2
-    r, c1, c2, seconds = blocks.filter_fit(corner)
+    r, c1, c2, seconds = filter_fit(corner)
     cpu += seconds
     band = 8
-    load, _, seconds = blocks.control_load(corner, band, vforce[1])
+    load, _, seconds = control_load(corner, band, vforce[1])
     cpu += seconds
-    c2 += load + blocks.wire_load("vctrl")
+    c2 += load + wire_load("vctrl")
 
-    found = static_offset(corner, blocks.wire_load, band, vforce[1], c1, c2, icp)
-    t_reset = reset_pulse(found, corner.vdd, blocks.overlaps)
+    found = static_offset(corner, wire_load, band, vforce[1], c1, c2, icp)
+    t_reset = reset_pulse(found, corner.vdd, overlaps)
     print(f"static_offset_ps = {found['offset'] * 1e12:.3f}")
     print(f"net_charge_fc = {found['charge'] * 1e15:.4f}")
     print(f"t_reset_ps = {t_reset * 1e12:.1f}")

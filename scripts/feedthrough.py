@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bandpick  # noqa: E402
 import loopmeas  # noqa: E402
-from blocks import wire_load  # noqa: E402
+from benchparts import wire_load  # noqa: E402
 from spicerun import (BenchError, Corner, check_record, code_sources, preamble,  # noqa: E402
                       run_ngspice, write_spiceinit)
 

@@ -14,14 +14,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import blocks  # noqa: E402
-import loopmeas  # noqa: E402
+import benchparts  # noqa: E402
 import pllmodel  # noqa: E402
-from spicerun import (BenchError, Corner, check_record, code_sources, preamble,  # noqa: E402
+from spicerun import (BenchError, Corner, code_sources, preamble,  # noqa: E402
                       run_ngspice, write_spiceinit)
 
 BOLTZMANN = 1.380649e-23
-F_OUT = 2 * blocks.F_VCO
+F_OUT = 2 * benchparts.F_VCO
 BAND = (10e3, 78e6)
 PN_OFFSET = 1e6
 GRID = np.logspace(3, math.log10(3e8), 601)
@@ -390,20 +389,11 @@ def density_at(freq, density, where):
     return float(np.exp(np.interp(math.log(where), np.log(freq), np.log(np.maximum(density, 1e-300)))))
 
 
-def read_record(path, vectors, stop):
-    try:
-        record = loopmeas.read_wrdata(path, vectors)
-    except loopmeas.MeasureError as error:
-        raise BenchError(str(error)) from None
-    check_record(record, stop, Path(path).name)
-    return record
-
-
 # Decks
 
 def chain_deck(corner, title, band, v_lock, stop, vectors, kicks, charge):
-    lines = [preamble(corner, title), *blocks.supplies(), f"vvctrl vctrl 0 {v_lock:.6f}",
-             *blocks.bias_block()[:1], "rcp ib_cp 0 30k",
+    lines = [preamble(corner, title), *benchparts.supplies(), f"vvctrl vctrl 0 {v_lock:.6f}",
+             *benchparts.bias_block()[:1], "rcp ib_cp 0 30k",
              "xvco vddh 0 ib_vco tank_p tank_n tail vco_core",
              "xbank tank_p tank_n vctrl b0 b1 b2 b3 vdd 0 vco_bank",
              "xbuf vddh 0 ib_buf tank_p tank_n buf_p buf_n vco_buf",
@@ -414,11 +404,11 @@ def chain_deck(corner, title, band, v_lock, stop, vectors, kicks, charge):
              "xdbank dtank_p dtank_n vctrl d0 d1 d2 d3 vdd 0 dbl_bank",
              "xdrv vddh 0 ib_drv dtank_p dtank_n out_p out_n outdrv",
              "rload out_p out_n 100", "cpad_p out_p 0 100f", "cpad_n out_n 0 100f",
-             *(f"cw_{net} {net} 0 {blocks.wire_load(net):.4e}"
+             *(f"cw_{net} {net} 0 {benchparts.wire_load(net):.4e}"
                for net in ("tank_p", "tank_n", "tail", "buf_p", "buf_n", "div_p", "div_n",
                            "div_ck", "dtank_p", "dtank_n")),
              *code_sources(corner, "b", band), *code_sources(corner, "d", band),
-             f"ikick tank_n tank_p {blocks.KICK}"]
+             f"ikick tank_n tank_p {benchparts.KICK}"]
     if len(kicks):
         current = charge / KICK_EDGE
         points = ["0 0"]
@@ -427,7 +417,7 @@ def chain_deck(corner, title, band, v_lock, stop, vectors, kicks, charge):
                        f"{kick + KICK_EDGE:.6e} 0"]
         lines.append(f"ipert tank_n tank_p pwl({' '.join(points)})")
     name = title.replace(" ", "_")
-    lines += blocks.control([f"tran 1p {stop:.6e} 0 {blocks.MAX_STEP}",
+    lines += benchparts.control([f"tran 1p {stop:.6e} 0 {benchparts.MAX_STEP}",
                              f"wrdata {name}.txt {' '.join(vectors)}"])
     return name, "\n".join(lines)
 
@@ -439,11 +429,11 @@ def vco_points_deck(corner, band, v_lock, points, tail, vddh):
     lines = [preamble(corner, "oscillator noise at bias points"),
              "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}", "ven en 0 {vdd}",
              f"vvctrl vctrl 0 {v_lock:.6f}",
-             *blocks.bias_block()[:1], "rcp ib_cp 0 30k",
+             *benchparts.bias_block()[:1], "rcp ib_cp 0 30k",
              "xvco vddh 0 ib_vco tank_p tank_n tail vco_core",
              "xbank tank_p tank_n vctrl b0 b1 b2 b3 vdd 0 vco_bank",
              "xbuf vddh 0 ib_buf tank_p tank_n buf_p buf_n vco_buf",
-             *(f"cw_{net} {net} 0 {blocks.wire_load(net):.4e}" for net in ("tail", "buf_p", "buf_n")),
+             *(f"cw_{net} {net} 0 {benchparts.wire_load(net):.4e}" for net in ("tail", "buf_p", "buf_n")),
              "rib_div ib_div 0 7k", "rib_cnv ib_cnv 0 7k", "rib_dbl ib_dbl 0 7k", "rib_drv ib_drv 0 7k",
              *code_sources(corner, "b", band),
              f"vsp tank_p 0 {first[0]:.6f}", f"vsn tank_n 0 {first[1]:.6f}",
@@ -466,13 +456,13 @@ def vco_points_deck(corner, band, v_lock, points, tail, vddh):
               "alter vbn dc = 0", f"alter vth dc = {tail:.6f}", "alter rth = 1e-6", "op",
               f"noise v(tail_sense) itest {NOISE_SPAN}",
               "setplot previous", "wrdata vco_tail.txt onoise_spectrum"]
-    lines += blocks.control(steps)
+    lines += benchparts.control(steps)
     return "\n".join(lines)
 
 
 def pump_deck(corner, trim, v_lock):
     high = f"{corner.vdd:g}"
-    lines = [preamble(corner, "pump noise"), *blocks.supplies(), *blocks.bias_block(),
+    lines = [preamble(corner, "pump noise"), *benchparts.supplies(), *benchparts.bias_block(),
              "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 frc0 frc1 vctrl cp",
              f"vup up 0 {high}", "vupb upb 0 0", f"vdn dn 0 {high}", "vdnb dnb 0 0",
              *code_sources(corner, "t", trim), "vfrc0 frc0 0 0", "vfrc1 frc1 0 0",
@@ -480,7 +470,7 @@ def pump_deck(corner, trim, v_lock):
     steps = ["op", f"noise v(sense) itest {NOISE_SPAN}", "setplot previous", "wrdata pump_on.txt onoise_spectrum",
              "alter vup dc = 0", "alter vupb dc = " + high, "alter vdn dc = 0", "alter vdnb dc = " + high,
              "op", f"noise v(sense) itest {NOISE_SPAN}", "setplot previous", "wrdata pump_idle.txt onoise_spectrum"]
-    return "\n".join(lines + blocks.control(steps))
+    return "\n".join(lines + benchparts.control(steps))
 
 
 def edge_deck(corner, title, body, outputs, source, sweep=None):
@@ -499,12 +489,12 @@ def edge_deck(corner, title, body, outputs, source, sweep=None):
     steps.append(f"ac {NOISE_SPAN}")
     steps += [f"let gain{number} = abs({output})" for number, output in enumerate(outputs)]
     steps.append(f"wrdata {title}_gain.txt {' '.join(f'gain{n}' for n in range(len(outputs)))}")
-    lines = [preamble(corner, title.replace("_", " ")), *blocks.supplies(), *body]
-    return "\n".join(lines + blocks.control(steps))
+    lines = [preamble(corner, title.replace("_", " ")), *benchparts.supplies(), *body]
+    return "\n".join(lines + benchparts.control(steps))
 
 
 def bias_loads(used):
-    return [f"r{name} {name} 0 7k" for name in blocks.BIAS_LOADS if name not in used]
+    return [f"r{name} {name} 0 7k" for name in benchparts.BIAS_LOADS if name not in used]
 
 
 # Budget
@@ -525,7 +515,7 @@ def budget(corner, params, band, trim, run_dir=None):
     f_ref, n_div = params["f_ref"], params["n_div"]
     f_vco = n_div * f_ref
     period = 1 / f_vco
-    v_lock, kvco = blocks.lock_point(params, band, f_vco)
+    v_lock, kvco = benchparts.lock_point(params, band, f_vco)
     icp = (params["icp_up"][trim] + params["icp_dn"][trim]) / 2
     r, c1, c2 = params["r"], params["c1"], params["c2"]
     log(f"corner {corner.name}, band {band}, trim {trim}, vctrl {v_lock:.4f} V, "
@@ -544,15 +534,15 @@ def budget(corner, params, band, trim, run_dir=None):
         texts.append(text)
     log(f"{KICKS} kicks of +-{KICK_CHARGE * 1e15:g} fC over {stop * 1e9:.1f} ns, two transients")
     cpu += run_pair(corner, names, texts)
-    reference = read_record(corner.dir / f"{names[0]}.txt", CHAIN, stop)
-    minus = read_record(corner.dir / f"{names[1]}.txt", CHAIN[:2], stop)
+    reference = benchparts.read_record(corner.dir / f"{names[0]}.txt", CHAIN, stop)
+    minus = benchparts.read_record(corner.dir / f"{names[1]}.txt", CHAIN[:2], stop)
     isf, points, slews, levels = oscillator_isf(reference, minus, kicks, period, corner.vdd)
 
     # hold the oscillator at bias points
     text = vco_points_deck(corner, band, v_lock, points, levels["tail"], corner.vddh)
     output, seconds = run_ngspice(corner, "vco_points", text)
     cpu += seconds
-    gains = blocks.echoed(output, [f"tail_gain_{n}" for n in range(BIAS_POINTS)], "vco_points")
+    gains = benchparts.echoed(output, [f"tail_gain_{n}" for n in range(BIAS_POINTS)], "vco_points")
     spectra = [read_spectrum(corner.dir / f"vco_point{n}.txt") for n in range(BIAS_POINTS)]
     phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     sensitivity = isf_value(isf, phases)
@@ -695,7 +685,7 @@ def run_edge(corner, title, body, outputs, source, sweep=None):
     if any(f.shape != freq.shape or not np.allclose(f, freq) for f, _ in spectra):
         raise BenchError(f"{title}: the noise sweeps do not share frequencies")
     names = [f"gain{n}" for n in range(len(outputs))]
-    table = blocks.read_table(corner.dir / f"{title}_gain.txt", "frequency", names)
+    table = benchparts.read_table(corner.dir / f"{title}_gain.txt", "frequency", names)
     if table["frequency"][0] > freq[0] * 1.01 or table["frequency"][-1] < freq[-1] * 0.99:
         raise BenchError(f"{title}: the gain sweep does not cover the noise sweep")
     gains = []
@@ -733,15 +723,15 @@ def edge_sigmas(corner, reference, levels, f_ref, trim, v_lock):
     # drive refbuf with a 0.4 Vpp sine
     stages = ["xrefbuf.n2", "xrefbuf.n3", "xrefbuf.n4", "ref_ck"]
     stop = 2.5 / f_ref
-    lines = [preamble(corner, "refbuf edges"), *blocks.supplies(),
+    lines = [preamble(corner, "refbuf edges"), *benchparts.supplies(),
              f"vref ref_src 0 sin({half:g} {REF_VPP / 2:g} {f_ref:g})", "rref ref_src ref_in 50",
              "xrefbuf vdd 0 ref_in ref_ck logic_ck refbuf",
-             f"cw_ref_ck ref_ck 0 {blocks.wire_load('ref_ck'):.4e}",
-             *blocks.control([f"tran 1p {stop:.4e} 0 5p",
+             f"cw_ref_ck ref_ck 0 {benchparts.wire_load('ref_ck'):.4e}",
+             *benchparts.control([f"tran 1p {stop:.4e} 0 5p",
                               "wrdata refbuf_edges.txt " + " ".join(f"v({node})" for node in stages)])]
     _, seconds = run_ngspice(corner, "refbuf_edges", "\n".join(lines))
     cpu += seconds
-    record = read_record(corner.dir / "refbuf_edges.txt", [f"v({node})" for node in stages], stop)
+    record = benchparts.read_record(corner.dir / "refbuf_edges.txt", [f"v({node})" for node in stages], stop)
     late = record["time"] > 1 / f_ref
     record = {key: value[late] for key, value in record.items()}
     # take falling edges at n2 and n4
@@ -749,18 +739,18 @@ def edge_sigmas(corner, reference, levels, f_ref, trim, v_lock):
              for node, direction in zip(stages, (-1, 1, -1, 1))]
     body = [f"vref ref_src 0 dc {half:g} ac 1", "rref ref_src ref_in 50",
             "xrefbuf vdd 0 ref_in ref_ck logic_ck refbuf",
-            f"cw_ref_ck ref_ck 0 {blocks.wire_load('ref_ck'):.4e}"]
+            f"cw_ref_ck ref_ck 0 {benchparts.wire_load('ref_ck'):.4e}"]
     freq, spectra, gains, seconds = run_edge(corner, "refbuf_noise", body,
                                              [f"v({node})" for node in stages], "vref")
     cpu += seconds
     estimate("refbuf", freq, spectra, gains, slews, [swing(record, f"v({node})") for node in stages])
 
     # hold div2 balanced
-    body = [*blocks.bias_block()[:1], "rcp ib_cp 0 30k", *bias_loads(("ib_div", "ib_cnv")),
+    body = [*benchparts.bias_block()[:1], "rcp ib_cp 0 30k", *bias_loads(("ib_div", "ib_cnv")),
             f"vip buf_p 0 dc {levels['buf_p']:.6f} ac 0.5", f"vin buf_n 0 dc {levels['buf_p']:.6f} ac 0.5 180",
             "xdiv2 vddh 0 ib_div buf_p buf_n div_p div_n div2",
             "xcnv vddh vdd 0 ib_cnv div_p div_n div_ck cml2cmos",
-            *(f"cw_{net} {net} 0 {blocks.wire_load(net):.4e}" for net in ("div_p", "div_n", "div_ck"))]
+            *(f"cw_{net} {net} 0 {benchparts.wire_load(net):.4e}" for net in ("div_p", "div_n", "div_ck"))]
     freq, spectra, gains, seconds = run_edge(corner, "div2_noise", body, ["v(div_p,div_n)"], "vip")
     cpu += seconds
     estimate("div2", freq, spectra, gains, [div],
@@ -770,10 +760,10 @@ def edge_sigmas(corner, reference, levels, f_ref, trim, v_lock):
     stages = ["xcnv.amp_p", "xcnv.slice", "xcnv.inv1", "xcnv.inv2", "div_ck"]
     slews = [crossing_slew(chain, f"v({node})", direction)
              for node, direction in zip(stages, (-1, -1, 1, -1, 1))]
-    body = [*blocks.bias_block()[:1], "rcp ib_cp 0 30k", *bias_loads(("ib_cnv",)),
+    body = [*benchparts.bias_block()[:1], "rcp ib_cp 0 30k", *bias_loads(("ib_cnv",)),
             f"vip div_p 0 dc {levels['div_p']:.6f} ac 0.5", f"vin div_n 0 dc {levels['div_p']:.6f} ac 0.5 180",
             "xcnv vddh vdd 0 ib_cnv div_p div_n div_ck cml2cmos", "xdiv16 vdd 0 div_ck fb_ck div16",
-            f"cw_div_ck div_ck 0 {blocks.wire_load('div_ck'):.4e}"]
+            f"cw_div_ck div_ck 0 {benchparts.wire_load('div_ck'):.4e}"]
     freq, spectra, gains, seconds = run_edge(corner, "cml2cmos_noise", body,
                                              [f"v({node})" for node in stages], "vip")
     cpu += seconds
@@ -784,22 +774,22 @@ def edge_sigmas(corner, reference, levels, f_ref, trim, v_lock):
     clock = 4 / F_OUT
     stop = 40 * clock
     stages = ["xdiv16.q4", "xdiv16.ob", "fb_ck"]
-    lines = [preamble(corner, "div16 edges"), *blocks.supplies(),
+    lines = [preamble(corner, "div16 edges"), *benchparts.supplies(),
              f"vck ck_src 0 pulse(0 {corner.vdd:g} {clock / 4:.4e} {edge:.4e} {edge:.4e} "
              f"{clock / 2 - edge:.4e} {clock:.4e})", "rck ck_src div_ck 50",
-             "xdiv16 vdd 0 div_ck fb_ck div16", f"cw_fb_ck fb_ck 0 {blocks.wire_load('fb_ck'):.4e}",
-             *blocks.control([f"tran 1p {stop:.4e} 0 5p",
+             "xdiv16 vdd 0 div_ck fb_ck div16", f"cw_fb_ck fb_ck 0 {benchparts.wire_load('fb_ck'):.4e}",
+             *benchparts.control([f"tran 1p {stop:.4e} 0 5p",
                               "wrdata div16_edges.txt " + " ".join(f"v({node})" for node in stages)])]
     _, seconds = run_ngspice(corner, "div16_edges", "\n".join(lines))
     cpu += seconds
-    record = read_record(corner.dir / "div16_edges.txt", [f"v({node})" for node in stages], stop)
+    record = benchparts.read_record(corner.dir / "div16_edges.txt", [f"v({node})" for node in stages], stop)
     slews = [crossing_slew(record, f"v({node})", direction)
              for node, direction in zip(stages, (1, -1, 1))]
 
     # hold div16's output inverters at their trip
     body = ["vck div_ck 0 0", "xdiv16 vdd 0 div_ck fb_ck div16",
             f"vq4 xdiv16.q4 0 dc {half:g} ac 1",
-            f"cw_fb_ck fb_ck 0 {blocks.wire_load('fb_ck'):.4e}"]
+            f"cw_fb_ck fb_ck 0 {benchparts.wire_load('fb_ck'):.4e}"]
     freq, spectra, gains, seconds = run_edge(corner, "div16_noise", body, ["v(xdiv16.ob)", "v(fb_ck)"],
                                              "vq4", sweep=("vq4", "fb_ck", half))
     cpu += seconds
@@ -815,16 +805,16 @@ def edge_sigmas(corner, reference, levels, f_ref, trim, v_lock):
     for name, delay in (("ref", period / 4), ("fb", period / 4 + 50e-12)):
         clocks += [f"v{name} {name}_src 0 pulse(0 {corner.vdd:g} {delay:.4e} 40p 40p "
                    f"{period / 2 - 40e-12:.4e} {period:.4e})", f"r{name} {name}_src {name}_ck 50"]
-    loads = [f"cw_{net} {net} 0 {blocks.wire_load(net):.4e}" for net in ("ref_ck", "fb_ck", "up", "upb", "dn", "dnb")]
-    loads += [*blocks.bias_block(), "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 0 0 vctrl cp",
+    loads = [f"cw_{net} {net} 0 {benchparts.wire_load(net):.4e}" for net in ("ref_ck", "fb_ck", "up", "upb", "dn", "dnb")]
+    loads += [*benchparts.bias_block(), "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 0 0 vctrl cp",
               f"vvctrl vctrl 0 {v_lock:.6f}", *code_sources(corner, "t", trim)]
-    lines = [preamble(corner, "pfd edges"), *blocks.supplies(), *clocks,
+    lines = [preamble(corner, "pfd edges"), *benchparts.supplies(), *clocks,
              "xpfd vdd 0 ref_ck fb_ck en up upb dn dnb pfd", *loads,
-             *blocks.control([f"tran 1p {stop:.4e} 0 5p",
+             *benchparts.control([f"tran 1p {stop:.4e} 0 5p",
                               "wrdata pfd_edges.txt " + " ".join(f"v({node})" for node in nodes)])]
     _, seconds = run_ngspice(corner, "pfd_edges", "\n".join(lines))
     cpu += seconds
-    record = read_record(corner.dir / "pfd_edges.txt", [f"v({node})" for node in nodes], stop)
+    record = benchparts.read_record(corner.dir / "pfd_edges.txt", [f"v({node})" for node in nodes], stop)
     total = np.zeros_like(GRID)
     for name, (stages, directions, held, other) in paths.items():
         slews = [crossing_slew(record, f"v({node})", direction) for node, direction in zip(stages, directions)]
@@ -847,7 +837,7 @@ def doubler_and_driver(corner, levels):
     output driver's differential noise voltage (V^2/Hz) at 10 GHz at its balanced point."""
     cpu = 0.0
     tank = levels["dtank_p"]
-    body = [*blocks.bias_block()[:1], "rcp ib_cp 0 30k", *bias_loads(("ib_dbl",)),
+    body = [*benchparts.bias_block()[:1], "rcp ib_cp 0 30k", *bias_loads(("ib_dbl",)),
             f"vtail tail 0 dc {levels['tail']:.6f}", "xdbl vddh 0 ib_dbl tail dtank_p dtank_n doubler",
             f"vsp dtank_p 0 dc {tank:.6f} ac 1", f"vsn dtank_n 0 dc {tank:.6f}",
             "hsp sense_p 0 vsp 0.5", "hsn sense sense_p vsn -0.5"]
@@ -856,7 +846,7 @@ def doubler_and_driver(corner, levels):
     cpu += seconds
     dbl_white = density_at(freq, density, F_OUT)
 
-    body = [*blocks.bias_block()[:1], "rcp ib_cp 0 30k", *bias_loads(("ib_drv",)),
+    body = [*benchparts.bias_block()[:1], "rcp ib_cp 0 30k", *bias_loads(("ib_drv",)),
             f"vip dtank_p 0 dc {tank:.6f} ac 0.5", f"vin dtank_n 0 dc {tank:.6f} ac 0.5 180",
             "xdrv vddh 0 ib_drv dtank_p dtank_n out_p out_n outdrv",
             "rload out_p out_n 100", "cpad_p out_p 0 100f", "cpad_n out_n 0 100f"]
@@ -882,7 +872,7 @@ def write_curves(path, freq, curves, total):
 
 
 def read_curves(path):
-    table = blocks.read_table(path, "frequency", ["total", *SOURCES])
+    table = benchparts.read_table(path, "frequency", ["total", *SOURCES])
     return {"freq": table["frequency"], "total": table["total"],
             "curves": {name: table[name] for name in SOURCES}}
 

@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchparts  # noqa: E402
 import blocks  # noqa: E402
 import loopmeas  # noqa: E402
+import pllmodel  # noqa: E402
 from detector import pfd_enable, reference  # noqa: E402
 from spicerun import (BenchError, Corner, check_record, code_sources,  # noqa: E402
                       preamble, run_ngspice, write_spiceinit)
@@ -426,7 +428,7 @@ def settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop, edge
              "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 frc0 frc1 vctrl cp",
              "xlpf vctrl 0 lpf",
              f"cbanks vctrl 0 {load:.6e}",
-             *(f"cw_{net} {net} 0 {blocks.wire_load(net):.4e}"
+             *(f"cw_{net} {net} 0 {benchparts.wire_load(net):.4e}"
                for net in ("vctrl", "ref_ck", "up", "upb", "dn", "dnb", "ib_cp")),
              *code_sources(corner, "t", TRIM),
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
@@ -440,7 +442,7 @@ def settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop, edge
              f"({F_REF:g} * time + v(phase) - {theta:.9f}))))",
              f".include {Path(corner.dir) / 'fb_driver.spice'}",
              "xdriver vdd 0 q4 fb_ck fb_driver",
-             f"cw_fb_ck fb_ck 0 {blocks.wire_load('fb_ck'):.4e}",
+             f"cw_fb_ck fb_ck 0 {benchparts.wire_load('fb_ck'):.4e}",
              f".ic v(vctrl)={v_fit:.6f} v(xlpf.mid)={v_fit:.6f} v(phase)=0",
              f".save {' '.join(SETTLING_VECTORS)}",
              ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
@@ -480,8 +482,6 @@ def response_after(ref_times, errors, t_on, cycles):
 
 def model_binary(corner):
     """The model built into the run folder, with the CPU seconds of the build."""
-    import pllmodel
-
     try:
         return pllmodel.build(Path(corner.dir) / "model", optimize=False)
     except pllmodel.ModelError as error:
@@ -500,8 +500,6 @@ def model_response(corner, binary, params, band, fit, step, cycles):
     The model closes the loop half a reference period before its first feedback edge, as the
     transistor runs do.
     """
-    import pllmodel
-
     path = Path(corner.dir) / "params.txt"
     pllmodel.write_params(path, params, f"loop model parameters at corner {corner.name}")
     f_fit, kvco, v_fit = fit
@@ -545,7 +543,7 @@ def main():
     cpu = {"blocks": sum(block_cpu.values())}
     offset = params["t_static"]
     mid = params["vforce"][1]
-    freqs = [blocks.tuning(params, code, mid)[0] for code in range(16)]
+    freqs = [benchparts.tuning(params, code, mid)[0] for code in range(16)]
     band = pick_band(freqs)
     log(f"band {band}: {freqs[band] / 1e9:.4f} GHz at {mid:.4f} V; static offset "
         f"{offset * 1e12:+.2f} ps")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import blocks  # noqa: E402
+import benchparts  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
 F_REF = 156.25e6
@@ -85,7 +85,7 @@ def measure(params, found):
     found is detector.static_offset's result with the band and control voltage it ran at.
     Returns ref_spur_dbc and vctrl_ripple_mv.
     """
-    _, kvco = blocks.lock_point(params, found["band"])
+    _, kvco = benchparts.lock_point(params, found["band"])
     record = found["record"]
     amplitude = tone_amplitude(record["time"], record["v(vctrl)"], F_REF, *found["window"])
     dbc = spur_dbc(kvco, amplitude)

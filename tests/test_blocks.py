@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import benchparts  # noqa: E402
 import blocks  # noqa: E402
 import pllmodel  # noqa: E402
 from spicerun import BenchError  # noqa: E402
@@ -25,7 +26,7 @@ PARAMS = CASES / "blocks_params_tt.txt"
 
 def test_echoed_reads_every_name():
     output = "Doing analysis\nload = 8.0e-13\nleak = -1.5E-10\nother = 3\n"
-    assert blocks.echoed(output, ["load", "leak"], "step") == {"load": 8.0e-13, "leak": -1.5e-10}
+    assert benchparts.echoed(output, ["load", "leak"], "step") == {"load": 8.0e-13, "leak": -1.5e-10}
 
 
 @pytest.mark.parametrize("output, message", [
@@ -36,14 +37,14 @@ def test_echoed_reads_every_name():
 ])
 def test_echoed_fails_on_missing_or_garbled(output, message):
     with pytest.raises(BenchError, match=message):
-        blocks.echoed(output, ["load", "leak"], "step")
+        benchparts.echoed(output, ["load", "leak"], "step")
 
 
 # Pump run
 
 def test_pump_values_from_a_typical_log():
     print("reading the pump log of a typical run")
-    icp_up, icp_dn, vforce, leak = blocks.pump_values(PUMP_LOG.read_text(), 1.2)
+    icp_up, icp_dn, vforce, leak = benchparts.pump_values(PUMP_LOG.read_text(), 1.2)
     assert icp_up[5] == pytest.approx(238.226e-6)
     assert icp_dn[5] == pytest.approx(234.565e-6)
     assert icp_up[0] == pytest.approx(146.682e-6)
@@ -62,24 +63,24 @@ def test_pump_values_fail_on_a_bad_line(old, new, message):
     text = PUMP_LOG.read_text()
     assert old in text
     with pytest.raises(BenchError, match=message):
-        blocks.pump_values(text.replace(old, new), 1.2)
+        benchparts.pump_values(text.replace(old, new), 1.2)
 
 
 def test_pump_check_needs_rising_currents_and_ordered_force():
     rising = [1e-4 + 1e-5 * code for code in range(16)]
-    blocks.check_pump(rising, rising, [0.4, 0.6, 0.8], 1.2)
+    benchparts.check_pump(rising, rising, [0.4, 0.6, 0.8], 1.2)
     swapped = list(rising)
     swapped[3], swapped[4] = swapped[4], swapped[3]
     with pytest.raises(BenchError, match="up current does not rise"):
-        blocks.check_pump(swapped, rising, [0.4, 0.6, 0.8], 1.2)
+        benchparts.check_pump(swapped, rising, [0.4, 0.6, 0.8], 1.2)
     with pytest.raises(BenchError, match="down current does not rise"):
-        blocks.check_pump(rising, swapped, [0.4, 0.6, 0.8], 1.2)
+        benchparts.check_pump(rising, swapped, [0.4, 0.6, 0.8], 1.2)
     with pytest.raises(BenchError, match="not positive"):
-        blocks.check_pump([-x for x in rising], rising, [0.4, 0.6, 0.8], 1.2)
+        benchparts.check_pump([-x for x in rising], rising, [0.4, 0.6, 0.8], 1.2)
     with pytest.raises(BenchError, match="not ascending"):
-        blocks.check_pump(rising, rising, [0.6, 0.4, 0.8], 1.2)
+        benchparts.check_pump(rising, rising, [0.6, 0.4, 0.8], 1.2)
     with pytest.raises(BenchError, match="not ascending"):
-        blocks.check_pump(rising, rising, [0.4, 0.6, 1.3], 1.2)
+        benchparts.check_pump(rising, rising, [0.4, 0.6, 1.3], 1.2)
 
 
 # Band sweep records
@@ -152,11 +153,11 @@ def test_tank_that_never_starts_fails():
     record = {"time": time, "v(tank_p)": np.full_like(time, 1.5),
               "v(tank_n)": np.full_like(time, 1.5) + 1e-3 * np.sin(1e9 * time)}
     with pytest.raises(BenchError, match="did not start"):
-        blocks.tank_frequency(record, "band0_0.txt")
+        benchparts.tank_frequency(record, "band0_0.txt")
 
 
 def test_loop_band_picks_the_nearest_in_both_orders():
-    target = blocks.F_VCO
+    target = benchparts.F_VCO
     below_nearer = [[target + 40e6], [target - 10e6], [target - 90e6]]
     above_nearer = [[target + 10e6], [target - 40e6], [target - 90e6]]
     assert blocks.loop_band(below_nearer, 0) == 1
@@ -168,22 +169,22 @@ def test_loop_band_picks_the_nearest_in_both_orders():
 def test_filter_fit_recovers_r_c1_c2():
     freq = np.logspace(4, math.log10(3e8), 36)
     for r, c1, c2 in ((12e3, 80e-12, 1.0e-12), (9e3, 60e-12, 2.0e-12)):
-        admittance = blocks.filter_admittance(freq, r, c1, c2)
-        fit = blocks.fit_filter(freq, admittance)
+        admittance = benchparts.filter_admittance(freq, r, c1, c2)
+        fit = benchparts.fit_filter(freq, admittance)
         assert fit[:3] == pytest.approx((r, c1, c2), rel=1e-4)
         assert fit[3] < 1e-6
 
 
 def test_filter_fit_reports_a_poor_fit():
     freq = np.logspace(4, math.log10(3e8), 36)
-    admittance = blocks.filter_admittance(freq, 12e3, 80e-12, 1e-12) * (1 + 0.1 * (freq > 1e7))
-    assert blocks.fit_filter(freq, admittance)[3] > blocks.FIT_TOLERANCE
+    admittance = benchparts.filter_admittance(freq, 12e3, 80e-12, 1e-12) * (1 + 0.1 * (freq > 1e7))
+    assert benchparts.fit_filter(freq, admittance)[3] > benchparts.FIT_TOLERANCE
 
 
 def test_filter_fit_rejects_a_non_filter():
     freq = np.logspace(4, 8, 12)
     with pytest.raises(BenchError, match="not that of a loop filter"):
-        blocks.fit_filter(freq, -blocks.filter_admittance(freq, 12e3, 80e-12, 1e-12))
+        benchparts.fit_filter(freq, -benchparts.filter_admittance(freq, 12e3, 80e-12, 1e-12))
 
 
 def write_ac(path, rows, header="frequency yr yi"):
@@ -192,7 +193,7 @@ def write_ac(path, rows, header="frequency yr yi"):
 
 def test_read_table(tmp_path):
     write_ac(tmp_path / "ac.txt", ["1e4 1e-7 5e-6", "1e5 2e-5 4e-5"])
-    table = blocks.read_table(tmp_path / "ac.txt", "frequency", ["yr", "yi"])
+    table = benchparts.read_table(tmp_path / "ac.txt", "frequency", ["yr", "yi"])
     assert list(table["yi"]) == [5e-6, 4e-5]
     assert list(table["frequency"]) == [1e4, 1e5]
 
@@ -208,22 +209,22 @@ def test_read_table(tmp_path):
 def test_read_table_fails_on_bad_input(tmp_path, rows, header, message):
     write_ac(tmp_path / "ac.txt", rows, header)
     with pytest.raises(BenchError, match=message):
-        blocks.read_table(tmp_path / "ac.txt", "frequency", ["yr", "yi"])
+        benchparts.read_table(tmp_path / "ac.txt", "frequency", ["yr", "yi"])
 
 
 def test_wire_load_of_the_top_level():
-    assert blocks.wire_load("vctrl") == pytest.approx(32e-15)
-    assert blocks.wire_load("fb_ck") == pytest.approx(11e-15)
+    assert benchparts.wire_load("vctrl") == pytest.approx(32e-15)
+    assert benchparts.wire_load("fb_ck") == pytest.approx(11e-15)
     with pytest.raises(BenchError, match="0 wire loads"):
-        blocks.wire_load("nonet")
+        benchparts.wire_load("nonet")
 
 
 def test_spice_numbers():
-    assert blocks.spice_number("32f") == pytest.approx(32e-15)
-    assert blocks.spice_number("1.5meg") == pytest.approx(1.5e6)
-    assert blocks.spice_number("2e-12") == pytest.approx(2e-12)
+    assert benchparts.spice_number("32f") == pytest.approx(32e-15)
+    assert benchparts.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert benchparts.spice_number("2e-12") == pytest.approx(2e-12)
     with pytest.raises(BenchError):
-        blocks.spice_number("3x")
+        benchparts.spice_number("3x")
 
 
 # Reset pulse
@@ -249,50 +250,50 @@ def pulse_record(offset, overlap, skip_dn=None):
 
 
 def test_overlap_and_offset_with_feedback_late_and_early():
-    overlap, offset = blocks.overlaps(pulse_record(20 * PS, 250 * PS), 0.6, 10 * NS)
+    overlap, offset = benchparts.overlaps(pulse_record(20 * PS, 250 * PS), 0.6, 10 * NS)
     assert overlap == pytest.approx(250 * PS, abs=6 * PS)
     assert offset == pytest.approx(20 * PS, abs=6 * PS)
-    overlap, offset = blocks.overlaps(pulse_record(-40 * PS, 180 * PS), 0.6, 10 * NS)
+    overlap, offset = benchparts.overlaps(pulse_record(-40 * PS, 180 * PS), 0.6, 10 * NS)
     assert overlap == pytest.approx(180 * PS, abs=6 * PS)
     assert offset == pytest.approx(-40 * PS, abs=6 * PS)
 
 
 def test_overlap_fails_without_a_down_pulse_or_feedback():
     with pytest.raises(BenchError, match="0 up or dn edges"):
-        blocks.overlaps(pulse_record(0, 250 * PS, skip_dn=3), 0.6, 10 * NS)
+        benchparts.overlaps(pulse_record(0, 250 * PS, skip_dn=3), 0.6, 10 * NS)
     record = pulse_record(0, 250 * PS)
     record["v(fb_ck)"] = np.zeros_like(record["time"])
     with pytest.raises(BenchError, match="no fb_ck edge"):
-        blocks.overlaps(record, 0.6, 10 * NS)
+        benchparts.overlaps(record, 0.6, 10 * NS)
 
 
 # Tuning and the closed-form loop
 
 def tuning_params():
     rows = [[5.00e9 + 40e6 * band + step for step in (-50e6, -10e6, 50e6)] for band in range(16)]
-    return {"tune_v": [0.4, 0.6, 0.8], "band_f": rows, "f_ref": blocks.F_REF,
-            "n_div": blocks.N_DIV, "icp_up": [240e-6] * 16, "icp_dn": [230e-6] * 16,
+    return {"tune_v": [0.4, 0.6, 0.8], "band_f": rows, "f_ref": benchparts.F_REF,
+            "n_div": benchparts.N_DIV, "icp_up": [240e-6] * 16, "icp_dn": [230e-6] * 16,
             "r": 12e3, "c1": 80e-12, "c2": 1.33e-12}
 
 
 def test_lock_point_in_each_segment_and_beyond():
     params = tuning_params()
-    volts, slope = blocks.lock_point(params, 0)
+    volts, slope = benchparts.lock_point(params, 0)
     assert volts == pytest.approx(0.6 + 1 / 30) and slope == pytest.approx(300e6)
-    volts, slope = blocks.lock_point(params, 0, 4.98e9)
+    volts, slope = benchparts.lock_point(params, 0, 4.98e9)
     assert volts == pytest.approx(0.55) and slope == pytest.approx(200e6)
-    volts, slope = blocks.lock_point(params, 0, 5.11e9)
+    volts, slope = benchparts.lock_point(params, 0, 5.11e9)
     assert volts == pytest.approx(1.0) and slope == pytest.approx(300e6)
-    volts, slope = blocks.lock_point(params, 1, 4.97e9)
+    volts, slope = benchparts.lock_point(params, 1, 4.97e9)
     assert volts == pytest.approx(0.3) and slope == pytest.approx(200e6)
-    assert blocks.tuning(params, 0, 0.3) == pytest.approx((4.93e9, 200e6))
+    assert benchparts.tuning(params, 0, 0.3) == pytest.approx((4.93e9, 200e6))
 
 
 def test_lock_point_fails_on_a_falling_band():
     params = tuning_params()
     params["band_f"][2] = params["band_f"][2][::-1]
     with pytest.raises(BenchError, match="band 2: tuning slope is not positive"):
-        blocks.lock_point(params, 2)
+        benchparts.lock_point(params, 2)
 
 
 def test_closed_loop_matches_the_second_order_loop():

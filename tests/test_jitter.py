@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import benchparts  # noqa: E402
 import blocks  # noqa: E402
 import jitter  # noqa: E402
 from spicerun import BenchError  # noqa: E402
@@ -367,9 +368,9 @@ def test_density_outside_the_sweep_fails():
 def test_truncated_record_fails(tmp_path):
     path = write(tmp_path / "chain.txt", "time v(tank_p) v(tank_n)\n0 1 1\n1e-12 1 1\n2e-12 1 1\n")
     with pytest.raises(BenchError, match="short of the stop time"):
-        jitter.read_record(path, ["v(tank_p)", "v(tank_n)"], 1e-9)
+        benchparts.read_record(path, ["v(tank_p)", "v(tank_n)"], 1e-9)
     with pytest.raises(BenchError, match="no column"):
-        jitter.read_record(path, ["v(tail)"], 2e-12)
+        benchparts.read_record(path, ["v(tail)"], 2e-12)
 
 
 # Curves and figure
