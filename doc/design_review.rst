@@ -296,7 +296,8 @@ plan was then read by a reviewer who had only the specification and the plan.
    * - L11
      - The revised CPU table summed to less than its rows cost at the measured rates. The
        20-cycle whole-deck run alone took 29 minutes at tt, so the sign-off would need 22,000
-       to 25,000 CPU-seconds against 12,000.
+       to 25,000 CPU-seconds against 12,000 (CPU-seconds of the machine of those runs, which
+       was not timed against the reference job, so they have no figure in units).
      - serious
      - Each budget is simulated time times measured cost, with ten whole-deck cycles, shorter
        free runs, each band stepped through the force levels in one transient and faults aimed
@@ -364,8 +365,8 @@ bench, the drawn bank or the doubler's measured tracking.
      - The whole-deck run starts at the measured static offset with a 10 ps step.
      - lock_ratio and lock_correction rows at every corner.
    * - K4
-     - The extracted bank and the range sweep do not fit under 12,000 CPU-seconds as the
-       benches stood.
+     - The extracted bank and the range sweep do not fit under 12,000 CPU-seconds (then
+       the gate, now 12,000 units) as the benches stood.
      - serious
      - The range bench takes over the vco and dbl_lock sweeps; jitter and spur run at slow only.
      - Jitter and spur now run at slow only (``make estimates`` runs tt and fast). The range

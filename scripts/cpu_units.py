@@ -24,6 +24,9 @@ REFERENCE_UNITS = 30.35
 
 LIMIT_UNITS = 12000
 
+# Rounds of the copies before and after the timed command
+ROUNDS = 3
+
 # Periods that a reference job which ran as intended prints, in seconds
 PERIOD_RANGES = {"ring_period": (0.4e-9, 0.8e-9), "cml_period": (60e-12, 110e-12)}
 
@@ -123,12 +126,20 @@ def run_reference(folder, copies, kit):
     return cpu, time.monotonic() - start
 
 
-def timing(folder, copies, kit):
-    cpu, wall = run_reference(folder, copies, kit)
+def timing(folder, copies, kit, rounds=ROUNDS):
+    # Average several rounds, because in two CI runs of a5f822c the copies of one round
+    # differed by up to 15% and the timings before and after by 9 and 11%.
+    cpu, wall = [], 0.0
+    for round_number in range(rounds):
+        times, seconds = run_reference(Path(folder) / f"round{round_number}", copies, kit)
+        log(f"reference job round {round_number + 1} of {rounds}, {copies} copies at once: "
+            f"{statistics.fmean(times):.2f} CPU-s a copy ({min(times):.2f} to {max(times):.2f}), "
+            f"{seconds:.1f} s wall")
+        cpu += times
+        wall += seconds
     mean = statistics.fmean(cpu)
-    log(f"reference job, {copies} copies at once: {mean:.2f} CPU-s a copy "
-        f"({min(cpu):.2f} to {max(cpu):.2f}), {wall:.1f} s wall")
-    return {"copies": copies, "cpu": cpu, "mean": mean, "wall": wall}
+    log(f"reference job: {mean:.2f} CPU-s a copy over {rounds} rounds")
+    return {"copies": copies, "rounds": rounds, "cpu": cpu, "mean": mean, "wall": wall}
 
 
 # Scale and totals
@@ -187,9 +198,9 @@ def summary(raw_cpu, wall, before, after, chain=None):
 
 # CI
 
-def ci(command, folder, report, copies, kit):
+def ci(command, folder, report, copies, kit, rounds=ROUNDS):
     folder = Path(folder)
-    before = timing(folder / "before", copies, kit)
+    before = timing(folder / "before", copies, kit, rounds)
 
     log(f"running {' '.join(command)}")
     start = time.monotonic()
@@ -199,7 +210,7 @@ def ci(command, folder, report, copies, kit):
     wall = time.monotonic() - start
     raw = (done.ru_utime - used.ru_utime) + (done.ru_stime - used.ru_stime)
 
-    after = timing(folder / "after", copies, kit)
+    after = timing(folder / "after", copies, kit, rounds)
     chain = longest_chain(report) if Path(report).is_file() else None
     total, lines = summary(raw, wall, before["mean"], after["mean"], chain)
     for line in lines:
@@ -219,6 +230,7 @@ def ci(command, folder, report, copies, kit):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--copies", type=int, default=job_slots())
+    parser.add_argument("--rounds", type=int, default=ROUNDS)
     parser.add_argument("--kit", type=Path,
                         default=Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2")
     commands = parser.add_subparsers(dest="what", required=True)
@@ -231,15 +243,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.copies < 1:
         parser.error("--copies must be at least 1")
+    if args.rounds < 1:
+        parser.error("--rounds must be at least 1")
     try:
         if args.what == "reference":
-            result = timing(Path(args.folder), args.copies, args.kit)
+            result = timing(Path(args.folder), args.copies, args.kit, args.rounds)
             Path(args.folder, "timing.json").write_text(json.dumps(result, indent=1) + "\n")
             return 0
         command = args.command[1:] if args.command[:1] == ["--"] else args.command
         if not command:
             parser.error("ci needs a command after --")
-        return ci(command, args.folder, args.report, args.copies, args.kit)
+        return ci(command, args.folder, args.report, args.copies, args.kit, args.rounds)
     except UnitsError as error:
         print(f"cpu_units: {error}", file=sys.stderr)
         return 1

@@ -101,6 +101,21 @@ def test_fake_copies_each_get_a_time(tmp_path, monkeypatch):
     assert str(tmp_path / "kit") in deck and "{kit}" not in deck
 
 
+def test_rounds_pool_every_copy(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{FAKE}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_REFERENCE_MODE", "good")
+    result = cpu_units.timing(tmp_path / "run", 2, fake_kit(tmp_path), rounds=3)
+    assert result["rounds"] == 3
+    assert len(result["cpu"]) == 6
+    assert result["mean"] == pytest.approx(sum(result["cpu"]) / 6)
+    assert sorted(path.name for path in (tmp_path / "run").iterdir()) == ["round0", "round1", "round2"]
+
+
+def test_zero_rounds_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        cpu_units.main(["--rounds", "0", "reference", str(tmp_path / "run")])
+
+
 @pytest.mark.parametrize("mode, message", [
     ("timestep", "Timestep too small"),
     ("no_ring", "no ring_period"),

@@ -5,9 +5,10 @@ schematic at the corner named.
 
 ## Closed loop
 
-- The whole transistor deck could not settle the loop within 30 minutes of CPU. A 26 ns
-  free-running run of the deck took 254 s at tt, so 50 reference cycles (about 340 ns) would take
-  close to an hour. Cause: about 400 PSP transistors, 90 rppd resistors and 25 HBTs at a 2 ps step.
+- The whole transistor deck could not settle the loop within 30 minutes of CPU (CPU-seconds of
+  the machine of that time, not timed in units). A 26 ns free-running run of the deck took 254 s
+  at tt, so 50 reference cycles (about 340 ns) would take close to an hour. Cause: about 400 PSP
+  transistors, 90 rppd resistors and 25 HBTs at a 2 ps step.
   Fix: the specification's two-run form. The settling run keeps refbuf, bias, pfd, cp and lpf as
   transistors with the oscillator and dividers fitted to the deck's own free-running runs, and the
   transistor run covers 20 reference cycles of the whole deck.
