@@ -2,6 +2,7 @@
 # Closed-loop bench on transistors
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -52,7 +53,7 @@ MIN_SEPARATION_V = 0.05
 LAST_CYCLES = 10
 
 # CPU limits of each run, a few times what it takes at the fast corner
-CPU_LIMIT = {"free": 300, "bank_load": 60, "settling": 1200, "deck": 3600}
+CPU_LIMIT = {"free": 300, "bank_load": 60, "settling": 1200, "deck": 3600, "hold": 30}
 
 # A held .ic above vddh stalls the fast corner, so the tanks start from a current kick.
 KICK = "pulse(0 4m 10p 20p 20p 100p 1)"
@@ -63,6 +64,18 @@ DECK_VECTORS = FREE_VECTORS[:5] + ["v(out_p)", "v(out_n)", "i(vvdd)", "i(vvddh)"
 SETTLING_VECTORS = ["v(ref_ck)", "v(fb_ck)", "v(vctrl)"]
 DECK_NAMES = {"ref": "v(xtop.ref_ck)", "fb": "v(fb_ck)", "vctrl": "v(vctrl)",
               "out_p": "v(out_p)", "out_n": "v(out_n)", "i_vdd": "i(vvdd)", "i_vddh": "i(vvddh)"}
+
+# Reference of the whole deck, as the detector drives it
+REF_SWING = 0.4
+HOLD_SLOPE_SPAN = T_REF / 64
+PHASE_SHIFT_KNOB = "LOOP_PHASE_SHIFT_PS"
+
+# The estimated preset leaves refbuf's coupling node a few millivolts off, which moved ref_ck's
+# edges by 5 to 7 ps at tt: the node steps by about 1 mV as the operating point's clamp lets go,
+# and is pulled some 8% faster while held than in the steady state. Short runs of refbuf alone
+# correct it to within HOLD_TOLERANCE, about 0.1 ps of edge.
+HOLD_TOLERANCE = 40e-6
+HOLD_RUNS = 4
 
 # Lines of pll_top left out of the free runs, where pfd_en is low and the pump idles
 IDLE_INSTANCES = ("xpfd", "xcp")
@@ -179,6 +192,153 @@ def first_error(ref_times, errors, t_on):
     return float(errors[later[0]]), int(later[0])
 
 
+def phase_shift(environ=os.environ):
+    """Shift (s) of the whole deck's reference start from LOOP_PHASE_SHIFT_PS, 0 when unset."""
+    text = environ.get(PHASE_SHIFT_KNOB)
+    if text is None:
+        return 0.0
+    try:
+        shift = float(text)
+    except ValueError:
+        raise BenchError(f"{PHASE_SHIFT_KNOB} is '{text}', not a number of picoseconds") from None
+    if not math.isfinite(shift):
+        raise BenchError(f"{PHASE_SHIFT_KNOB} is '{text}', not a finite number of picoseconds")
+    return shift * 1e-12
+
+
+def deck_alignment(first, second, vctrl, after, step, shift=0.0):
+    """step_alignment for the whole deck, with its reference delayed by shift more and held
+    until its first peak or trough. Returns (t_fb, ref_delay, pfd_on, hold end).
+
+    The hold ends at least a quarter period before the sine crosses upward for the first
+    reference edge, so that edge and every later one fall where the running sine puts them.
+    pfd_en may rise during the hold. That hold is then at a trough, where ref_ck sits low, so
+    the PFD sees no reference edge until the sine runs again.
+    """
+    t_fb, ref_delay, pfd_on = step_alignment(first, second, vctrl, after, step)
+    ref_delay += shift
+    hold, _ = hold_end(ref_delay)
+    first_edge = t_fb + step + shift
+    if hold + T_REF / 4 > first_edge:
+        raise BenchError(f"the reference is held until {hold * 1e9:.4f} ns, within a quarter "
+                         f"period of its first edge at {first_edge * 1e9:.4f} ns")
+    return t_fb, ref_delay, pfd_on, hold
+
+
+def hold_end(delay):
+    """When the reference delayed by delay reaches its first peak or trough from time 0, and
+    whether that is a peak."""
+    peak_at = (delay + T_REF / 4) % T_REF
+    return peak_at % (T_REF / 2), peak_at < T_REF / 2
+
+
+def preset_estimate(state, hold, peak, vdd):
+    """refbuf's coupling node at time 0 that reaches its steady-state level at the peak or
+    trough when the reference resumes at hold.
+
+    While the reference is held, the first inverter's output sits at the rail away from the
+    node and the feedback resistor pulls the node toward it. Around that extremum in the
+    steady state the source's own rise and fall cancel, so the node's change across a short
+    window over its pull integrated across the same window gives the time constant.
+    """
+    times, volts = (np.asarray(part, dtype=float) for part in state)
+    at = T_REF / 4 if peak else 3 * T_REF / 4
+    if (times.size < 3 or times.shape != volts.shape or not np.all(np.isfinite(volts))
+            or times[0] > at - HOLD_SLOPE_SPAN or times[-1] < at + HOLD_SLOPE_SPAN):
+        raise BenchError("refbuf's steady state does not cover the reference's peak and trough")
+    if not 0 <= hold < T_REF / 2:
+        raise BenchError(f"hold of {hold * 1e9:.4f} ns is not within half a reference period")
+    rail = 0.0 if peak else vdd
+    level = float(np.interp(at, times, volts))
+    window = np.linspace(at - HOLD_SLOPE_SPAN, at + HOLD_SLOPE_SPAN, 65)
+    inside = np.interp(window, times, volts)
+    change = float(inside[-1] - inside[0])
+    pull = float(np.trapezoid(inside - rail, window))
+    if not pull * change < 0:
+        raise BenchError(f"refbuf's coupling node at {level:.4f} V moves "
+                         f"{change / (2 * HOLD_SLOPE_SPAN) * 1e-6:+.3f} mV/ns at the reference's "
+                         f"{'peak' if peak else 'trough'}, not toward {rail:g} V")
+    tau = -pull / change
+    return rail + (level - rail) * math.exp(hold / tau)
+
+
+def held_reference(corner, delay, preset, node):
+    """The reference delayed by delay and held until its first peak or trough, with refbuf's
+    coupling node preset.
+
+    The sine's value at time 0 used to enter the operating point, which then needed gmin
+    stepping and failed for phases 0.01 ps apart. Held at an extremum, the source starts
+    far from refbuf's threshold at either of two levels, and resumes with zero slope where
+    the running sine would be.
+    """
+    hold, peak = hold_end(delay)
+    return [f"vref ref_src 0 sin({corner.vdd / 2:g} {REF_SWING:g} {F_REF:g} {hold:.9e} 0 "
+            f"{90 if peak else 270})",
+            "rref ref_src ref_in 50",
+            f".ic v({node})={preset:.6f}"]
+
+
+def preset_search(first, error_of, tolerance=HOLD_TOLERANCE, runs=HOLD_RUNS):
+    """Preset whose error, as error_of gives it, lies within tolerance: a unit step from
+    first, then secants. Returns the preset, its error and the errors of every run."""
+    tried = []
+    preset = first
+    for _ in range(runs):
+        error = error_of(preset)
+        tried.append((preset, error))
+        if abs(error) <= tolerance:
+            return preset, error, tried
+        if len(tried) == 1:
+            preset -= error
+            continue
+        (before, error_before), (now, error_now) = tried[-2:]
+        if error_now == error_before:
+            break
+        preset = now - error_now * (now - before) / (error_now - error_before)
+    raise BenchError("refbuf's coupling node missed its steady state by "
+                     + ", ".join(f"{error * 1e3:+.3f}" for _, error in tried)
+                     + f" mV in {len(tried)} runs of refbuf alone")
+
+
+def hold_error(corner, name, delay, state, preset):
+    """How far refbuf's coupling node, alone and preset, lies from its steady state at the
+    extremum half a period after the hold (V), and the CPU seconds."""
+    hold, peak = hold_end(delay)
+    check = hold + T_REF / 2
+    stop = check + 0.1e-9
+    lines = [preamble(corner, "refbuf with the held reference"),
+             "vvdd vdd 0 {vdd}",
+             *held_reference(corner, delay, preset, "xrefbuf.n1"),
+             "xrefbuf vdd 0 ref_in ref_ck logic_ck refbuf",
+             "cw_ref_ck ref_ck 0 14f",
+             ".save v(xrefbuf.n1)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
+             f"tran 1p {stop:.6e} 0 {MAX_STEP}",
+             f"wrdata {name}.txt v(xrefbuf.n1)",
+             "quit", ".endc", ".end", ""]
+    table, cpu = run_record(corner, name, "\n".join(lines), ["v(xrefbuf.n1)"], stop,
+                            CPU_LIMIT["hold"])
+    times, volts = state
+    wanted = float(np.interp(3 * T_REF / 4 if peak else T_REF / 4, times, volts))
+    return float(np.interp(check, table["time"], table["v(xrefbuf.n1)"])) - wanted, cpu
+
+
+def reference_preset(corner, delay, state):
+    """refbuf's coupling-node preset for the held reference, the node's remaining error (V)
+    and the CPU seconds of the runs that corrected the estimate."""
+    hold, peak = hold_end(delay)
+    cpu = []
+
+    def error_of(preset):
+        error, seconds = hold_error(corner, f"hold{len(cpu)}", delay, state, preset)
+        cpu.append(seconds)
+        log(f"hold: preset {preset:.6f} V leaves the coupling node {error * 1e3:+.3f} mV off")
+        return error
+
+    preset, error, _ = preset_search(preset_estimate(state, hold, peak, corner.vdd), error_of)
+    return preset, error, sum(cpu)
+
+
 def parse_bank_load(output):
     """Capacitance (F) that the echo line 'bank_load_f = X' of the bank-load run reports."""
     found = re.findall(r"^bank_load_f = (\S+)\s*$", output, re.M)
@@ -237,14 +397,29 @@ def idle_top(corner):
     return path
 
 
-def top_deck(corner, title, band, vctrl, tstop, ref_delay, state, pfd_on, vectors, top):
-    """The whole deck; with top pll_top_idle the pump side is left out and pfd_on is None."""
-    pfd_en = "vpfd pfd_en 0 0" if pfd_on is None else pfd_enable(corner, pfd_on)
+def top_deck(corner, title, band, vctrl, tstop, ref_delay, state, pfd_on, vectors, top,
+             preset=None):
+    """The whole deck; with top pll_top_idle the pump side is left out and pfd_on is None.
+    With the pump side, the reference is held and refbuf's coupling node starts at preset.
+
+    The free runs keep the reference running from time 0. Their reference edges time the
+    settling run, whose reference runs the same way, so a hold there would carry its preset's
+    error into the step that the locked rows read.
+    """
+    node = "xtop.xrefbuf.n1"
+    if pfd_on is None:
+        pfd_en = "vpfd pfd_en 0 0"
+        source = reference(corner, ref_delay, state, node)
+    elif preset is None:
+        raise BenchError(f"{title}: the whole deck needs refbuf's coupling-node preset")
+    else:
+        pfd_en = pfd_enable(corner, pfd_on)
+        source = held_reference(corner, ref_delay, preset, node)
     include = TOP if top == "pll_top" else Path(corner.dir) / "pll_top_idle.spice"
     lines = [preamble(corner, title),
              f".include {include}",
              "vvdd vdd 0 {vdd}", "vvddh vddh 0 {vddh}",
-             *reference(corner, ref_delay, state, "xtop.xrefbuf.n1"),
+             *source,
              "xtop vdd vddh 0 ref_in out_p out_n b0 b1 b2 b3 d0 d1 d2 d3 t0 t1 t2 t3 frc0 frc1",
              f"+ pfd_en bias_en logic_ck fb_ck vctrl {top}",
              "rload out_p out_n 100", "cpad_p out_p 0 100f", "cpad_n out_n 0 100f",
@@ -572,18 +747,26 @@ def main():
 
     # run the whole deck from the preset with a step off the static offset
     after = CLOSE_AFTER_NS * 1e-9
-    t_fb, ref_delay, pfd_on_deck = step_alignment(run3, run1, vctrl, after, DECK_STEP - offset)
+    shift = phase_shift()
+    deck_step = DECK_STEP - offset + shift
+    t_fb, ref_delay, pfd_on_deck, hold = deck_alignment(run3, run1, vctrl, after,
+                                                        DECK_STEP - offset, shift)
+    level = "peak" if hold_end(ref_delay)[1] else "trough"
     log(f"whole-deck run: feedback edge at {t_fb * 1e9:.4f} ns, reference delayed "
-        f"{ref_delay * 1e12:.1f} ps, loop closes at {pfd_on_deck * 1e9:.3f} ns")
-    tstop = t_fb + (DECK_STEP - offset) + DECK_CYCLES * T_REF + END_MARGIN
+        f"{ref_delay * 1e12:.3f} ps ({shift * 1e12:+.3f} ps from {PHASE_SHIFT_KNOB}) and held "
+        f"at its {level} until {hold * 1e9:.4f} ns, loop closes at {pfd_on_deck * 1e9:.3f} ns")
+    preset, preset_error, cpu["hold"] = reference_preset(corner, ref_delay, state)
+    log(f"whole-deck run: refbuf's coupling node starts at {preset:.6f} V and meets its steady "
+        f"state within {preset_error * 1e3:+.3f} mV")
+    tstop = t_fb + deck_step + DECK_CYCLES * T_REF + END_MARGIN
     text = top_deck(corner, "deck", band, vctrl, tstop, ref_delay, state, pfd_on_deck,
-                    DECK_VECTORS, "pll_top")
+                    DECK_VECTORS, "pll_top", preset)
     deck, cpu["deck"] = run_record(corner, "deck", text, DECK_VECTORS, tstop, CPU_LIMIT["deck"])
     deck_times, deck_errors = loopmeas.cycle_errors(deck, DECK_NAMES["ref"], DECK_NAMES["fb"],
                                                     corner.vdd)
     report_cycles("whole-deck run", deck_times, deck_errors)
     deck_first, _ = first_error(deck_times, deck_errors, pfd_on_deck)
-    check_step(deck_first, DECK_STEP - offset)
+    check_step(deck_first, deck_step)
     deck_response = response_after(deck_times, deck_errors, pfd_on_deck, DECK_CYCLES)
     baseline = free_baseline(wave3, wave1, vctrl, v1, vctrl)
     figures, failures, cycles = loopmeas.loop_measure(

@@ -85,6 +85,29 @@ schematic at the corner named.
   about 1 MHz above the settled one. Fix: each free run's frequency is the end point of an
   exponential fit of its settling, and a third free run at the preset prints the deck's
   remaining error there (0.07 MHz at tt).
+- The whole-deck run's transient stopped at tt with "timestep too small" at the VCO pair for
+  three reference phases within 0.01 ps of the one that passed. Cause: the reference was a sine
+  running from time 0, so its value at time 0 and refbuf's coupling-node preset entered the
+  operating point. Near refbuf's threshold the homotopy took another path for a 0.02 ps shift and
+  left the logic_ck divider in the other state (hand runs of the operating point at tt). Fix: the
+  whole deck holds its reference at the sine's first peak or trough and lets it run from there,
+  so every later edge falls where the running sine puts it and the operating point sees one of
+  two levels far from the threshold. At the same phases the operating point then came out the
+  same to within 1 uV. It still needs gmin stepping, and a few microvolts on the preset can send
+  it to source stepping, but the solution does not move. The free runs keep the running sine,
+  since their reference edges also time the settling run.
+- The held reference first put ref_ck's edges 5 to 7 ps off at tt, decaying with the input
+  coupling's 38 ns. Cause: refbuf's coupling node drifts by some 28 mV while the source is held,
+  and an estimate of that drift from the steady state missed by about 2.6 mV. The node steps by
+  about 1 mV when the operating point's clamp lets go and is pulled faster while held. Fix: three
+  short runs of refbuf alone correct the preset until the node meets its steady state half a
+  period after the hold. Later edges then lie within 0.13 ps of the steady state at three phases
+  tried. At the deck's phase at tt, where the first edge comes a quarter period after a hold at
+  the trough, that edge alone still comes 1.8 ps late in refbuf alone, although the node agrees
+  within 0.04 mV.
+- The whole-deck runs at tt with the reference start moved by 0, 0.3 and 0.6 ps all passed, with
+  first errors of -4.92, -5.23 and -5.53 ps against -5.10, -5.40 and -5.70 ps intended, out_ratio
+  64.0066 to 64.0062 and model_error_deck_pct 9.9 to 10.4%.
 
 ## vco_core, vco_bank and coil
 
