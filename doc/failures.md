@@ -106,9 +106,6 @@ schematic at the corner named.
   tried. At the deck's phase at tt, where the first edge comes a quarter period after a hold at
   the trough, that edge alone still comes 1.8 ps late in refbuf alone, although the node agrees
   within 0.04 mV.
-- The whole-deck runs at tt with the reference start moved by 0, 0.3 and 0.6 ps all passed, with
-  first errors of -4.92, -5.23 and -5.53 ps against -5.10, -5.40 and -5.70 ps intended, out_ratio
-  64.0066 to 64.0062 and model_error_deck_pct 9.9 to 10.4%.
 
 ## vco_core, vco_bank and coil
 
