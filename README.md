@@ -92,9 +92,9 @@ cold start.
 
 ## Results
 
-The figures in the two tables below come from one CI run: `.ci/run` on commit f757a15 in a
+The figures in the two tables below come from one CI run: `.ci/run` on commit 41cc93d in a
 clean clone beside a copy of the shared folder, with an empty HOME, which ran the tests and
-`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 7,532 CPU-seconds, 1,645 s
+`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 8,476 units of CPU, 1,797 s
 on 8 cores, faults 3 of 3). The jitter and spur figures at tt and fast come from a hand run of
 `make estimates` on the same blocks, detector, spur and jitter code. The last column names the
 bench, the run inside it, and whether the figure comes from the model or from the schematic
@@ -122,11 +122,11 @@ analysis and its devices are silent in transient.
 | Settling run's largest distance from the static offset, last ten cycles | 0.67, 1.49, 0.91 ps | 2 ps (own row) | loop, settling run, schematic |
 | Slow mode left in the last ten cycles, from the model's response to the same step | 0.81, 0.79, 0.52 ps | 1 ps (own row) | loop, model |
 | Deck's frequency error at the preset | +0.07, -0.18, +0.36 MHz | | loop, third free run, schematic |
-| Output over reference frequency, ten cycles from a 10 ps step off the static offset | 64.0081, 64.0087, 64.0159 | 63.96 to 64.04 | loop, whole-deck run, schematic |
+| Output over reference frequency, ten cycles from a 10 ps step off the static offset | 64.0066, 64.0068, 64.0135 | 63.96 to 64.04 | loop, whole-deck run, schematic |
 | Correction of the right sign after the step | 1, 1, 1 | 1 | loop, whole-deck run, schematic |
 | Power from vdd and vddh, locked | 28.8, 24.9, 35.0 mW | 36 mW at tt | loop, whole-deck run, schematic |
 | Model against the settling run | 13.4, 19.8, 14.9 % | 20% | loop, model and schematic |
-| Model against the whole-deck run (printed only) | 18.7, 97.2, 187.1 % | | loop, model and schematic |
+| Model against the whole-deck run (printed only) | 9.9, 69.4, 230.5 % | | loop, model and schematic |
 | Logic bench failures, cases, unknown outputs after reset | 0, 31, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
 
 The lock transient below is the tt corner's settling and whole-deck runs from the same CI run
@@ -335,9 +335,11 @@ One bench at one corner runs with `make bench-NAME CORNER=tt` (or `slow`, `fast`
 `make bench-blocks CORNER=slow`. `make estimates` runs the jitter budget and the spur at tt
 and fast, where no row reads them. The logic bench runs on its own with
 `python3 scripts/logic_bench.py FOLDER`. `make crossings` runs each block's shortest bench at
-the four crossings into `build/crossings/` (about 6,000 CPU-seconds), and `make tail-margin
+the four crossings into `build/crossings/` (about 6,000 CPU-seconds in its last run, on a
+machine that was not timed against the reference job), and `make tail-margin
 CORNER=slow` reruns the doubler bench with 15 fF more on the tail route into
-`build/tail-margin/`.
+`build/tail-margin/`. `make cpu-reference` times the reference job that CPU figures are counted in
+(Benches and CPU time).
 
 ## The blocks bench
 
@@ -407,6 +409,29 @@ DBL_OFFSET. Then, each step a plain ngspice deck in the run folder:
    printed as model_error_deck_pct, and model_tail_ps is the model's largest distance from the
    static offset over the last ten cycles, which is the slow mode that the step leaves.
 
+The whole deck holds its reference at the sine's first peak or trough and lets it run from there,
+so that the operating point sees one of two levels far from refbuf's threshold instead of
+whatever the sine reads at time 0. Every later edge falls where the running sine puts it. A
+sine running from time 0 made the operating point take another path for a start moved by 0.02
+ps, and the transient then stopped at the VCO pair (Design failures, Closed loop). refbuf's
+coupling node is preset from the steady state, corrected by up to four short runs of refbuf
+alone until the node meets its steady state half a period after the hold. The free runs keep the
+running sine, because their reference edges also time the settling run. The operating point
+still goes through gmin stepping, because the HBTs' thermal nodes start from a NaN in the
+temperature limiting, but it now comes out the same within 1 uV for starts 0.01 and 0.02 ps
+apart (hand runs of the operating point at tt).
+
+`LOOP_PHASE_SHIFT_PS` moves the whole deck's reference start by that many picoseconds. Run at tt
+with shifts of 0, 0.3 and 0.6 ps (commit 75088b4, outside CI, three runs side by side), the loop
+bench passed each time. The deck's first errors were -4.92, -5.23 and -5.53 ps against -5.10,
+-5.40 and -5.70 ps intended, out_ratio read 64.0066, 64.0064 and 64.0062, and
+model_error_deck_pct 9.86, 10.12 and 10.39%. The settling run does not use the knob, so
+lock_error_ps (14.524), offset_gap_ps and model_error_pct were the same in all three:
+
+```
+LOOP_PHASE_SHIFT_PS=0.3 make bench-loop CORNER=tt
+```
+
 The first error of each run must lie within 10 ps of its intended step, every record must reach
 its stop time, and an ngspice error, an "aborted" line or a run past its CPU limit fails the
 bench. The settling run has no 5 or 10 GHz signal, so it runs with a 10 ps maximum step. Every
@@ -414,8 +439,10 @@ other run uses trap with a 2 ps maximum step. The measurements are in `scripts/l
 phase error is the nearest fb_ck rising edge minus the ref_ck rising edge at the PFD inputs, so a
 negative error means fb_ck leads.
 
-This is the specification's two-run form. The whole deck at a 2 ps step needs about 10 s of CPU a
-simulated nanosecond at tt, so 50 reference cycles on transistors would take about an hour.
+This is the specification's two-run form. The whole deck at a 2 ps step needs about 5.3 units of
+CPU a simulated nanosecond at tt (364 units for 68.5 ns in the CI run of 41cc93d), so 50
+reference cycles on transistors would take about 1,700 units in one thread, close to half an
+hour.
 
 With a damping near 2, the filter's zero leaves a slow mode of about 0.9 us that carries some 7%
 of a phase step, so the steps are small and start from the loop's own equilibrium. The whole
@@ -441,39 +468,71 @@ during the trim, and one, two and four fb_ck edges dropped in lock on the slow p
 
 ## Benches and CPU time
 
+CPU time is counted in units of a reference job, so that the figures and the CI gate mean the
+same on a faster or a slower machine. One unit is one CPU-second on the machine where `make
+bench-blocks CORNER=slow` on commit a5f822c takes 333 CPU-seconds. The reference job
+(`scripts/reference_job.sp`) is an 80 ns transient of an 11-stage CMOS ring and a 3-stage
+npn13G2 CML ring on the kit's typical models, and it must never change with the design. `make
+cpu-reference` times it on your machine.
+
+`.ci/run` times the job in three rounds of as many copies at once as the sign-off has job slots
+(the machine's cores), once before `make test` and once after. The CPU of `make test` is scaled
+by 30.35 units over the mean CPU-seconds of one copy over both timings. `.ci/run` prints each
+round, the two timings and their spread, the raw and scaled totals, the wall time and the
+longest chain (the longest bench run plus the faults), and fails when the total passes 12,000
+units, when a copy of the job fails or prints no ring period, or when the sign-off leaves no
+report.
+
+The constant 30.35 units a copy is the median of three pairs, run on one 8-core machine with
+nothing else running. Each pair is `make bench-blocks CORNER=slow` on a5f822c between two
+timings of one round of eight copies, and gives 333 units over the blocks run's CPU-seconds
+times the mean of the two timings.
+
+| Pair | Copy before (CPU-s) | blocks at slow (CPU-s) | Copy after (CPU-s) | Units a copy |
+|---|---|---|---|---|
+| 1 | 31.78 | 349.06 | 32.31 | 30.57 |
+| 2 | 32.31 | 325.74 | 27.06 | 30.35 |
+| 3 | 27.06 | 319.97 | 26.95 | 28.10 |
+
+Two clean-clone CI runs of a5f822c with this timing (one round each side) were then made on the
+same machine (the second with three bench runs of another task beside it for about 20 s near its
+start, and short runs of refbuf alone during its first 15 minutes), against the 7,907 CPU-seconds that a5f822c's CI counted on the machine
+that defines the unit. They counted 8,036 and 7,952 CPU-seconds of raw CPU, and 8,414 and 7,126
+units: 6.4% above and 9.9% below, 7,770 (1.7% below) on average. The raw CPU of the two runs
+agreed within 1.1%, while the job's timings before and after moved by -8.6% in the first run and
++10.7% in the second, and the eight copies of one round differed by up to 15%. The job is
+therefore timed in three rounds a side, which the constant does not change, and a single run's
+total in units should be read as within about 10%.
+
+In the CI run of 41cc93d the three rounds before `make test` read 33.40, 27.17 and 27.77
+CPU-seconds a copy and the three after 29.01, 27.62 and 29.33, a spread of -2.7% between the two
+means, so one CPU-second there was 1.045 units. The tests and the whole sign-off, three faults
+included, took 8,113 CPU-seconds, which is 8,476 units against the limit of 12,000, in 1,797 s
+of wall time on 8 cores. The longest chain was the loop bench at fast (929 s of wall time) plus
+the faults (640 s).
+
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
-bench-BENCH CORNER=CORNER`). The times are seconds of one thread from the CI run of f757a15.
-For blocks, loop, logic, dbl_lock and doubler they are the CPU figures that each bench printed.
-For the deck benches (vco, bank, bias_refbuf, div2) they are the durations of their
-single-thread runs in that CI run, which are close to their CPU time. `.ci/run` counted 7,532
-CPU-seconds for the tests and the whole sign-off, three faults included, against 12,000, in
-1,645 s on 8 cores. A single run's total moves with the machine's state: a second CI run of
-the same code (commit 121e6cc, which changes only documents, with identical figures) counted
-8,866 CPU-seconds, and a run of the previous landed commit a5f822c between the two counted
-8,123. Run side by side on the same machine, a5f822c counted 10,538 and 121e6cc 10,670
-CPU-seconds (1.3% more): blocks fell by about 190 (1,363 to 1,171 over the three corners),
-loop rose by about 340 (3,004 to 3,345), and the unchanged dbl_lock and doubler benches agreed
-within 1%. On this machine `make bench-blocks CORNER=slow` on a5f822c took 318 CPU-seconds,
-against the 333 on the faster machine that the plan's budget table quotes. The last column is
-the plan's budget on the slower machine, about 1.3 times the faster machine's figures.
+bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from that CI run. For
+blocks, loop and doubler they are the CPU figures that each bench printed, times 1.045. For the
+other benches they are the durations of their single-thread runs in that run, times 1.045, which
+are close to their CPU. The budget column is the plan's, in units.
 
-| Bench | What it shows | tt | slow | fast | Budget, slower machine |
+| Bench | What it shows | tt | slow | fast | Budget |
 |---|---|---|---|---|---|
-| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; spur and jitter budget at slow | 246 | 365 | 258 | 360 (600 at slow) |
-| loop | the blocks part, three free runs, whole-deck run, settling run and the model | 727 | 705 | 842 | 780 |
-| logic | model build and 31 cases, reset test (no corners) | 121 | | | 360 with the tests |
-| doubler | five mismatch samples, band pick and 10 ns each | 183 | 185 | 240 | 60 a sample |
-| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | 223 | 257 | 242 | taken over by the range bench |
-| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 443 | about 455 | about 588 | taken over by the range bench |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 12 | about 13 | about 12 | 420 for bank, bias_refbuf and div2 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 64 | about 57 | about 62 | |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 11 | about 21 | about 12 | |
-| detector (by hand) | the static offset alone at the reset band | about 110 | about 110 | about 110 | not in the sign-off |
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; spur and jitter budget at slow | 253 | 394 | 270 | 270 (460 at slow) |
+| loop | the blocks part, three free runs, the reference hold, whole-deck run, settling run and the model | 850 | 811 | 963 | 600 |
+| logic | model build and 31 cases, reset test (no corners) | about 123 | | | 270 with the tests and builds |
+| doubler | five mismatch samples, band pick and 10 ns each | 214 | 204 | 245 | 45 a sample |
+| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | about 254 | about 298 | about 287 | taken over by the range bench (550 a corner) |
+| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 471 | about 522 | about 665 | taken over by the range bench |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 12 | about 13 | about 13 | 320 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 72 | about 72 | about 70 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 10 | about 20 | about 11 | |
 
-The faults took 591 s of wall time, most of it the filter fault's three reruns of the blocks
-bench. The loop bench is over its budget on the slower machine's scale (about 920 to 1,100
-against 780 CPU-seconds), because it still characterises all 16 bands where its own runs use
-one.
+The faults took 640 s of wall time, most of it the filter fault's three reruns of the blocks
+bench, and the tests about 100 CPU-seconds. The loop bench is over its budget of 600 units at
+every corner, because it still characterises all 16 bands where its own runs use one. The
+doubler's samples cost 39 to 52 units each, above the budget's 45 at fast.
 
 ## Layout of the repository
 
@@ -483,7 +542,7 @@ one.
 | `rtl/` | the control logic `pll_ctrl`, one module a file |
 | `model/` | the real-number model of the loop |
 | `benches/` | block benches (plain ngspice decks), the crossings configuration, and the behavioural stand-ins with the design deck that closed the loop first |
-| `scripts/` | the blocks, loop, logic, detector, dbl_lock and doubler benches, the band pick, spur and jitter budget, their measurements, the model wrapper and the lock plot |
+| `scripts/` | the blocks, loop, logic, detector, dbl_lock and doubler benches, the band pick, spur and jitter budget, the parts they share (`benchparts.py`: records, supplies, control, bias block, wire loads, pump, filter, control-side load, PFD edges and the tuning table), their measurements, the model wrapper, the lock plot and the CPU units with their reference job |
 | `tests/` | tests of the measurement code and the model, the reset test, and planted faults; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, failure log and plots |
