@@ -14,19 +14,13 @@ import benchparts  # noqa: E402
 import blocks  # noqa: E402
 import loopmeas  # noqa: E402
 import pllmodel  # noqa: E402
+from benchparts import (F_REF, F_VCO, MAX_STEP, N_DIV, ROOT, T_REF, TOP, TRIM_RESET,  # noqa: E402
+                        control)
 from detector import pfd_enable, reference  # noqa: E402
 from spicerun import (BenchError, Corner, check_record, code_sources,  # noqa: E402
                       preamble, run_ngspice, write_spiceinit)
 
-ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "blocks" / "pll_top.spice"
 DIV16 = ROOT / "blocks" / "div16.spice"
-F_REF = 156.25e6
-T_REF = 1.0 / F_REF
-N_DIV = 32
-F_VCO = N_DIV * F_REF
-TRIM = 5
-MAX_STEP = "2p"
 SETTLE_MAX_STEP = "10p"
 
 # Steps and run lengths
@@ -314,10 +308,8 @@ def hold_error(corner, name, delay, state, preset):
              "xrefbuf vdd 0 ref_in ref_ck logic_ck refbuf",
              "cw_ref_ck ref_ck 0 14f",
              ".save v(xrefbuf.n1)",
-             ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
-             f"tran 1p {stop:.6e} 0 {MAX_STEP}",
-             f"wrdata {name}.txt v(xrefbuf.n1)",
-             "quit", ".endc", ".end", ""]
+             *control([f"tran 1p {stop:.6e} 0 {MAX_STEP}",
+                       f"wrdata {name}.txt v(xrefbuf.n1)"])]
     table, cpu = run_record(corner, name, "\n".join(lines), ["v(xrefbuf.n1)"], stop,
                             CPU_LIMIT["hold"])
     times, volts = state
@@ -426,7 +418,7 @@ def top_deck(corner, title, band, vctrl, tstop, ref_delay, state, pfd_on, vector
              f"+ pfd_en bias_en logic_ck fb_ck vctrl {top}",
              "rload out_p out_n 100", "cpad_p out_p 0 100f", "cpad_n out_n 0 100f",
              *code_sources(corner, "b", band), *code_sources(corner, "d", band),
-             *code_sources(corner, "t", TRIM),
+             *code_sources(corner, "t", TRIM_RESET),
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
              pfd_en,
              f"ikick xtop.tank_n xtop.tank_p {KICK}",
@@ -605,7 +597,7 @@ def settling_deck(corner, load, fit, ref_delay, state, pfd_on, t_fb, tstop, edge
              f"cbanks vctrl 0 {load:.6e}",
              *(f"cw_{net} {net} 0 {benchparts.wire_load(net):.4e}"
                for net in ("vctrl", "ref_ck", "up", "upb", "dn", "dnb", "ib_cp")),
-             *code_sources(corner, "t", TRIM),
+             *code_sources(corner, "t", TRIM_RESET),
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
              pfd_enable(corner, pfd_on),
              "* oscillator and dividers: excess feedback phase in cycles, fitted tuning line",
@@ -681,7 +673,7 @@ def model_response(corner, binary, params, band, fit, step, cycles):
     name = f"model_step_{step / 1e-12:.1f}ps"
     try:
         result = pllmodel.run(binary, path, "step", log_path=Path(corner.dir) / f"{name}.log",
-                              band=band, trim=TRIM, vctrl=f"{v_fit:.6f}", vc1=f"{v_fit:.6f}",
+                              band=band, trim=TRIM_RESET, vctrl=f"{v_fit:.6f}", vc1=f"{v_fit:.6f}",
                               f_fit=f"{f_fit:.6e}", kvco_fit=f"{kvco:.6e}", v_fit=f"{v_fit:.6f}",
                               t_on=f"{0.5 / F_REF:.6e}", step_ps=f"{step / 1e-12:.3f}",
                               cycles=cycles)

@@ -9,10 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import benchparts  # noqa: E402
+from benchparts import F_REF  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
-F_REF = 156.25e6
-T_REF = 1 / F_REF
 MIN_CYCLES = 2
 SAMPLES_PER_CYCLE = 256
 HARMONICS = 8
