@@ -92,11 +92,13 @@ cold start.
 
 ## Results
 
-The figures in the two tables below come from one CI run: `.ci/run` on commit 41cc93d in a
+The figures in the two tables below come from one CI run: `.ci/run` on commit 43ce341 in a
 clean clone beside a copy of the shared folder, with an empty HOME, which ran the tests and
-`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 8,476 units of CPU, 1,797 s
-on 8 cores, faults 3 of 3). The jitter and spur figures at tt and fast come from a hand run of
-`make estimates` on the same blocks, detector, spur and jitter code. The last column names the
+`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 9,911 units of CPU, 1,845 s
+on 8 cores, faults 3 of 3). A CI run of 41cc93d, which differs only in where the loop and spur
+scripts take their constants from, gave the same values.csv. The jitter and spur figures at tt
+and fast come from a hand run of `make estimates` on the same blocks, detector, spur and jitter
+code. The last column names the
 bench, the run inside it, and whether the figure comes from the model or from the schematic
 (transistors with estimated wire loads). Nothing is extracted from layout yet. Noise figures are
 estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
@@ -129,7 +131,7 @@ analysis and its devices are silent in transient.
 | Model against the whole-deck run (printed only) | 9.9, 69.4, 230.5 % | | loop, model and schematic |
 | Logic bench failures, cases, unknown outputs after reset | 0, 31, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
 
-The lock transient below is the tt corner's settling and whole-deck runs from the same CI run
+The lock transient below is the tt corner's settling and whole-deck runs from the CI run of 41cc93d
 (loop bench, schematic).
 
 ![PFD phase error and vctrl of the settling and whole-deck runs at tt](doc/lock_transient.png)
@@ -439,10 +441,9 @@ other run uses trap with a 2 ps maximum step. The measurements are in `scripts/l
 phase error is the nearest fb_ck rising edge minus the ref_ck rising edge at the PFD inputs, so a
 negative error means fb_ck leads.
 
-This is the specification's two-run form. The whole deck at a 2 ps step needs about 5.3 units of
-CPU a simulated nanosecond at tt (364 units for 68.5 ns in the CI run of 41cc93d), so 50
-reference cycles on transistors would take about 1,700 units in one thread, close to half an
-hour.
+This is the specification's two-run form. The whole deck at a 2 ps step needs about 6.2 units of
+CPU a simulated nanosecond at tt (428 units for 68.5 ns in the CI run of 43ce341), so 50
+reference cycles on transistors would take about 2,000 units in one thread, over half an hour.
 
 With a damping near 2, the filter's zero leaves a slow mode of about 0.9 us that carries some 7%
 of a phase step, so the steps are small and start from the loop's own equilibrium. The whole
@@ -504,35 +505,39 @@ agreed within 1.1%, while the job's timings before and after moved by -8.6% in t
 therefore timed in three rounds a side, which the constant does not change, and a single run's
 total in units should be read as within about 10%.
 
-In the CI run of 41cc93d the three rounds before `make test` read 33.40, 27.17 and 27.77
-CPU-seconds a copy and the three after 29.01, 27.62 and 29.33, a spread of -2.7% between the two
-means, so one CPU-second there was 1.045 units. The tests and the whole sign-off, three faults
-included, took 8,113 CPU-seconds, which is 8,476 units against the limit of 12,000, in 1,797 s
-of wall time on 8 cores. The longest chain was the loop bench at fast (929 s of wall time) plus
-the faults (640 s).
+In the CI run of 43ce341 the three rounds before `make test` read 28.90, 27.18 and 26.55
+CPU-seconds a copy and the three after 25.99, 26.37 and 25.87, a spread of -5.5% between the two
+means, so one CPU-second there was 1.132 units. The tests and the whole sign-off, three faults
+included, took 8,755 CPU-seconds, which is 9,911 units against the limit of 12,000, in 1,845 s
+of wall time on 8 cores. The longest chain was the loop bench at fast (1,027 s of wall time) plus
+the faults (608 s). The run before it, of 41cc93d with the same figures, took 8,113 CPU-seconds
+at 1.045 units each, 8,476 units. Between the two runs the raw CPU rose by 8% while the
+reference job took 8% less CPU a copy, so the total in units moved by 17%. A total within about 2,000
+units of the limit can therefore fail on a single run.
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
-bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from that CI run. For
-blocks, loop and doubler they are the CPU figures that each bench printed, times 1.045. For the
-other benches they are the durations of their single-thread runs in that run, times 1.045, which
-are close to their CPU. The budget column is the plan's, in units.
+bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
+43ce341. For blocks, loop and doubler they are the CPU figures that each bench printed, times
+1.132. For the other benches they are the durations of their single-thread runs in that run,
+times 1.132, which are close to their CPU. The budget column is the plan's, in units.
 
 | Bench | What it shows | tt | slow | fast | Budget |
 |---|---|---|---|---|---|
-| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; spur and jitter budget at slow | 253 | 394 | 270 | 270 (460 at slow) |
-| loop | the blocks part, three free runs, the reference hold, whole-deck run, settling run and the model | 850 | 811 | 963 | 600 |
-| logic | model build and 31 cases, reset test (no corners) | about 123 | | | 270 with the tests and builds |
-| doubler | five mismatch samples, band pick and 10 ns each | 214 | 204 | 245 | 45 a sample |
-| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | about 254 | about 298 | about 287 | taken over by the range bench (550 a corner) |
-| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 471 | about 522 | about 665 | taken over by the range bench |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 12 | about 13 | about 13 | 320 for bank, bias_refbuf and div2 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 72 | about 72 | about 70 | |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 10 | about 20 | about 11 | |
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; spur and jitter budget at slow | 292 | 465 | 316 | 270 (460 at slow) |
+| loop | the blocks part, three free runs, the reference hold, whole-deck run, settling run and the model | 1,011 | 966 | 1,155 | 600 |
+| logic | model build and 31 cases, reset test (no corners) | about 146 | | | 270 with the tests and builds |
+| doubler | five mismatch samples, band pick and 10 ns each | 205 | 213 | 281 | 45 a sample |
+| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | about 328 | about 377 | about 301 | taken over by the range bench (550 a corner) |
+| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 617 | about 644 | about 798 | taken over by the range bench |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 15 | about 15 | about 15 | 320 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 106 | about 89 | about 91 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 11 | about 24 | about 14 | |
 
-The faults took 640 s of wall time, most of it the filter fault's three reruns of the blocks
-bench, and the tests about 100 CPU-seconds. The loop bench is over its budget of 600 units at
-every corner, because it still characterises all 16 bands where its own runs use one. The
-doubler's samples cost 39 to 52 units each, above the budget's 45 at fast.
+The faults took 608 s of wall time, most of it the filter fault's three reruns of the blocks
+bench, and the tests about 85 CPU-seconds. The loop bench is over its budget of 600 units at
+every corner, because it still characterises all 16 bands where its own runs use one. blocks is
+over its budget at tt and fast, and the doubler's samples cost 41 to 60 units each against the
+budget's 45.
 
 ## Layout of the repository
 
