@@ -150,6 +150,34 @@ module pll_model;
   int fb_edges = 0;
   always @(posedge fb_ck) fb_edges++;
 
+  // Bank or trim moves with the loop closed
+  // Sample mid-cycle, since the logic moves on the rising edge. A change counts when pfd_en was
+  // high at the sample before it or at the sample that first sees it.
+  int         closed_moves = 0;
+  logic [3:0] band_seen = 4'd8;
+  logic [3:0] dbl_band_seen = 4'd8;
+  logic [3:0] trim_seen = 4'd5;
+  logic       pfd_en_seen = 0;
+
+  always @(negedge logic_ck) begin
+    if (!bypass && (band_logic != band_seen || dbl_band_logic != dbl_band_seen
+                    || trim_logic != trim_seen) && (pfd_en_logic || pfd_en_seen)) begin
+      closed_moves++;
+      $fdisplay(32'h8000_0002, "pllmodel: band %0d, dbl_band %0d, trim %0d at %.6f us with the loop closed",
+                band_logic, dbl_band_logic, trim_logic, now() / US);
+    end
+    band_seen = band_logic;
+    dbl_band_seen = dbl_band_logic;
+    trim_seen = trim_logic;
+    pfd_en_seen = pfd_en_logic;
+  end
+
+  // Slips done when lock first falls
+  int slips_done = 0;
+  int fell_after_slips = -1;
+  bit watch_slips = 0;
+  always @(negedge lock) if (watch_slips && fell_after_slips < 0) fell_after_slips = slips_done;
+
   // Errors and vctrl from the last loop closing to the first lock after it
   real t_close = -1.0;
   real acquire_t[$];
@@ -505,24 +533,38 @@ module pll_model;
   endtask
 
   task automatic run_jump();
-    int  waited, band_before, fell = 0, relock = 0;
-    real jump, t_jump;
+    int  waited, band_before, ramp_cycles, fell = 0, relock = 0;
+    real jump, ramp_us, t_jump, t_fall, v_fall;
     if (!$value$plusargs("jump_pct=%f", jump)) jump = 2.0;
+    if (!$value$plusargs("ramp_us=%f", ramp_us)) ramp_us = 0.0;
     cold_start(waited);
     if (lock) logic_cycles(hold_cycles);
     band_before = band;
     count_figure("lock_before", lock);
     count_figure("band_before", band_before);
 
-    // step the reference frequency
+    // step or ramp the reference frequency, one logic cycle a step
     t_jump = now();
-    f_ref_now = f_ref * (1.0 + jump / 100.0);
-    for (int k = 0; k < cycle_limit && !relock; k++) begin
+    ramp_cycles = int'(ramp_us * US * f_ref / 2.0);
+    for (int k = 0; k < cycle_limit + ramp_cycles && !relock; k++) begin
+      if (k < ramp_cycles) f_ref_now = f_ref * (1.0 + jump / 100.0 * (k + 1) / ramp_cycles);
+      else f_ref_now = f_ref * (1.0 + jump / 100.0);
       @(posedge logic_ck);
-      if (!lock) fell = 1;
+      if (!lock && !fell) begin
+        fell = 1;
+        t_fall = now();
+        v_fall = vctrl_at(seg, now());
+      end
       if (fell && lock) relock = 1;
     end
     count_figure("lock_fell", fell);
+    if (fell) begin
+      figure("fall_time_us", (t_fall - t_jump) / US);
+      figure("vctrl_at_fall_v", v_fall);
+    end else begin
+      none_figure("fall_time_us");
+      none_figure("vctrl_at_fall_v");
+    end
     if (relock) figure("relock_time_us", (now() - t_jump) / US);
     else none_figure("relock_time_us");
     if (relock) logic_cycles(hold_cycles);
@@ -568,6 +610,115 @@ module pll_model;
     count_figure("loop_opened", opened);
     if (relock) figure("relock_time_us", (now() - t_fall) / US);
     else none_figure("relock_time_us");
+    report_state();
+  endtask
+
+  // Single fb_ck slips in lock, a set number of fb_ck cycles apart, then an optional gross loss
+  task automatic run_slips();
+    int waited, slips, edges, spacing, lead, final_edges, final_gap, watch, missing_before;
+    int fell_final = 0;
+    if (!$value$plusargs("slips=%d", slips)) slips = 3;
+    if (!$value$plusargs("edges=%d", edges)) edges = 1;
+    if (!$value$plusargs("spacing=%d", spacing)) spacing = 1024;
+    if (!$value$plusargs("lead=%d", lead)) lead = 16;
+    if (!$value$plusargs("final=%d", final_edges)) final_edges = 0;
+    if (!$value$plusargs("final_gap=%d", final_gap)) final_gap = 4096;
+    if (!$value$plusargs("watch=%d", watch)) watch = 4096;
+    cold_start(waited);
+    if (lock) logic_cycles(hold_cycles);
+    count_figure("lock_before", lock);
+    count_figure("irq_before", irq);
+
+    // start a few fb_ck cycles after a lock window's count is taken
+    missing_before = missing_count;
+    lock_falls = 0;
+    watch_slips = 1;
+    @(posedge u_ctrl.count_ready);
+    repeat (lead) @(posedge fb_divided);
+
+    // wait out the spacing by time, since waiting on every fb_ck edge costs more than the loop
+    for (int k = 0; k < slips && lock_falls == 0; k++) begin
+      if (k > 0) #((spacing - 1) / f_ref / PS);
+      if (lock_falls == 0) begin
+        drop_edges(edges);
+        slips_done++;
+      end
+    end
+
+    // a gross loss in the same direction, while still locked
+    if (final_edges > 0) begin
+      #(final_gap / f_ref / PS);
+      watch_slips = 0;
+      if (lock_falls == 0) begin
+        drop_edges(final_edges);
+        logic_cycles(watch);
+        fell_final = lock_falls > 0;
+      end
+    end else begin
+      logic_cycles(watch);
+      watch_slips = 0;
+    end
+    count_figure("slips_done", slips_done);
+    count_figure("slip_edges", edges);
+    count_figure("fell_after_slips", fell_after_slips);
+    count_figure("final_edges", final_edges);
+    count_figure("fell_after_final", fell_final);
+    count_figure("missing_after_slips", missing_count - missing_before);
+    report_state();
+  endtask
+
+  // BAND, CP_TRIM and DBL_OFFSET written in lock after a manual start, then a restart
+  task automatic run_lockwrite();
+    int   waited, band_value, trim_value, band_write, trim_write, offset_write, windows;
+    logic lock_before;
+    int   band_before, dbl_band_before, trim_before;
+    if (!$value$plusargs("band=%d", band_value)) band_value = 8;
+    if (!$value$plusargs("trim=%d", trim_value)) trim_value = 5;
+    if (!$value$plusargs("band_write=%d", band_write)) band_write = band_value + 1;
+    if (!$value$plusargs("trim_write=%d", trim_write)) trim_write = trim_value + 2;
+    if (!$value$plusargs("offset_write=%d", offset_write)) offset_write = 1;
+    if (!$value$plusargs("windows=%d", windows)) windows = 32;
+
+    // lock on the manual band and trim
+    ref_run = 1;
+    reset_logic();
+    apb_write(6'h02, 8'(band_value));
+    apb_write(6'h04, 8'(trim_value));
+    apb_write(6'h00, 8'h1F);
+    wait_lock(cycle_limit, waited);
+    if (lock) logic_cycles(hold_cycles);
+    lock_before = lock;
+    band_before = band;
+    dbl_band_before = dbl_band;
+    trim_before = trim;
+
+    // write all three in lock and hold
+    lock_falls = 0;
+    apb_write(6'h02, 8'(band_write));
+    apb_write(6'h04, 8'(trim_write));
+    apb_write(6'h03, 8'(offset_write));
+    logic_cycles(windows * WINDOW);
+    count_figure("lock_before", lock_before);
+    count_figure("band_before", band_before);
+    count_figure("dbl_band_before", dbl_band_before);
+    count_figure("trim_before", trim_before);
+    count_figure("written_locked", lock);
+    count_figure("written_falls", lock_falls);
+    count_figure("written_band", band);
+    count_figure("written_dbl_band", dbl_band);
+    count_figure("written_trim", trim);
+
+    // restart, which takes the written values
+    apb_write(6'h00, 8'h1F);
+    logic_cycles(4);
+    lock_rises = 0;
+    t_first_lock = -1.0;
+    wait_lock(cycle_limit, waited);
+    if (lock) logic_cycles(hold_cycles);
+    count_figure("restart_locked", lock);
+    count_figure("restart_band", band);
+    count_figure("restart_dbl_band", dbl_band);
+    count_figure("restart_trim", trim);
     report_state();
   endtask
 
@@ -785,6 +936,8 @@ module pll_model;
       "jump": run_jump();
       "drop": run_drop();
       "calwrite": run_calwrite();
+      "slips": run_slips();
+      "lockwrite": run_lockwrite();
       "step": run_step();
       "jtf": run_jtf();
       default: begin
@@ -792,6 +945,7 @@ module pll_model;
         $fatal(1, "unknown mode");
       end
     endcase
+    count_figure("closed_moves", closed_moves);
     $display("pllmodel end");
     $finish;
   end

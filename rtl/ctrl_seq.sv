@@ -25,6 +25,7 @@ module ctrl_seq #(
   input  logic                   manual_trim,
   input  logic [3:0]             band_manual,
   input  logic [3:0]             trim_manual,
+  input  logic [3:0]             dbl_offset,
   input  logic [15:0]            bw_target,
   input  logic [3:0]             lock_windows,
   input  logic [1:0]             lock_tolerance,
@@ -36,6 +37,7 @@ module ctrl_seq #(
   input  logic [COUNT_WIDTH-1:0] count,
 
   output logic [3:0]             band,
+  output logic [3:0]             dbl_band,
   output logic [3:0]             cp_trim,
   output logic [1:0]             frc,
   output logic                   pfd_en,
@@ -102,9 +104,14 @@ module ctrl_seq #(
   localparam logic [COUNT_WIDTH-1:0] BAND_MISS      = COUNT_WIDTH'(BAND_TOLERANCE);
   localparam logic signed [COUNT_WIDTH:0] EXPECTED_COUNT = (COUNT_WIDTH + 1)'(LOCK_EXPECTED);
 
-  // Running lock error, saturated
+  // Window errors, saturated
   localparam int ERROR_WIDTH = 8;
   localparam logic signed [ERROR_WIDTH-1:0] ERROR_MAX = {1'b0, {(ERROR_WIDTH - 1){1'b1}}};
+
+  // Long loss span in blocks of windows
+  localparam int BLOCK_WINDOWS = 16;
+  localparam int BLOCKS        = 16;
+  localparam int LONG_WIDTH    = ERROR_WIDTH + $clog2(BLOCKS);
 
   localparam int WINDOW_COUNT_WIDTH = $clog2(LOCK_TIMEOUT + 1);
   localparam logic [WINDOW_COUNT_WIDTH-1:0] TIMEOUT_WINDOWS = WINDOW_COUNT_WIDTH'(LOCK_TIMEOUT);
@@ -119,6 +126,14 @@ module ctrl_seq #(
   logic [COUNT_WIDTH-1:0]        count_low;
   logic                          trim_pending;
   logic signed [ERROR_WIDTH-1:0] running_error;
+  logic signed [ERROR_WIDTH-1:0] last_step;
+  logic signed [ERROR_WIDTH-1:0] block_sum;
+  logic signed [ERROR_WIDTH-1:0] blocks [BLOCKS-1];
+  logic signed [LONG_WIDTH-1:0]  long_sum;
+  logic [$clog2(BLOCK_WINDOWS)-1:0] block_windows;
+  logic [3:0]                    band_work;
+  logic [3:0]                    trim_work;
+  logic [3:0]                    offset_taken;
   logic [3:0]                    good_windows;
   logic [WINDOW_COUNT_WIDTH-1:0] windows;
   logic                          band_manual_run;
@@ -164,7 +179,7 @@ module ctrl_seq #(
   logic [3:0] check_band;
 
   assign keep_bit    = count > TARGET_COUNT;
-  assign step_result = keep_bit ? band : search_result;
+  assign step_result = keep_bit ? band_work : search_result;
   assign next_trial  = step_result | (4'b0001 << (bit_index - 2'd1));
   assign check_band  = (keep_bit && step_result != TOP_BAND) ? step_result + 4'd1 : step_result;
 
@@ -191,7 +206,6 @@ module ctrl_seq #(
   logic signed [ERROR_WIDTH-1:0] running_next;
   logic [ERROR_WIDTH-1:0]        running_magnitude;
   logic                          within_tolerance;
-  logic                          beyond_tolerance;
   logic                          lock_reached;
   logic                          timed_out;
 
@@ -207,9 +221,36 @@ module ctrl_seq #(
   assign running_magnitude = running_next[ERROR_WIDTH-1] ? ERROR_WIDTH'(-running_next) : ERROR_WIDTH'(running_next);
 
   assign within_tolerance = running_magnitude <= ERROR_WIDTH'(lock_tolerance);
-  assign beyond_tolerance = running_magnitude > ERROR_WIDTH'(lock_tolerance) + 1'b1;
   assign lock_reached     = {1'b0, good_windows} + 5'd1 >= {1'b0, lock_windows};
   assign timed_out        = windows + 1'b1 >= TIMEOUT_WINDOWS;
+
+  // Loss of lock over a short and a long span
+  // The long span holds the current block and the fifteen before it, so it reaches 256 windows
+  // at each block's last window and never falls below 241. A window or block sum that reaches
+  // the saturation limit counts as a loss in itself, so no sum is ever taken on a clipped value.
+  logic signed [LONG_WIDTH-1:0]  loss_limit;
+  logic signed [ERROR_WIDTH:0]   short_next;
+  logic signed [ERROR_WIDTH:0]   block_next;
+  logic signed [LONG_WIDTH-1:0]  long_next;
+  logic                          block_full;
+  logic                          clipped;
+  logic                          loss_seen;
+
+  function automatic logic outside(input logic signed [LONG_WIDTH-1:0] value,
+                                   input logic signed [LONG_WIDTH-1:0] limit);
+    return value > limit || value < -limit;
+  endfunction
+
+  assign loss_limit = LONG_WIDTH'(lock_tolerance) + 1'b1;
+  assign short_next = (ERROR_WIDTH + 1)'(window_step) + (ERROR_WIDTH + 1)'(last_step);
+  assign block_next = (ERROR_WIDTH + 1)'(block_sum) + (ERROR_WIDTH + 1)'(window_step);
+  assign long_next  = long_sum + LONG_WIDTH'(window_step);
+  assign block_full = block_windows == $clog2(BLOCK_WINDOWS)'(BLOCK_WINDOWS - 1);
+  assign clipped    = window_step == ERROR_MAX || window_step == -ERROR_MAX
+                      || block_next >= (ERROR_WIDTH + 1)'(ERROR_MAX)
+                      || block_next <= -(ERROR_WIDTH + 1)'(ERROR_MAX);
+  assign loss_seen  = clipped || outside(LONG_WIDTH'(short_next), loss_limit)
+                      || outside(long_next, loss_limit);
 
   // Skip the trim measurement with a manual trim
   state_t                 after_band;
@@ -234,7 +275,7 @@ module ctrl_seq #(
   assign loop_closed = state == CLOSE || state == LOCK_DETECT || state == LOCKED || state == HOLD;
   assign calibrating = state != IDLE && state != LOCKED && state != HOLD && state != FAIL;
 
-  assign loss = state == LOCKED && count_ready && beyond_tolerance;
+  assign loss = state == LOCKED && count_ready && loss_seen;
 
   always_comb begin
     begin_start = 1'b0;
@@ -263,12 +304,20 @@ module ctrl_seq #(
       kvco            <= '0;
       trim_pending    <= 1'b0;
       running_error   <= '0;
+      last_step       <= '0;
+      block_sum       <= '0;
+      for (int k = 0; k < BLOCKS - 1; k++) begin
+        blocks[k] <= '0;
+      end
+      long_sum        <= '0;
+      block_windows   <= '0;
       good_windows    <= '0;
       windows         <= '0;
       band_manual_run <= 1'b0;
       trim_manual_run <= 1'b0;
-      band            <= START_BAND;
-      cp_trim         <= START_TRIM;
+      offset_taken    <= '0;
+      band_work       <= START_BAND;
+      trim_work       <= START_TRIM;
       locked          <= 1'b0;
       cal_done        <= 1'b0;
       band_fail       <= 1'b0;
@@ -308,14 +357,15 @@ module ctrl_seq #(
         locked   <= 1'b0;
         cal_done <= 1'b0;
       end else if (begin_start) begin
-        // Take the manual bits only here, so that a write during calibration cannot move the
-        // band or trim under a measurement that is already counting
+        // Take the manual bits, BAND, CP_TRIM and DBL_OFFSET only here, so that a write during
+        // calibration or in lock cannot move a bank or the trim under a count or a closed loop
         band_manual_run <= manual_band;
         trim_manual_run <= manual_trim;
+        offset_taken    <= dbl_offset;
+        band_work       <= manual_band ? band_manual : START_BAND;
+        trim_work       <= manual_trim ? trim_manual : START_TRIM;
         state           <= START;
         timer           <= START_LOAD;
-        band            <= START_BAND;
-        cp_trim         <= START_TRIM;
         locked          <= 1'b0;
         cal_done        <= 1'b0;
         band_fail       <= 1'b0;
@@ -335,7 +385,7 @@ module ctrl_seq #(
                 timer         <= SEARCH_SETTLE_LOAD;
                 bit_index     <= 2'd3;
                 search_result <= '0;
-                band          <= START_BAND;
+                band_work     <= START_BAND;
               end
             end
           end
@@ -348,12 +398,12 @@ module ctrl_seq #(
               search_result <= step_result;
               if (bit_index == 2'd0) begin
                 state      <= CHECK;
-                band       <= check_band;
+                band_work  <= check_band;
                 pair_count <= count;
                 pair_upper <= !keep_bit;
               end else begin
                 bit_index <= bit_index - 2'd1;
-                band      <= next_trial;
+                band_work <= next_trial;
               end
             end
           end
@@ -361,7 +411,7 @@ module ctrl_seq #(
           // Count the neighbour that the last step did not count, and keep the nearer band
           CHECK: begin
             if (result_ready) begin
-              band  <= pick_upper ? search_result + 4'd1 : search_result;
+              band_work <= pick_upper ? search_result + 4'd1 : search_result;
               phase <= SETTLING;
               if (kept_distance > BAND_MISS) begin
                 state     <= FAIL;
@@ -393,17 +443,19 @@ module ctrl_seq #(
             end
           end
 
-          // Apply the clamped code even when it misses, and flag the miss
+          // Apply the clamped code even when it misses, and flag the miss. The code goes out as
+          // soon as the search ends, so it reaches the pump before the loop closes.
           CLOSE_FORCE: begin
-            if (timer_done && !trim_busy && !trim_start) begin
-              if (trim_pending && !trim_manual_run) begin
-                cp_trim   <= trim_code;
+            if (trim_pending && !trim_busy && !trim_start) begin
+              if (!trim_manual_run) begin
+                trim_work <= trim_code;
                 trim_fail <= trim_miss;
               end
               trim_pending <= 1'b0;
-              cal_done     <= 1'b1;
-              state        <= CLOSE;
-              timer        <= CLOSE_LOAD;
+            end else if (timer_done && !trim_pending) begin
+              cal_done <= 1'b1;
+              state    <= CLOSE;
+              timer    <= CLOSE_LOAD;
             end
           end
 
@@ -418,7 +470,8 @@ module ctrl_seq #(
             end
           end
 
-          // Restart the running error from the current sample whenever it leaves the tolerance
+          // Restart the running error from the current sample whenever it leaves the tolerance,
+          // and start the loss spans empty on the window that reaches lock
           LOCK_DETECT: begin
             if (timer_done) begin
               take  <= 1'b1;
@@ -434,8 +487,15 @@ module ctrl_seq #(
                 good_windows  <= '0;
               end
               if (within_tolerance && lock_reached) begin
-                state  <= LOCKED;
-                locked <= 1'b1;
+                state         <= LOCKED;
+                locked        <= 1'b1;
+                last_step     <= window_step;
+                block_sum     <= '0;
+                for (int k = 0; k < BLOCKS - 1; k++) begin
+                  blocks[k] <= '0;
+                end
+                long_sum      <= '0;
+                block_windows <= '0;
               end else if (timed_out) begin
                 state        <= FAIL;
                 lock_timeout <= 1'b1;
@@ -450,7 +510,20 @@ module ctrl_seq #(
               timer <= WINDOW_LOAD;
             end
             if (count_ready) begin
-              running_error <= running_next;
+              last_step <= window_step;
+              if (block_full) begin
+                blocks[0] <= block_next[ERROR_WIDTH-1:0];
+                for (int k = 1; k < BLOCKS - 1; k++) begin
+                  blocks[k] <= blocks[k - 1];
+                end
+                block_sum     <= '0;
+                long_sum      <= long_next - LONG_WIDTH'(blocks[BLOCKS - 2]);
+                block_windows <= '0;
+              end else begin
+                block_sum     <= block_next[ERROR_WIDTH-1:0];
+                long_sum      <= long_next;
+                block_windows <= block_windows + 1'b1;
+              end
             end
             if (ref_event || loss) begin
               state  <= HOLD;
@@ -466,13 +539,32 @@ module ctrl_seq #(
           end
         endcase
       end
+    end
+  end
 
-      if (band_manual_run) begin
-        band <= band_manual;
-      end
-      if (trim_manual_run) begin
-        cp_trim <= trim_manual;
-      end
+  // Doubler band, saturated
+  logic signed [5:0] dbl_sum;
+  logic [3:0]        dbl_next;
+
+  assign dbl_sum  = $signed({2'b00, band_work}) + 6'($signed(offset_taken));
+  assign dbl_next = (dbl_sum < 0) ? 4'd0 : (dbl_sum > 6'sd15) ? 4'd15 : dbl_sum[3:0];
+
+  // Move the banks and the trim only while the loop is open
+  // pfd_en follows the state a cycle late, so a change waits for pfd_en to have fallen and
+  // stops one cycle before it rises.
+  logic outputs_free;
+
+  assign outputs_free = !pfd_en && !loop_closed;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band     <= START_BAND;
+      dbl_band <= START_BAND;
+      cp_trim  <= START_TRIM;
+    end else if (outputs_free) begin
+      band     <= band_work;
+      dbl_band <= dbl_next;
+      cp_trim  <= trim_work;
     end
   end
 

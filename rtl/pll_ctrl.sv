@@ -184,6 +184,7 @@ module pll_ctrl #(
     .manual_trim(manual_trim),
     .band_manual(band_manual),
     .trim_manual(trim_manual),
+    .dbl_offset(dbl_offset),
     .bw_target(bw_target),
     .lock_windows(lock_windows),
     .lock_tolerance(lock_tolerance),
@@ -193,6 +194,7 @@ module pll_ctrl #(
     .count_ready(count_ready),
     .count(count),
     .band(band),
+    .dbl_band(dbl_band),
     .cp_trim(cp_trim),
     .frc(frc),
     .pfd_en(pfd_en),
@@ -206,12 +208,6 @@ module pll_ctrl #(
     .kvco(kvco),
     .state_code(state_code)
   );
-
-  // Doubler band, saturated
-  logic signed [5:0] dbl_sum;
-
-  assign dbl_sum  = $signed({2'b00, band}) + 6'($signed(dbl_offset));
-  assign dbl_band = (dbl_sum < 0) ? 4'd0 : (dbl_sum > 6'sd15) ? 4'd15 : dbl_sum[3:0];
 
   // Drop lock and raise irq from the feedback domain, which runs with the reference stopped
   assign lock   = locked && !ref_missing;

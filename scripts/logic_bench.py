@@ -23,9 +23,10 @@ TRIM_MISS = 0.10
 KVCO_SLACK = 2.0
 WATCHDOG_FB = 16
 WATCHDOG_EARLY = 4
+RAIL_V = 0.001
 LOCKED_STATE = 9
 MODES = ("coldstart", "manual", "registers", "refstop", "duty", "aligned", "jump", "drop",
-         "calwrite")
+         "calwrite", "slips", "lockwrite")
 
 # Register values straight after reset, by address; None where the contract fixes no value
 RESET_VALUES = {0x00: 0x05, 0x01: 0x00, 0x02: 8, 0x03: 0x00, 0x04: 5, 0x05: 1704 & 0xFF,
@@ -178,10 +179,11 @@ def check_registers(result, expect):
         elif address == 0x0B:
             wanted = value & 0x3F
         elif address == 0x03:
+            # the offset waits for the next start, and the start after reset took zero
             wanted = value & 0x0F
-            offset = wanted - 16 if wanted & 0x8 else wanted
-            if dbl_band != min(max(band + offset, 0), 15):
-                reasons.append(f"dbl_band {dbl_band} with band {band} and offset {offset}")
+            if dbl_band != band:
+                reasons.append(f"dbl_band {dbl_band} with band {band} after DBL_OFFSET "
+                               f"0x{wanted:X} was written during calibration")
         elif address in (0x07, 0x09, 0x3F):
             wanted = RESET_VALUES[address]
         elif address == 0x0C:
@@ -237,6 +239,16 @@ def check_jump(result, expect):
         expect_equal(reasons, result, name, wanted)
     if result["relock_time_us"] is None:
         reasons.append("no relock after the frequency jump")
+    if "rail" in expect and result["vctrl_at_fall_v"] is not None:
+        rail = float(expect["rail"])
+        if abs(result["vctrl_at_fall_v"] - rail) > RAIL_V:
+            reasons.append(f"vctrl {result['vctrl_at_fall_v']:.4f} V when lock fell, "
+                           f"not at the {rail:g} V rail")
+    if "fall_after_us" in expect:
+        fall = result["fall_time_us"]
+        if fall is None or fall < float(expect["fall_after_us"]):
+            reasons.append(f"lock fell {fall} us after the move began, before the reference "
+                           f"left the band's reach at {expect['fall_after_us']} us")
     if "band" in expect and result["band"] not in bands(expect["band"]):
         reasons.append(f"band {result['band']} after the jump, expected {expect['band']}")
     return reasons
@@ -267,6 +279,51 @@ def check_drop(result, expect):
     return reasons
 
 
+def check_slips(result, expect):
+    """Single slips in lock: held through all, dropped after a given slip, or dropped by a
+    gross loss that follows them."""
+    reasons = []
+    for name, wanted in (("lock_before", 1), ("irq_before", 0)):
+        expect_equal(reasons, result, name, wanted)
+    dropped = result["missing_after_slips"]
+    slipped = result["slips_done"] * result["slip_edges"]
+    if dropped < slipped:
+        reasons.append(f"the monitor saw {dropped} missing edges of the {slipped} slipped")
+    fell_at = int(expect.get("fell_at", -1))
+    if fell_at < 0:
+        expect_equal(reasons, result, "fell_after_slips", -1)
+        expect_equal(reasons, result, "slips_done", int(expect["slips"]))
+    else:
+        expect_equal(reasons, result, "fell_after_slips", fell_at)
+    if int(expect.get("final", 0)):
+        expect_equal(reasons, result, "fell_after_final", 1)
+    if fell_at < 0 and not int(expect.get("final", 0)):
+        for name, wanted in (("lock_falls", 0), ("locked", 1), ("status_locked", 1), ("lost", 0),
+                             ("irq", 0), ("state", LOCKED_STATE)):
+            expect_equal(reasons, result, name, wanted)
+    else:
+        for name, wanted in (("lost", 1), ("irq", 1)):
+            expect_equal(reasons, result, name, wanted)
+    return reasons
+
+
+def check_lockwrite(result, expect):
+    """BAND, CP_TRIM and DBL_OFFSET written in lock move nothing until the restart takes them."""
+    reasons = []
+    band, trim = int(expect["band"]), int(expect["trim"])
+    band_write, trim_write = int(expect["band_write"]), int(expect["trim_write"])
+    offset = int(expect["offset_write"])
+    for name, wanted in (("lock_before", 1), ("band_before", band), ("dbl_band_before", band),
+                         ("trim_before", trim), ("written_locked", 1), ("written_falls", 0),
+                         ("written_band", band), ("written_dbl_band", band),
+                         ("written_trim", trim), ("restart_locked", 1),
+                         ("restart_band", band_write),
+                         ("restart_dbl_band", min(max(band_write + offset, 0), 15)),
+                         ("restart_trim", trim_write), ("lost", 0)):
+        expect_equal(reasons, result, name, wanted)
+    return reasons
+
+
 def check_calwrite(result, expect):
     """A manual bit written during calibration leaves it alone, and the restart takes it."""
     reasons = check_lock(result, expect) + check_calibration(result, expect)
@@ -283,7 +340,8 @@ def check_calwrite(result, expect):
 
 CHECKS = {"coldstart": check_coldstart, "manual": check_manual, "registers": check_registers,
           "refstop": check_refstop, "duty": check_held, "aligned": check_aligned,
-          "jump": check_jump, "drop": check_drop, "calwrite": check_calwrite}
+          "jump": check_jump, "drop": check_drop, "calwrite": check_calwrite,
+          "slips": check_slips, "lockwrite": check_lockwrite}
 
 
 # Runs
@@ -296,6 +354,9 @@ def run_case(binary, case, run_dir):
     if case["mode"] == "aligned":
         expect.setdefault("windows", case["args"].get("windows", "10000"))
     reasons = CHECKS[case["mode"]](result, expect)
+    if result["closed_moves"] != 0:
+        reasons.append(f"band, dbl_band or trim moved {result['closed_moves']} times while pfd_en "
+                       "was high")
     return result, reasons
 
 

@@ -25,6 +25,10 @@ BW_TARGET = 1704
 SEARCH_COUNT = 512
 TRIM_COUNT = 4096
 TARGET_COUNT = 1024
+WINDOW_FB = 512
+LONG_SPAN = 256
+RAIL_OFFSET = 0.0005
+RAMP_US = 100.0
 
 CORNERS = {
     "tt": {"vdd": 1.2, "shift": 1.0, "kvco": 200e6, "mismatch": 1.01, "leak": 2e-9,
@@ -120,6 +124,23 @@ def trim_set(kvco_at_target):
     return params, band
 
 
+def reaches(params, band, f_ref=F_REF):
+    """Whether the band reaches the target inside the supply, with a tenth of its span spare."""
+    low = table_frequency(params, band, 0.0)
+    high = table_frequency(params, band, params["vdd"])
+    spare = 0.1 * (high - low)
+    return low + spare <= N_DIV * f_ref <= high - spare
+
+
+def rail_move(params, band):
+    """Reference move, in percent, that leaves fb_ck RAIL_OFFSET below it with vctrl at the top
+    rail, and the time in the ramp at which the band's reach ends."""
+    f_rail = table_frequency(params, band, params["vdd"])
+    moved = f_rail / N_DIV / (1 - RAIL_OFFSET) / F_REF - 1
+    leaves = RAMP_US * (f_rail / N_DIV / F_REF - 1) / moved
+    return 100 * moved, leaves
+
+
 def expected_trim(count):
     codes = range(16)
     return min(codes, key=lambda code: abs((8 + code) * count - BW_TARGET))
@@ -209,6 +230,39 @@ def main():
     add("drop_two_edges", "drop", ("slow", params), args=("edges=2",), lock=1)
     add("drop_four_edges", "drop", ("slow", params), args=("edges=4",), lock=0,
         band=bands(params))
+
+    # single slips in lock at slow against the two loss spans
+    add("slips_wider_than_span", "slips", ("slow", params),
+        args=("slips=3", "edges=1", f"spacing={(LONG_SPAN + 44) * WINDOW_FB}", "max_us=4000"),
+        slips=3)
+    add("slips_in_one_window", "slips", ("slow", params),
+        args=("slips=3", "edges=1", "spacing=100"), fell_at=3)
+    add("slip_every_third_window", "slips", ("slow", params),
+        args=("slips=20", "edges=1", f"spacing={3 * WINDOW_FB}"), fell_at=3)
+
+    # Space the 130 slips one long span apart, since the count's sampling can add one at either
+    # end of a span. The matched set runs fastest and leaves fb_ck on logic_ck's edges.
+    params = design_set("tt", matched=True)
+    add("gross_loss_after_slips", "slips", ("aligned", params),
+        args=("slips=130", "edges=1", f"spacing={(LONG_SPAN + 1) * WINDOW_FB}", "final=8",
+              "max_us=120000"), slips=130, final=1)
+
+    # reference moved beyond the band's reach, leaving fb_ck 0.05% slow with vctrl at the rail
+    params = design_set("tt")
+    band = nearer_bands(params)[0]
+    move, leaves = rail_move(params, band)
+    moved = nearer_bands(params, F_REF * (1 + move / 100))
+    add("beyond_band_reach", "jump", ("tt", params),
+        args=(f"jump_pct={move:.6f}", f"ramp_us={RAMP_US:g}", "cycles=40000"),
+        band=",".join(map(str, moved)), rail=f"{params['vdd']:g}", fall_after_us=f"{leaves:.2f}")
+
+    # BAND, CP_TRIM and DBL_OFFSET written in lock after a manual start
+    if not reaches(params, band + 1):
+        raise SystemExit(f"make_logic_cases: band {band + 1} does not reach the target at tt")
+    add("registers_written_in_lock", "lockwrite", ("tt", params),
+        args=(f"band={band}", "trim=9", f"band_write={band + 1}", "trim_write=11",
+              "offset_write=1"),
+        band=band, trim=9, band_write=band + 1, trim_write=11, offset_write=1)
 
     CASE_LIST.write_text(f"# {GENERATED}\n" + "\n".join(cases) + "\n")
     print(f"make_logic_cases: wrote {len(cases)} cases to {CASE_LIST}", file=sys.stderr)
