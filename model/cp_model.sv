@@ -12,13 +12,15 @@ module cp_model
   input  logic [1:0] frc,
   output real        i_out,
   output logic       forced,
-  output real        v_ladder
+  output real        v_ladder,
+  output real        r_ladder
 );
 
   initial begin
     i_out = 0.0;
     forced = 0;
     v_ladder = 0.0;
+    r_ladder = 0.0;
   end
 
   always @(ready or up or dn or trim or frc) begin
@@ -29,6 +31,7 @@ module cp_model
       else i_out = leak;
       forced = frc != 2'd0;
       v_ladder = v_force[frc];
+      r_ladder = r_force[frc];
     end
   end
 

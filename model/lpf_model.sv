@@ -9,6 +9,7 @@ module lpf_model
   input  real      i_in,
   input  logic     forced,
   input  real      v_ladder,
+  input  real      r_ladder,
   input  int       preset_id,
   input  real      preset_v1,
   input  real      preset_v2,
@@ -34,6 +35,7 @@ module lpf_model
     seg.forced = 0;
     seg.clamped = 0;
     seg.v_force = 0.0;
+    seg.r_source = 0.0;
   end
 
   // Wake when vctrl reaches a supply rail on the present segment, or at the horizon to look
@@ -74,13 +76,13 @@ module lpf_model
     return (level > 0.0) ? drive > 0.0 : drive < 0.0;
   endfunction
 
-  // Start a new segment whenever the drive changes. The ladder is taken as stiff, since the
-  // logic allows it at least 32 logic cycles to settle. A rail clamps vctrl alone, because
-  // setting C1 to the rail as well would create charge: C1 keeps its charge and moves toward the
-  // rail through R, and the pump current that R does not take flows into the pump's output
-  // devices. The clamp cannot release within a segment, since the current through R only falls
-  // while C1 approaches the rail.
-  always @(ready or i_in or forced or v_ladder or preset_id or rail_reached) begin
+  // Start a new segment whenever the drive changes. The ladder drives vctrl through its source
+  // resistance and C1 follows through R, so a force never sets C1 itself. A rail clamps vctrl
+  // alone, because setting C1 to the rail as well would create charge: C1 keeps its charge and
+  // moves toward the rail through R, and the pump current that R does not take flows into the
+  // pump's output devices. The clamp cannot release within a segment, since the current through
+  // R only falls while C1 approaches the rail.
+  always @(ready or i_in or forced or v_ladder or r_ladder or preset_id or rail_reached) begin
     if (ready) begin
       automatic real      t = now();
       automatic segment_t next = seg;
@@ -106,6 +108,10 @@ module lpf_model
       next.forced = forced;
       next.clamped = railed;
       next.v_force = forced ? v_ladder : rail;
+      next.r_source = forced ? r_ladder : 0.0;
+
+      // start a forced segment where the ladder puts vctrl at once
+      if (forced) next.v2 = vctrl_at(next, t);
       next.id = seg.id + 1;
       seg = next;
       watch_rails();

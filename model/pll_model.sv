@@ -40,6 +40,7 @@ module pll_model;
   real         i_pump;
   logic        forced;
   real         v_ladder;
+  real         r_ladder;
   int          preset_id = 0;
   real         preset_v1 = 0.0;
   real         preset_v2 = 0.0;
@@ -69,10 +70,11 @@ module pll_model;
   logic       lock;
   logic       irq;
 
-  // Logic bypass for the step response and preset loops
+  // Logic bypass for the step response, preset loops and force sequences
   logic       bypass = 0;
   logic [3:0] band_set = 4'd8;
   logic [3:0] trim_set = 4'd5;
+  logic [1:0] frc_set = 2'd0;
   logic       pfd_en_set = 0;
 
   logic [3:0] band;
@@ -84,7 +86,7 @@ module pll_model;
   assign band = bypass ? band_set : band_logic;
   assign dbl_band = bypass ? band_set : dbl_band_logic;
   assign trim = bypass ? trim_set : trim_logic;
-  assign frc = bypass ? 2'd0 : frc_logic;
+  assign frc = bypass ? frc_set : frc_logic;
   assign pfd_en = bypass ? pfd_en_set : pfd_en_logic;
 
   reference_model u_reference (
@@ -94,10 +96,11 @@ module pll_model;
 
   pfd_model u_pfd (.ref_ck, .fb_ck, .enable(pfd_en), .trim, .up, .dn);
 
-  cp_model u_cp (.ready, .up, .dn, .trim, .frc, .i_out(i_pump), .forced, .v_ladder);
+  cp_model u_cp (.ready, .up, .dn, .trim, .frc, .i_out(i_pump), .forced, .v_ladder, .r_ladder);
 
   lpf_model u_lpf (
-    .ready, .i_in(i_pump), .forced, .v_ladder, .preset_id, .preset_v1, .preset_v2, .seg
+    .ready, .i_in(i_pump), .forced, .v_ladder, .r_ladder, .preset_id, .preset_v1, .preset_v2,
+    .seg
   );
 
   vco_model u_vco (.seg, .band, .traj);
@@ -649,6 +652,44 @@ module pll_model;
     figure("vctrl_v", vctrl_at(seg, now()));
   endtask
 
+  // The close's force sequence with the logic bypassed: from the high force's settled level,
+  // force mid for t_mid, then force off with the PFD still disabled
+  task automatic run_close();
+    int  band_code, trim_code;
+    real t_mid, t_later, settled, t_off;
+    bypass = 1;
+    if (!$value$plusargs("band=%d", band_code)) band_code = 8;
+    if (!$value$plusargs("trim=%d", trim_code)) trim_code = 5;
+    if (!$value$plusargs("t_mid=%f", t_mid)) t_mid = 64.0 * 2.0 / f_ref;
+    if (!$value$plusargs("t_later=%f", t_later)) t_later = 100e-9;
+    band_set = 4'(band_code);
+    trim_set = 4'(trim_code);
+
+    // preset both nodes where the high force leaves them
+    settled = v_force[3] + leak * r_force[3];
+    frc_set = 2'd3;
+    preset_v1 = settled;
+    preset_v2 = settled;
+    preset_id++;
+    #1;
+    figure("v_start_v", vctrl_at(seg, now()));
+    figure("c1_start_v", c1_node_at(seg, now()));
+
+    // force mid, then off
+    frc_set = 2'd2;
+    #(t_mid / PS);
+    frc_set = 2'd0;
+    t_off = now();
+    figure("t_mid_ns", t_mid / 1e-9);
+    figure("vctrl_off_v", vctrl_at(seg, t_off));
+    figure("c1_off_v", c1_node_at(seg, t_off));
+    #(t_later / PS);
+    figure("t_later_ns", (now() - t_off) / 1e-9);
+    figure("vctrl_later_v", vctrl_at(seg, now()));
+    figure("c1_later_v", c1_node_at(seg, now()));
+    count_figure("rail_clamps", u_lpf.clamps);
+  endtask
+
   // Jitter transfer by sinusoidal phase modulation of the reference
   task automatic run_jtf();
     localparam int POINTS = 20;
@@ -786,6 +827,7 @@ module pll_model;
       "drop": run_drop();
       "calwrite": run_calwrite();
       "step": run_step();
+      "close": run_close();
       "jtf": run_jtf();
       default: begin
         $fdisplay(32'h8000_0002, "pllmodel: error: unknown mode '%s'", mode);

@@ -9,9 +9,10 @@ package pll_model_pkg;
   localparam int MAX_TUNE = 32;
   localparam real PS = 1e-12;
 
-  // Filter state from t0 on, with the pump current held constant. vctrl sits at v_force while
-  // the ladder forces it, with C1 taken along, or while a supply rail clamps it, with C1
-  // moving toward the rail through R.
+  // Filter state from t0 on, with the pump current held constant. While the ladder forces it,
+  // vctrl is driven from v_force through the source resistance r_source and C1 follows through
+  // R. While a supply rail clamps it, vctrl sits at v_force and C1 moves toward the rail
+  // through R.
   typedef struct {
     int  id;
     real t0;
@@ -21,6 +22,7 @@ package pll_model_pkg;
     bit  forced;
     bit  clamped;
     real v_force;
+    real r_source;
   } segment_t;
 
   // Oscillator phase (cycles) at t0, with the band and filter segment that hold from t0 on
@@ -38,6 +40,7 @@ package pll_model_pkg;
   real   f_ref;
   int    n_div;
   real   v_force[4];
+  real   r_force[4];
   int    n_tune;
   real   tune_v[MAX_TUNE];
   real   band_f[BANDS][MAX_TUNE];
@@ -127,8 +130,9 @@ package pll_model_pkg;
     bit    band_seen[BANDS];
     bit    up_seen[TRIMS];
     bit    dn_seen[TRIMS];
-    string required[14] = '{"corner", "vdd", "f_ref", "n_div", "vforce", "tune_v", "leak", "r",
-                            "c1", "c2", "t_reset", "t_fb_delay", "t_static", "dbl_lock"};
+    string required[15] = '{"corner", "vdd", "f_ref", "n_div", "vforce", "r_force", "tune_v",
+                            "leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "t_static",
+                            "dbl_lock"};
 
     fd = $fopen(path, "r");
     if (fd == 0) fail($sformatf("cannot open parameter file %s", path));
@@ -149,6 +153,14 @@ package pll_model_pkg;
           expect_words(words, 4, where);
           v_force[0] = 0.0;
           for (int k = 1; k <= 3; k++) v_force[k] = to_real(words[k], where);
+        end
+        "r_force": begin
+          expect_words(words, 4, where);
+          r_force[0] = 0.0;
+          for (int k = 1; k <= 3; k++) begin
+            r_force[k] = to_real(words[k], where);
+            if (r_force[k] <= 0) fail($sformatf("%s: r_force must be positive", where));
+          end
         end
         "tune_v": begin
           if (words.size() < 2) fail($sformatf("%s: tune_v has no count", where));
@@ -243,22 +255,41 @@ package pll_model_pkg;
     return t_static - own_offset(trim);
   endfunction
 
-  // Loop filter: R in series with C1, C2 on vctrl, driven by a constant current
+  // Loop filter: R in series with C1, C2 on vctrl, driven by a constant current, or by the
+  // ladder through its source resistance
 
-  function automatic real tau();
+  // Settled level of a forced segment, where no current flows through R
+  function automatic real forced_level(segment_t seg);
+    return seg.v_force + seg.i * seg.r_source;
+  endfunction
+
+  // Share of C1's distance from the settled level that a forced vctrl keeps
+  function automatic real forced_share(segment_t seg);
+    return seg.r_source / (r + seg.r_source);
+  endfunction
+
+  function automatic real tau(segment_t seg);
+    if (seg.forced) return (r + seg.r_source) * c1;
     return r * c1 * c2 / (c1 + c2);
   endfunction
 
   function automatic bit held(segment_t seg);
-    return seg.forced || seg.clamped;
+    return seg.clamped;
   endfunction
 
-  // vctrl(t) = a + b * s + c * exp(-s / tau) with s = t - seg.t0
+  // vctrl(t) = a + b * s + c * exp(-s / tau) with s = t - seg.t0. A forced segment takes C2 as
+  // settled at once, since Rs C2 is a few ns against the microsecond of (R + Rs) C1.
   function automatic void coefficients(input segment_t seg, output real a, output real b,
                                        output real c);
     real ctot = c1 + c2;
     real d0 = seg.v2 - seg.v1;
     real d_end = seg.i * r * c1 / ctot;
+    if (seg.forced) begin
+      a = forced_level(seg);
+      b = 0.0;
+      c = forced_share(seg) * (seg.v1 - a);
+      return;
+    end
     a = (c1 * seg.v1 + c2 * seg.v2 + c1 * d_end) / ctot;
     b = seg.i / ctot;
     c = c1 * (d0 - d_end) / ctot;
@@ -269,25 +300,29 @@ package pll_model_pkg;
     if (held(seg)) return seg.v_force;
     coefficients(seg, a, b, c);
     s = t - seg.t0;
-    return a + b * s + c * $exp(-s / tau());
+    return a + b * s + c * $exp(-s / tau(seg));
   endfunction
 
   function automatic real c1_node_at(segment_t seg, real t);
-    real d0, d_end;
-    if (seg.forced) return seg.v_force;
+    real d0, d_end, level;
+    if (seg.forced) begin
+      level = forced_level(seg);
+      return level + (seg.v1 - level) * $exp(-(t - seg.t0) / tau(seg));
+    end
     if (seg.clamped) return seg.v_force + (seg.v1 - seg.v_force) * $exp(-(t - seg.t0) / (r * c1));
     d0 = seg.v2 - seg.v1;
     d_end = seg.i * r * c1 / (c1 + c2);
-    return vctrl_at(seg, t) - (d_end + (d0 - d_end) * $exp(-(t - seg.t0) / tau()));
+    return vctrl_at(seg, t) - (d_end + (d0 - d_end) * $exp(-(t - seg.t0) / tau(seg)));
   endfunction
 
   // Integral of vctrl over [sa, sb], times relative to seg.t0
   function automatic real vctrl_integral(segment_t seg, real sa, real sb);
     real a, b, c;
+    real decay = tau(seg);
     if (held(seg)) return seg.v_force * (sb - sa);
     coefficients(seg, a, b, c);
     return a * (sb - sa) + 0.5 * b * (sb - sa) * (sb + sa)
-           + c * tau() * ($exp(-sa / tau()) - $exp(-sb / tau()));
+           + c * decay * ($exp(-sa / decay) - $exp(-sb / decay));
   endfunction
 
   // Oscillator tuning: piecewise linear in vctrl, end slopes continued
@@ -315,14 +350,15 @@ package pll_model_pkg;
   // the safeguard would swap it for the bracket's midpoint.
   function automatic real crossing(segment_t seg, real level, real lo, real hi);
     real a, b, c, s;
+    real span = tau(seg);
     bit  rising;
     coefficients(seg, a, b, c);
     rising = vctrl_at(seg, seg.t0 + hi) > vctrl_at(seg, seg.t0 + lo);
     s = 0.5 * (lo + hi);
     for (int k = 0; k < 100 && hi - lo > 1e-18; k++) begin
-      real decay = $exp(-s / tau());
+      real decay = $exp(-s / span);
       real error = a + b * s + c * decay - level;
-      real gradient = b - c / tau() * decay;
+      real gradient = b - c / span * decay;
       if (error < 1e-12 && error > -1e-12) break;
       if ((error < 0) == rising) lo = s;
       else hi = s;
@@ -342,10 +378,10 @@ package pll_model_pkg;
     if (held(seg)) return -1.0;
     coefficients(seg, a, b, c);
     ends[0] = 0.0;
-    ratio = (c != 0.0) ? b * tau() / c : 0.0;
+    ratio = (c != 0.0) ? b * tau(seg) / c : 0.0;
     if (ratio > 0.0 && ratio < 1.0) begin
       pieces++;
-      ends[pieces] = -tau() * $ln(ratio);
+      ends[pieces] = -tau(seg) * $ln(ratio);
     end
     pieces++;
     ends[pieces] = horizon;
@@ -386,9 +422,9 @@ package pll_model_pkg;
     int  parts = 1;
     coefficients(seg, a, b, c);
     turns[0] = sa;
-    ratio = (c != 0.0) ? b * tau() / c : 0.0;
+    ratio = (c != 0.0) ? b * tau(seg) / c : 0.0;
     if (!held(seg) && ratio > 0.0) begin
-      real se = -tau() * $ln(ratio);
+      real se = -tau(seg) * $ln(ratio);
       if (se > sa && se < sb) begin
         turns[parts] = se;
         parts++;

@@ -21,6 +21,10 @@ N_DIV = 32
 F_VCO = N_DIV * F_REF
 TRIM_RESET = 5
 FORCE_CODES = (1, 2, 3)
+# Test current into vctrl, each way, for the force's source resistance. The ladder and its
+# switches make 2 to 5 kohm, so 10 uA moves vctrl by 20 to 50 mV.
+FORCE_TEST_CURRENT = 10e-6
+FORCE_SOURCE_RANGE = (500.0, 10e3)
 MAX_STEP = "2p"
 # A kick of 6 mA starts the tank near its working swing, so the count can begin at 0.5 ns. At tt
 # the table then matched runs of 1.6 ns counted from 1.0 ns within 0.7 MHz and 1% of slope.
@@ -134,7 +138,7 @@ def control(lines):
             *lines, "quit", ".endc", ".end", ""]
 
 
-# Pump currents, idle leakage and force ladder
+# Pump currents, idle leakage, force ladder and its source resistance
 
 def pump(corner):
     mid = corner.vdd / 2
@@ -150,33 +154,42 @@ def pump(corner):
                   "alter vdn dc = 0", "alter vdnb dc = " + high]
     steps += [f"alter vt{index} dc = {corner.vdd * bit:g}" for index, bit in enumerate(bits(TRIM_RESET))]
 
-    # release vctrl to the ladder, loaded by the filter alone
+    # release vctrl to the ladder, loaded by the filter alone, then push a test current each way
     steps.append("alter rhold = 1e12")
     for code in FORCE_CODES:
         steps += [f"alter vfrc0 dc = {corner.vdd * (code & 1):g}",
                   f"alter vfrc1 dc = {corner.vdd * (code >> 1):g}",
                   "op", "let value = v(vctrl)", f'echo "vforce_{code} = $&value"']
+        for name, current in (("plus", FORCE_TEST_CURRENT), ("minus", -FORCE_TEST_CURRENT)):
+            steps += [f"alter iforce dc = {current:g}", "op", "let value = v(vctrl)",
+                      f'echo "vforce_{code}_{name} = $&value"']
+        steps.append("alter iforce dc = 0")
     lines = [preamble(corner, "pump currents and force ladder"), *supplies(), *bias_block(),
              "xcp vdd 0 ib_cp up upb dn dnb t0 t1 t2 t3 frc0 frc1 vctrl cp",
              "xlpf vctrl 0 lpf",
              "vup up 0 0", f"vupb upb 0 {high}", "vdn dn 0 0", f"vdnb dnb 0 {high}",
              *code_sources(corner, "t", TRIM_RESET), "vfrc0 frc0 0 0", "vfrc1 frc1 0 0",
-             f"vhold hold 0 {mid:g}", "rhold vctrl hold 1",
+             f"vhold hold 0 {mid:g}", "rhold vctrl hold 1", "iforce 0 vctrl dc 0",
              *control(steps)]
     output, cpu = run_ngspice(corner, "pump", "\n".join(lines))
     return (*pump_values(output, corner.vdd), cpu)
 
 
 def pump_values(output, vdd):
-    """Pump currents by trim, force voltages and idle leakage from the pump run's log."""
+    """Pump currents by trim, force voltages, the force's source resistances and the idle
+    leakage from the pump run's log."""
     names = (["leak_pump"] + [f"icp_up_{trim}" for trim in range(16)]
-             + [f"icp_dn_{trim}" for trim in range(16)] + [f"vforce_{code}" for code in FORCE_CODES])
+             + [f"icp_dn_{trim}" for trim in range(16)]
+             + [f"vforce_{code}{part}" for code in FORCE_CODES for part in ("", "_plus", "_minus")])
     values = echoed(output, names, "pump")
     icp_up = [values[f"icp_up_{trim}"] for trim in range(16)]
     icp_dn = [values[f"icp_dn_{trim}"] for trim in range(16)]
     vforce = [values[f"vforce_{code}"] for code in FORCE_CODES]
+    r_force = [(values[f"vforce_{code}_plus"] - values[f"vforce_{code}_minus"])
+               / (2 * FORCE_TEST_CURRENT) for code in FORCE_CODES]
     check_pump(icp_up, icp_dn, vforce, vdd)
-    return icp_up, icp_dn, vforce, values["leak_pump"]
+    check_force_source(r_force)
+    return icp_up, icp_dn, vforce, r_force, values["leak_pump"]
 
 
 def check_pump(icp_up, icp_dn, vforce, vdd):
@@ -188,6 +201,15 @@ def check_pump(icp_up, icp_dn, vforce, vdd):
     if not 0 < vforce[0] < vforce[1] < vforce[2] < vdd:
         raise BenchError("pump: force voltages " + ", ".join(f"{v:.4f}" for v in vforce)
                          + f" V are not ascending within 0 to {vdd:g} V")
+
+
+def check_force_source(r_force):
+    low, high = FORCE_SOURCE_RANGE
+    for code, value in zip(FORCE_CODES, r_force):
+        if not low <= value <= high:
+            raise BenchError(f"pump: force {code} drives vctrl through {value / 1e3:.3f} kohm, "
+                             f"outside the plausible {low / 1e3:g} to {high / 1e3:g} kohm of the "
+                             "ladder and its switches")
 
 
 # Tank frequency of a record

@@ -16,7 +16,7 @@ import loopmeas  # noqa: E402
 import pllmodel  # noqa: E402
 import spur  # noqa: E402
 from benchparts import (F_REF, F_VCO, KICK, MAX_STEP, N_DIV, TRIM_RESET, bias_block,  # noqa: E402
-                        control, control_load, filter_fit, lock_point, overlaps, pump,
+                        control, control_load, echoed, filter_fit, lock_point, overlaps, pump,
                         supplies, tank_frequency, wire_load)
 from spicerun import (BenchError, Corner, bits, check_record, code_sources,  # noqa: E402
                       preamble, run_ngspice, write_spiceinit)
@@ -27,6 +27,14 @@ from spicerun import (BenchError, Corner, bits, check_record, code_sources,  # n
 LEVEL_NS = 1.2
 
 JTF_SPAN = (1e5, 1e9)
+
+# The close's force sequence runs on transistors at tt only, where its row is read. The force
+# stays mid for 64 logic cycles, and both nodes are read again 100 ns after it goes off.
+CLOSE_CORNERS = ("tt",)
+CLOSE_MID = 64 * 2 / F_REF
+CLOSE_LATER = 100e-9
+CLOSE_EDGE = 50e-12
+CLOSE_STEP = 1e-9
 
 # The jitter and spur rows are read at the slow corner, so the estimates run there unless
 # BLOCKS_ESTIMATES=all asks for every corner.
@@ -108,10 +116,10 @@ def characterise(corner, spur_corner=False):
     search at zero net charge (detector.static_offset's result, with the band and control
     voltage it ran at). With spur_corner the search ends close enough for the spur."""
     cpu = {}
-    icp_up, icp_dn, vforce, leak_pump, cpu["pump"] = pump(corner)
-    log("pump at trim 5: up {:.1f} uA, down {:.1f} uA; force {} V".format(
+    icp_up, icp_dn, vforce, r_force, leak_pump, cpu["pump"] = pump(corner)
+    log("pump at trim 5: up {:.1f} uA, down {:.1f} uA; force {} V through {} kohm".format(
         icp_up[TRIM_RESET] * 1e6, icp_dn[TRIM_RESET] * 1e6,
-        ", ".join(f"{v:.4f}" for v in vforce)))
+        ", ".join(f"{v:.4f}" for v in vforce), ", ".join(f"{r / 1e3:.3f}" for r in r_force)))
 
     log(f"pump alone leaks {leak_pump * 1e9:.3f} nA into vctrl at {corner.vdd / 2:g} V")
     table, cpu["band"] = band_sweep(corner, vforce)
@@ -143,7 +151,7 @@ def characterise(corner, spur_corner=False):
     # lock range only for its dbl_locked flag.
     params = {
         "corner": corner.name, "vdd": corner.vdd, "f_ref": F_REF, "n_div": N_DIV,
-        "vforce": vforce, "tune_v": list(vforce), "band_f": table,
+        "vforce": vforce, "r_force": r_force, "tune_v": list(vforce), "band_f": table,
         "icp_up": icp_up, "icp_dn": icp_dn, "leak": leak,
         "r": r, "c1": c1, "c2": c2,
         "t_reset": t_reset, "t_fb_delay": 0.0, "dbl_lock": 0.0,
@@ -203,7 +211,8 @@ def closed_form(params, band, trim):
 # Model figures
 
 def model_figures(corner, params):
-    """Lock time, bandwidth and peaking from the model's simulation, with CPU seconds.
+    """Lock time, bandwidth and peaking from the model's simulation, with CPU seconds and the
+    model's binary.
 
     Writes the parameter file into the run folder and builds the model beside it.
     """
@@ -219,7 +228,7 @@ def model_figures(corner, params):
         raise BenchError(f"model: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return model_values(coldstart, jtf), cpu
+    return model_values(coldstart, jtf), cpu, binary
 
 
 def model_values(coldstart, jtf):
@@ -243,6 +252,61 @@ def model_values(coldstart, jtf):
     return figures
 
 
+# The close's force sequence on transistors and in the model
+
+def close_run(corner, band, trim):
+    """vctrl and the filter's C1 node when the mid force goes off and CLOSE_LATER after, on
+    the pump, filter and both banks, from the operating point with force high."""
+    vdd = f"{corner.vdd:g}"
+    t_off = CLOSE_MID
+    t_later = CLOSE_MID + CLOSE_LATER
+    reads = [(f"vctrl_{name}", "v(vctrl)", at) for name, at in (("off", t_off), ("later", t_later))]
+    reads += [(f"c1_{name}", "v(xlpf.mid)", at) for name, at in (("off", t_off), ("later", t_later))]
+    steps = [f"tran {CLOSE_STEP:g} {t_later + 20 * CLOSE_STEP:.6e} 0 {CLOSE_STEP:g}"]
+    for name, vector, at in reads:
+        steps += [f"meas tran {name} find {vector} at={at:.6e}",
+                  f'echo "close_{name} = $&{name}"']
+    lines = [preamble(corner, "close force sequence"), *supplies(), *bias_block(),
+             "xcp vdd 0 ib_cp 0 vdd 0 vdd t0 t1 t2 t3 frc0 frc1 vctrl cp",
+             "xlpf vctrl 0 lpf",
+             "xbank vddh vddh vctrl b0 b1 b2 b3 vdd 0 vco_bank",
+             "xdbank vddh vddh vctrl d0 d1 d2 d3 vdd 0 dbl_bank",
+             f"cw_vctrl vctrl 0 {wire_load('vctrl'):g}",
+             *code_sources(corner, "b", band), *code_sources(corner, "d", band),
+             *code_sources(corner, "t", trim),
+             f"vfrc0 frc0 0 pwl(0 {vdd} {CLOSE_EDGE:g} 0)",
+             f"vfrc1 frc1 0 pwl(0 {vdd} {t_off:.6e} {vdd} {t_off + CLOSE_EDGE:.6e} 0)",
+             *control(steps)]
+    output, cpu = run_ngspice(corner, "close", "\n".join(lines))
+    values = echoed(output, [f"close_{name}" for name, _, _ in reads], "close")
+    return {name: values[f"close_{name}"] for name, _, _ in reads}, cpu
+
+
+def close_figures(corner, binary, band, trim):
+    """The close on transistors and in the model from the run's parameter file, with the
+    largest gap of each node over the two instants, and the CPU seconds of both."""
+    circuit, cpu = close_run(corner, band, trim)
+    try:
+        model = pllmodel.run(binary, Path(corner.dir) / "params.txt", "close",
+                             log_path=Path(corner.dir) / "close_model.log", band=band,
+                             trim=trim, t_mid=f"{CLOSE_MID:.9e}", t_later=f"{CLOSE_LATER:.9e}")
+    except pllmodel.ModelError as error:
+        raise BenchError(f"model: {error}") from None
+    cpu += model["cpu_s"]
+    figures = {f"close_{name}_v": value for name, value in circuit.items()}
+    for name in circuit:
+        value = model.get(f"{name}_v")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"model: close mode gave {name}_v = {value!r}")
+        figures[f"close_model_{name}_v"] = value
+    for node in ("vctrl", "c1"):
+        figures[f"close_{node}_gap_mv"] = 1e3 * max(
+            abs(figures[f"close_model_{node}_{when}_v"] - figures[f"close_{node}_{when}_v"])
+            for when in ("off", "later"))
+    figures["close_gap_mv"] = max(figures["close_vctrl_gap_mv"], figures["close_c1_gap_mv"])
+    return figures, cpu
+
+
 def main():
     corner = Corner()
     write_spiceinit(corner.dir)
@@ -250,7 +314,7 @@ def main():
     corners = estimate_corners()
     estimates = corners is None or corner.name in corners
     params, cpu, found = characterise(corner, estimates)
-    figures, cpu["model"] = model_figures(corner, params)
+    figures, cpu["model"], binary = model_figures(corner, params)
     band, trim = int(figures["band"]), int(figures["trim"])
     bandwidth, peaking = closed_form(params, band, trim)
     v_lock, kvco = lock_point(params, band)
@@ -277,6 +341,19 @@ def main():
     print(f"trim_fail = {figures['trim_fail']}")
 
     print(f"static_offset_ps = {params['t_static'] * 1e12:.3f}")
+    for level, resistance in zip(("low", "mid", "high"), params["r_force"]):
+        print(f"r_force_{level}_kohm = {resistance / 1e3:.4f}")
+
+    # the close's force sequence, where its row is read
+    if corner.name in CLOSE_CORNERS:
+        close, cpu["close"] = close_figures(corner, binary, band, trim)
+        miss = close["close_c1_off_v"] - params["vforce"][1]
+        log(f"close at band {band}, trim {trim}: C1 lies {miss * 1e3:+.1f} mV from the mid force "
+            "when the force goes off")
+        for name, value in close.items():
+            print(f"{name} = {value:.6g}")
+    else:
+        log(f"close force sequence not run at {corner.name}: its row is read at tt")
 
     # reference spur and jitter budget where their rows are read
     if estimates:

@@ -305,7 +305,7 @@ def main():
     log(f"corner {corner.name}, vdd {corner.vdd} V, vddh {corner.vddh} V, run folder {corner.dir}")
 
     # take the pump and the filter as the blocks bench does, at the reset band
-    icp_up, icp_dn, vforce, _, cpu = pump(corner)
+    icp_up, icp_dn, vforce, _, _, cpu = pump(corner)
     icp = (icp_up[TRIM_RESET] + icp_dn[TRIM_RESET]) / 2
     r, c1, c2, seconds = filter_fit(corner)
     cpu += seconds

@@ -47,6 +47,8 @@ REQUIRED = {
     "calwrite": ("write_state", "wait_cycles", "restart_locked", "restart_band",
                  "restart_trim") + COMMON,
     "step": ("vctrl_v",),
+    "close": ("v_start_v", "c1_start_v", "t_mid_ns", "vctrl_off_v", "c1_off_v", "t_later_ns",
+              "vctrl_later_v", "c1_later_v", "rail_clamps"),
     "jtf": ("band", "trim", "bandwidth_mhz", "peaking_db"),
 }
 ROWS = {"registers": {"reset": 2, "write": 5}, "step": {"cycle": 2}, "jtf": {"jtf": 3}}
@@ -87,7 +89,8 @@ def _count(text, where):
 
 def check_params(params):
     """Check a parameter dict for every key, the table sizes and the orderings."""
-    needed = ("corner", "n_div", "vforce", "tune_v", "band_f", "icp_up", "icp_dn") + SCALARS
+    needed = ("corner", "n_div", "vforce", "r_force", "tune_v", "band_f", "icp_up",
+              "icp_dn") + SCALARS
     missing = [key for key in needed if key not in params]
     if missing:
         raise ModelError(f"parameter set lacks {', '.join(missing)}")
@@ -98,6 +101,12 @@ def check_params(params):
         raise ModelError(f"corner name '{params['corner']}' is not one word")
     if len(params["vforce"]) != 3:
         raise ModelError("vforce needs 3 voltages")
+    resistances = list(params["r_force"])
+    if len(resistances) != 3:
+        raise ModelError("r_force needs 3 resistances")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+               for value in resistances):
+        raise ModelError("r_force needs 3 positive finite resistances")
     tune = list(params["tune_v"])
     if len(tune) < 2 or any(b <= a for a, b in zip(tune, tune[1:])):
         raise ModelError("tune_v needs at least 2 ascending voltages")
@@ -133,6 +142,7 @@ def write_params(path, params, title=None):
               f"f_ref {params['f_ref']:.10g}",
               f"n_div {int(params['n_div'])}",
               "vforce " + " ".join(f"{v:.6g}" for v in params["vforce"]),
+              "r_force " + " ".join(f"{v:.6g}" for v in params["r_force"]),
               f"tune_v {len(params['tune_v'])} " + " ".join(f"{v:.6g}" for v in params["tune_v"])]
     for band, row in enumerate(params["band_f"]):
         lines.append(f"band_f {band} " + " ".join(f"{f:.10g}" for f in row))
@@ -190,6 +200,10 @@ def read_params(path):
         elif key == "vforce":
             if len(values) != 3:
                 raise ModelError(f"{where}: vforce needs 3 voltages")
+            params[key] = [_number(v, where) for v in values]
+        elif key == "r_force":
+            if len(values) != 3:
+                raise ModelError(f"{where}: r_force needs 3 resistances")
             params[key] = [_number(v, where) for v in values]
         elif key == "tune_v":
             if not values:

@@ -44,12 +44,14 @@ def test_echoed_fails_on_missing_or_garbled(output, message):
 
 def test_pump_values_from_a_typical_log():
     print("reading the pump log of a typical run")
-    icp_up, icp_dn, vforce, leak = benchparts.pump_values(PUMP_LOG.read_text(), 1.2)
+    icp_up, icp_dn, vforce, r_force, leak = benchparts.pump_values(PUMP_LOG.read_text(), 1.2)
     assert icp_up[5] == pytest.approx(238.226e-6)
     assert icp_dn[5] == pytest.approx(234.565e-6)
     assert icp_up[0] == pytest.approx(146.682e-6)
     assert icp_dn[15] == pytest.approx(413.436e-6)
     assert vforce == pytest.approx([0.398308, 0.597462, 0.796616])
+    assert r_force == pytest.approx([(0.421451 - 0.376312) / 20e-6, (0.632651 - 0.564834) / 20e-6,
+                                     (0.826857 - 0.763864) / 20e-6])
     assert leak == pytest.approx(-1.52656e-13)
 
 
@@ -58,6 +60,9 @@ def test_pump_values_from_a_typical_log():
     ("icp_dn_3 = ", "icp_dn_x = ", "no line for icp_dn_3"),
     ("vforce_2 = 0.597462", "vforce_2 = 0,597462", "not a number"),
     ("icp_up_12 = 0.000366243", "icp_up_12 =", "not a number"),
+    ("vforce_3_minus = ", "vforce_3_low = ", "no line for vforce_3_minus"),
+    ("vforce_1_plus = 0.421451", "vforce_1_plus = 0.376312", "force 1 drives vctrl through 0.000 kohm"),
+    ("vforce_2_plus = 0.632651", "vforce_2_plus = 0.9", "force 2 drives vctrl through 16.758 kohm"),
 ])
 def test_pump_values_fail_on_a_bad_line(old, new, message):
     text = PUMP_LOG.read_text()
@@ -81,6 +86,14 @@ def test_pump_check_needs_rising_currents_and_ordered_force():
         benchparts.check_pump(rising, rising, [0.6, 0.4, 0.8], 1.2)
     with pytest.raises(BenchError, match="not ascending"):
         benchparts.check_pump(rising, rising, [0.4, 0.6, 1.3], 1.2)
+
+
+def test_force_source_check():
+    benchparts.check_force_source([1.9e3, 2.1e3, 1.9e3])
+    with pytest.raises(BenchError, match="force 3 drives vctrl through 12.000 kohm"):
+        benchparts.check_force_source([1.9e3, 2.1e3, 12e3])
+    with pytest.raises(BenchError, match="force 1 drives vctrl through 0.100 kohm"):
+        benchparts.check_force_source([100.0, 2.1e3, 1.9e3])
 
 
 # Band sweep records

@@ -79,6 +79,7 @@ def test_params_round_trip(tmp_path):
     assert back["band_f"][15][2] == pytest.approx(params["band_f"][15][2], rel=1e-9)
     assert back["icp_dn"][7] == pytest.approx(params["icp_dn"][7], rel=1e-5)
     assert back["vforce"] == pytest.approx([0.38, 0.57, 0.76])
+    assert back["r_force"] == pytest.approx(params["r_force"], rel=1e-5)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -92,6 +93,14 @@ def test_params_round_trip(tmp_path):
     (lambda lines: [line.replace("tune_v 5", "tune_v 6") for line in lines], "tune_v gives"),
     (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("band_f 2 ") else line
                     for line in lines], "needs 5 frequencies"),
+    (lambda lines: [line for line in lines if not line.startswith("r_force ")], "lacks r_force"),
+    (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("r_force ") else line
+                    for line in lines], "r_force needs 3 resistances"),
+    (lambda lines: [line.replace("r_force 1936.1", "r_force 1.9k") for line in lines],
+     "'1.9k' is not a number"),
+    (lambda lines: [line.replace("r_force 1936.1", "r_force -1936.1") for line in lines],
+     "3 positive finite resistances"),
+    (lambda lines: lines + ["r_force 2000 2000 2000"], "r_force given twice"),
 ])
 def test_params_rejects(tmp_path, edit, message):
     path = tmp_path / "tt.params"
@@ -127,6 +136,14 @@ def test_params_static_offset_reads_back(tmp_path):
 def test_params_missing_file(tmp_path):
     with pytest.raises(pllmodel.ModelError, match="cannot read"):
         pllmodel.read_params(tmp_path / "absent.params")
+
+
+@pytest.mark.parametrize("value", [[2e3, 2e3], [2e3, 0.0, 2e3], [2e3, math.nan, 2e3]])
+def test_write_rejects_force_resistance(tmp_path, value):
+    params = make_logic_cases.design_set("tt")
+    params["r_force"] = value
+    with pytest.raises(pllmodel.ModelError, match="r_force needs 3"):
+        pllmodel.write_params(tmp_path / "bad.params", params)
 
 
 def test_write_rejects_descending_tuning(tmp_path):
@@ -372,8 +389,8 @@ def test_rail_clamp_known_answer(model, tmp_path, vctrl, step):
 
 
 def test_cold_start_stays_within_the_rails(model):
-    """The typical blocks set rails vctrl on the first pulses after the loop closes."""
-    path = ROOT / "tests" / "cases" / "blocks_params_tt.txt"
+    """The fast blocks set rails vctrl on the first pulses after the loop closes."""
+    path = ROOT / "tests" / "cases" / "blocks_params_fast.txt"
     vdd = pllmodel.read_params(path)["vdd"]
     result = pllmodel.run(model, path, "coldstart")
     print(f"rail clamps {result['rail_clamps']}, vctrl {result['acquisition_vctrl_low_v']} to "
@@ -398,6 +415,110 @@ def test_static_offset_settles(model, tmp_path, offset):
           f"last ten {min(errors[-10:])} to {max(errors[-10:])} ps")
     assert errors[0] == pytest.approx(offset / 1e-12 - 30.0, abs=0.005)
     assert max(abs(error - offset / 1e-12) for error in errors[-10:]) < 0.5
+
+
+# The close's force sequence against the filter's own equations
+
+def forced_close(params, t_mid):
+    """C1 and vctrl at the end of the mid force from the high force's settled level, with C2
+    neglected: C1 relaxes with (R + Rs) C1 toward v_f + i Rs, and vctrl sits k = Rs / (R + Rs)
+    of the way from there to C1."""
+    r, c1, leak = params["r"], params["c1"], params["leak"]
+    start = params["vforce"][2] + leak * params["r_force"][2]
+    source = params["r_force"][1]
+    settled = params["vforce"][1] + leak * source
+    c1_off = settled + (start - settled) * math.exp(-t_mid / ((r + source) * c1))
+    vctrl_off = settled + source / (r + source) * (c1_off - settled)
+    return c1_off, vctrl_off
+
+
+def released_filter(params, v1, v2, s):
+    """C1 and vctrl s after the force goes off, the pump's leakage alone flowing."""
+    r, c1, c2, current = params["r"], params["c1"], params["c2"], params["leak"]
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    settled = current * r * c1 / total
+    vctrl = ((c1 * v1 + c2 * v2 + c1 * settled) / total + current * s / total
+             + c1 * (v2 - v1 - settled) / total * math.exp(-s / tau))
+    return vctrl - (settled + (v2 - v1 - settled) * math.exp(-s / tau)), vctrl
+
+
+def network_close(params, t_mid, t_later, steps=20000):
+    """C1 and vctrl at the two instants from fine steps of the whole network, C2 included."""
+    r, c1, c2, leak = params["r"], params["c1"], params["c2"], params["leak"]
+    v1 = v2 = params["vforce"][2] + leak * params["r_force"][2]
+    readings = []
+    for span, forced in ((t_mid, True), (t_later, False)):
+        h = span / steps
+
+        def slopes(a, b):
+            through = (b - a) / r
+            drive = (params["vforce"][1] - b) / params["r_force"][1] if forced else 0.0
+            return through / c1, (drive + leak - through) / c2
+
+        # classical fourth-order steps, far shorter than the few ns of Rs C2
+        for _ in range(steps):
+            k1 = slopes(v1, v2)
+            k2 = slopes(v1 + h / 2 * k1[0], v2 + h / 2 * k1[1])
+            k3 = slopes(v1 + h / 2 * k2[0], v2 + h / 2 * k2[1])
+            k4 = slopes(v1 + h * k3[0], v2 + h * k3[1])
+            v1 += h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+            v2 += h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+        readings.append((v1, v2))
+    return readings
+
+
+def test_close_follows_the_forced_filter(model, tmp_path):
+    """The mid force after the high one leaves C1 short of mid, as the filter's equations do."""
+    params = make_logic_cases.design_set("tt")
+    params["leak"] = 2e-6
+    path = tmp_path / "close.params"
+    pllmodel.write_params(path, params)
+    params = pllmodel.read_params(path)
+    t_mid = 64 * 2 / params["f_ref"]
+    result = pllmodel.run(model, path, "close", band=7, trim=5)
+    print("model close: " + ", ".join(f"{name} {result[name]}" for name in pllmodel.REQUIRED["close"]))
+    assert result["t_mid_ns"] == pytest.approx(t_mid * 1e9, abs=1e-6)
+    assert result["t_later_ns"] == pytest.approx(100.0, abs=1e-6)
+    assert result["rail_clamps"] == 0
+
+    # start at the high force's level, with the leakage through the ladder
+    start = params["vforce"][2] + params["leak"] * params["r_force"][2]
+    assert result["v_start_v"] == pytest.approx(start, abs=1e-9)
+    assert result["c1_start_v"] == pytest.approx(start, abs=1e-9)
+
+    # relax C1 with (R + Rs) C1 toward v_f + i Rs, and vctrl k of the way to C1
+    c1_off, vctrl_off = forced_close(params, t_mid)
+    print(f"closed form: C1 {c1_off:.6f} V, vctrl {vctrl_off:.6f} V when the force goes off")
+    assert result["c1_off_v"] == pytest.approx(c1_off, abs=1e-7)
+    assert result["vctrl_off_v"] == pytest.approx(vctrl_off, abs=1e-7)
+    assert result["c1_off_v"] - params["vforce"][1] > 0.05
+    c1_later, vctrl_later = released_filter(params, c1_off, vctrl_off, 100e-9)
+    assert result["c1_later_v"] == pytest.approx(c1_later, abs=1e-7)
+    assert result["vctrl_later_v"] == pytest.approx(vctrl_later, abs=1e-7)
+
+    # stay within the few tenths of a millivolt that neglecting C2 while forced costs
+    network = network_close(params, t_mid, 100e-9)
+    print(f"whole network: {network}")
+    for (v1, v2), when in zip(network, ("off", "later")):
+        assert result[f"c1_{when}_v"] == pytest.approx(v1, abs=3e-4)
+        assert result[f"vctrl_{when}_v"] == pytest.approx(v2, abs=3e-4)
+
+
+def test_model_needs_force_resistance(model, tmp_path):
+    path = tmp_path / "no_force.params"
+    pllmodel.write_params(path, make_logic_cases.design_set("tt"))
+    text = path.read_text()
+    path.write_text("".join(line + "\n" for line in text.splitlines()
+                            if not line.startswith("r_force")))
+    with pytest.raises(pllmodel.ModelError, match="no 'r_force' line"):
+        pllmodel.run(model, path, "close")
+    path.write_text(text.replace("r_force 1936.1", "r_force 0"))
+    with pytest.raises(pllmodel.ModelError, match="r_force must be positive"):
+        pllmodel.run(model, path, "close")
+    path.write_text(text.replace("r_force 1936.1", "r_force 1.9k"))
+    with pytest.raises(pllmodel.ModelError, match="'1.9k' is not a number"):
+        pllmodel.run(model, path, "close")
 
 
 def test_model_rejects_static_offset(model, tmp_path):

@@ -21,6 +21,13 @@ TUNE_V = (0.0, 0.3, 0.6, 0.9, 1.2)
 # towards the rails.
 SLOPES = (0.7, 1.05, 0.95, 0.7)
 ICP_UNIT = 18e-6
+# Force ladder of six 1 kohm units under a 25 ohm supply switch, tapped at 2, 3 and 4 units,
+# and two 300 ohm switches in series to vctrl
+LADDER_UNIT = 1e3
+LADDER_UNITS = 6
+LADDER_SUPPLY_SWITCH = 25.0
+LADDER_TAPS = (2, 3, 4)
+FORCE_SWITCH = 300.0
 BW_TARGET = 1704
 SEARCH_COUNT = 512
 TRIM_COUNT = 4096
@@ -53,6 +60,14 @@ def band_frequency(corner, band, volts):
     return freq
 
 
+def force_source(tap):
+    """Source resistance of the force at a ladder tap: the ladder's Thevenin resistance and
+    the two switches."""
+    below = tap * LADDER_UNIT
+    above = (LADDER_UNITS - tap) * LADDER_UNIT + LADDER_SUPPLY_SWITCH
+    return below * above / (below + above) + 2 * FORCE_SWITCH
+
+
 def design_set(corner, scale=1.0, kvco_scale=1.0, matched=False):
     """Parameter set from the design values; scale moves every band, kvco_scale its slopes."""
     setting = CORNERS[corner]
@@ -66,7 +81,9 @@ def design_set(corner, scale=1.0, kvco_scale=1.0, matched=False):
     mismatch = 1.0 if matched else setting["mismatch"]
     return {
         "corner": corner, "vdd": vdd, "f_ref": F_REF, "n_div": N_DIV,
-        "vforce": [vdd / 3, vdd / 2, 2 * vdd / 3], "tune_v": list(TUNE_V), "band_f": rows,
+        "vforce": [vdd / 3, vdd / 2, 2 * vdd / 3],
+        "r_force": [force_source(tap) for tap in LADDER_TAPS], "tune_v": list(TUNE_V),
+        "band_f": rows,
         "icp_up": up, "icp_dn": [mismatch * current for current in up],
         "leak": 0.0 if matched else setting["leak"], "r": 12e3, "c1": 80e-12, "c2": 1.33e-12,
         "t_reset": 290e-12, "t_fb_delay": 0.0 if matched else setting["t_fb_delay"],
