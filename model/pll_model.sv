@@ -656,7 +656,7 @@ module pll_model;
   // force mid for t_mid, then force off with the PFD still disabled
   task automatic run_close();
     int  band_code, trim_code;
-    real t_mid, t_later, settled, t_off;
+    real t_mid, t_later, settled, t_off, cycles_on;
     bypass = 1;
     if (!$value$plusargs("band=%d", band_code)) band_code = 8;
     if (!$value$plusargs("trim=%d", trim_code)) trim_code = 5;
@@ -675,14 +675,16 @@ module pll_model;
     figure("v_start_v", vctrl_at(seg, now()));
     figure("c1_start_v", c1_node_at(seg, now()));
 
-    // force mid, then off
+    // force mid, then off, counting the oscillator's cycles in between
     frc_set = 2'd2;
+    cycles_on = phase_at(u_vco.traj, now());
     #(t_mid / PS);
     frc_set = 2'd0;
     t_off = now();
     figure("t_mid_ns", t_mid / 1e-9);
     figure("vctrl_off_v", vctrl_at(seg, t_off));
     figure("c1_off_v", c1_node_at(seg, t_off));
+    figure("vco_cycles", phase_at(u_vco.traj, t_off) - cycles_on);
     #(t_later / PS);
     figure("t_later_ns", (now() - t_off) / 1e-9);
     figure("vctrl_later_v", vctrl_at(seg, now()));

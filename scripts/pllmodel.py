@@ -47,8 +47,8 @@ REQUIRED = {
     "calwrite": ("write_state", "wait_cycles", "restart_locked", "restart_band",
                  "restart_trim") + COMMON,
     "step": ("vctrl_v",),
-    "close": ("v_start_v", "c1_start_v", "t_mid_ns", "vctrl_off_v", "c1_off_v", "t_later_ns",
-              "vctrl_later_v", "c1_later_v", "rail_clamps"),
+    "close": ("v_start_v", "c1_start_v", "t_mid_ns", "vctrl_off_v", "c1_off_v", "vco_cycles",
+              "t_later_ns", "vctrl_later_v", "c1_later_v", "rail_clamps"),
     "jtf": ("band", "trim", "bandwidth_mhz", "peaking_db"),
 }
 ROWS = {"registers": {"reset": 2, "write": 5}, "step": {"cycle": 2}, "jtf": {"jtf": 3}}

@@ -4,11 +4,13 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import benchparts  # noqa: E402
 import logic_bench  # noqa: E402
 import make_logic_cases  # noqa: E402
 import pllmodel  # noqa: E402
@@ -503,6 +505,33 @@ def test_close_follows_the_forced_filter(model, tmp_path):
     for (v1, v2), when in zip(network, ("off", "later")):
         assert result[f"c1_{when}_v"] == pytest.approx(v1, abs=3e-4)
         assert result[f"vctrl_{when}_v"] == pytest.approx(v2, abs=3e-4)
+
+
+def test_close_counts_cycles_across_breakpoints(model, tmp_path):
+    """vctrl moves while forced, so the oscillator's cycles follow it across tuning breakpoints."""
+    params = make_logic_cases.design_set("tt")
+    params["tune_v"] = [0.0, 0.62, 0.625, 0.7, 1.2]
+    path = tmp_path / "breakpoints.params"
+    pllmodel.write_params(path, params)
+    params = pllmodel.read_params(path)
+    t_mid = 64 * 2 / params["f_ref"]
+    result = pllmodel.run(model, path, "close", band=7, trim=5)
+
+    # vctrl from the closed form, the tuning table with its end slopes continued
+    r, c1, leak, source = params["r"], params["c1"], params["leak"], params["r_force"][1]
+    start = params["vforce"][2] + leak * params["r_force"][2]
+    settled = params["vforce"][1] + leak * source
+    times = np.linspace(0.0, t_mid, 400001)
+    c1_node = settled + (start - settled) * np.exp(-times / ((r + source) * c1))
+    vctrl = settled + source / (r + source) * (c1_node - settled)
+    freq = np.array([benchparts.tuning(params, 7, volts)[0] for volts in vctrl[::100]])
+    freq = np.interp(times, times[::100], freq)
+    cycles = float(np.sum((freq[1:] + freq[:-1]) / 2 * np.diff(times)))
+    print(f"vctrl {vctrl[0]:.4f} to {vctrl[-1]:.4f} V; cycles {result['vco_cycles']:.6f} in the "
+          f"model, {cycles:.6f} from fine steps")
+    assert vctrl[0] > 0.625 and vctrl[-1] < 0.62
+    assert result["vctrl_off_v"] == pytest.approx(vctrl[-1], abs=1e-7)
+    assert result["vco_cycles"] == pytest.approx(cycles, abs=1e-4)
 
 
 def test_model_needs_force_resistance(model, tmp_path):
