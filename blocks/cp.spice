@@ -121,14 +121,14 @@ xrl1 lad1 vss vss rppd w=2u l=7.4u  $ 1 kohm, low source impedance into the filt
 * force switches onto a common node, then one series switch to vctrl
 * When no force is selected, the common node is held at vbuf, so the series switch sees almost no voltage
 * and leaks almost nothing onto vctrl, even at 125 C.
-xfsln fnode sel1 lad2 vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 300 ohm with the PMOS
-xfslp fnode sel1b lad2 vdd sg13_lv_pmos w=8u l=0.2u ng=4 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 300 ohm with the NMOS
-xfsmn fnode sel2 lad3 vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 300 ohm with the PMOS
-xfsmp fnode sel2b lad3 vdd sg13_lv_pmos w=8u l=0.2u ng=4 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 300 ohm with the NMOS
-xfshn fnode sel3 lad4 vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ 300 ohm with the PMOS
-xfshp fnode sel3b lad4 vdd sg13_lv_pmos w=8u l=0.2u ng=4 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ 300 ohm with the NMOS
+xfsln fnode sel1 lad2 vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ about 1 kohm with the PMOS near mid-supply
+xfslp fnode sel1b lad2 vdd sg13_lv_pmos w=8u l=0.2u ng=4 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ about 1 kohm with the NMOS near mid-supply
+xfsmn fnode sel2 lad3 vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ about 1 kohm with the PMOS near mid-supply
+xfsmp fnode sel2b lad3 vdd sg13_lv_pmos w=8u l=0.2u ng=4 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ about 1 kohm with the NMOS near mid-supply
+xfshn fnode sel3 lad4 vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ about 1 kohm with the PMOS near mid-supply
+xfshp fnode sel3b lad4 vdd sg13_lv_pmos w=8u l=0.2u ng=4 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ about 1 kohm with the NMOS near mid-supply
 xfa active idle vdd vss sg13g2_inv_1
-xfsn vctrl active fnode vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ series switch, 300 ohm with the PMOS
+xfsn vctrl active fnode vss sg13_lv_nmos w=4u l=0.2u ng=2 ad=1.2p as=1.2p pd=8.6u ps=8.6u  $ series switch, about 1 kohm with the PMOS near mid-supply
 xfsp vctrl idle fnode vdd sg13_lv_pmos w=8u l=0.2u ng=4 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ series switch
 xfhn vbuf idle fnode vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ holds the common node at vbuf
 xfhp vbuf active fnode vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ holds the common node at vbuf

@@ -101,6 +101,20 @@ def read_record(path, vectors, stop):
     return record
 
 
+# Logic parameters
+
+def logic_parameter(name, path=ROOT / "rtl" / "pll_ctrl.sv"):
+    """Default of an integer parameter of the logic's top."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}") from None
+    found = re.findall(rf"^\s*parameter\s+int\s+{re.escape(name)}\s*=\s*(\d+)\s*,?\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} integer parameters named {name}, 1 expected")
+    return int(found[0])
+
+
 # Deck parts
 
 def wire_load(net):

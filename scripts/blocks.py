@@ -16,8 +16,8 @@ import loopmeas  # noqa: E402
 import pllmodel  # noqa: E402
 import spur  # noqa: E402
 from benchparts import (F_REF, F_VCO, KICK, MAX_STEP, N_DIV, TRIM_RESET, bias_block,  # noqa: E402
-                        control, control_load, echoed, filter_fit, lock_point, overlaps, pump,
-                        supplies, tank_frequency, wire_load)
+                        control, control_load, echoed, filter_fit, lock_point, logic_parameter,
+                        overlaps, pump, supplies, tank_frequency, wire_load)
 from spicerun import (BenchError, Corner, bits, check_record, code_sources,  # noqa: E402
                       preamble, run_ngspice, write_spiceinit)
 
@@ -29,9 +29,9 @@ LEVEL_NS = 1.2
 JTF_SPAN = (1e5, 1e9)
 
 # The close's force sequence runs on transistors at tt only, where its row is read. The force
-# stays mid for 64 logic cycles, and both nodes are read again 100 ns after it goes off.
+# stays mid for the logic's close, and both nodes are read again 100 ns after it goes off.
 CLOSE_CORNERS = ("tt",)
-CLOSE_MID = 64 * 2 / F_REF
+CLOSE_MID = logic_parameter("CLOSE_FORCE_CYCLES") * 2 / F_REF
 CLOSE_LATER = 100e-9
 CLOSE_EDGE = 50e-12
 CLOSE_STEP = 1e-9

@@ -118,12 +118,27 @@ def check_lock(result, expect):
     return reasons
 
 
+def expected_kvco(expect, band):
+    """The Kvco count listed for the band kept; the list follows the accepted bands."""
+    counts = [float(word) for word in expect["kvco"].split(",")]
+    if len(counts) == 1:
+        return counts[0]
+    accepted = bands(expect.get("band", ""))
+    if len(accepted) != len(counts):
+        raise BenchError(f"{len(counts)} Kvco counts for {len(accepted)} accepted bands")
+    return counts[accepted.index(band)] if band in accepted else None
+
+
 def check_calibration(result, expect):
     """Trim and its flags against the contract's arithmetic on the measured Kvco count."""
     reasons = []
     kvco = result["kvco_count"]
-    if "kvco" in expect and abs(kvco - float(expect["kvco"])) > KVCO_SLACK:
-        reasons.append(f"Kvco count {kvco}, expected {expect['kvco']}")
+    if "kvco" in expect:
+        wanted = expected_kvco(expect, result["band"])
+        if wanted is None:
+            reasons.append(f"no Kvco count listed for band {result['band']}")
+        elif abs(kvco - wanted) > KVCO_SLACK:
+            reasons.append(f"Kvco count {kvco} at band {result['band']}, expected {wanted:g}")
     if kvco > 0:
         if result["trim"] != nearest_trim(kvco):
             reasons.append(f"trim {result['trim']} for Kvco count {kvco}, "

@@ -178,13 +178,15 @@ def main():
 
     written = set()
     bands = lambda params: ",".join(map(str, nearer_bands(params)))  # noqa: E731
+    # one Kvco count for each band that the case accepts, in the same order
+    counts = lambda params: ",".join(f"{kvco_count(params, band):.2f}"  # noqa: E731
+                                     for band in nearer_bands(params))
 
     # cold start at each corner
     for corner in CORNERS:
         params = design_set(corner)
-        band = nearer_bands(params)[0]
         add(f"coldstart_{corner}", "coldstart", (corner, params), lock=1, band=bands(params),
-            kvco=f"{kvco_count(params, band):.2f}", trim_fail=0)
+            kvco=counts(params), trim_fail=0)
 
     # target 0.9 of a band step below a band, then a sweep across one step
     params, above = placed_set("tt", 0.9)
@@ -193,9 +195,8 @@ def main():
     for k in range(10):
         below = 0.05 + 0.1 * k
         params, above = placed_set("tt", below)
-        band = nearer_bands(params)[0]
         add(f"placement_{k}", "coldstart", (f"placement_{k}", params), lock=1,
-            band=bands(params), kvco=f"{kvco_count(params, band):.2f}", trim_fail=0)
+            band=bands(params), kvco=counts(params), trim_fail=0)
 
     # trim at each end of its reach, past it within 10%, and beyond
     for name, kvco, fail in (("trim_top", 320e6, 0), ("trim_bottom", 115e6, 0),
@@ -231,7 +232,7 @@ def main():
 
     # manual_band written during the band search, manual_trim during the trim; the restart
     # after lock takes them
-    kvco = f"{kvco_count(params, band):.2f}"
+    kvco = counts(params)
     add("manual_band_in_search", "calwrite", ("tt", params),
         args=("at_state=2", "delay=100", f"band={band + 1}", "trim=5", "ctrl=13"),
         lock=1, band=bands(params), kvco=kvco, trim_fail=0, write_state=2,
