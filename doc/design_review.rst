@@ -53,9 +53,9 @@ First review
      - With the reference stopped, logic_ck stops too, so lock stays asserted while vctrl runs
        to a rail.
      - serious
-     - A watchdog in the fb_ck domain drops lock, sets ref_lost and raises irq after 16 fb_ck
+     - A watchdog in the fb_ck domain drops lock, sets ref_lost and raises irq within 16 fb_ck
        cycles with no logic_ck toggle.
-     - Logic bench case reference_stop: lock drops and ref_lost is set 20 fb_ck cycles after
+     - Logic bench case reference_stop: lock drops and ref_lost is set 16 fb_ck cycles after
        the reference stops.
    * - R6
      - With Kvco down to 110 MHz/V a band spans 59 MHz against a 67 MHz step, leaving gaps.
@@ -389,9 +389,9 @@ bench, the drawn bank or the doubler's measured tracking.
      - The watchdog dropped lock 20 fb_ck cycles after the reference stopped, and the bench
        accepted up to 24.
      - low
-     - The watchdog counts 11 fb_ck cycles, so with its synchroniser and flags lock falls 15
-       fb_ck cycles after the reference stops.
-     - Logic bench case reference_stop, which needs 12 to 16 cycles.
+     - The watchdog counts 11 fb_ck cycles, so with its synchroniser, flags and a first stage
+       that resolves late, lock falls within 16 fb_ck cycles of the reference stopping.
+     - Logic bench case reference_stop, which needs 12 to 16 cycles and reads 16.
    * - K8
      - pn_delta_db is 20·log10(2) by construction, since the doubler's tracking pole is fixed.
      - moderate
@@ -513,18 +513,25 @@ below are the faults that remained, then those found in the revised plan.
      - serious
      - Loss of lock judged on per-window errors summed over two spans, so an absorbed slip
        is forgotten.
-     - Not built yet (the lock detector over two spans).
+     - Logic bench case slips_wider_than_span: three single slips 300 windows apart keep lock
+       at slow. The same case on the previous logic drops lock at the third slip.
    * - N2
      - On a restart from lock, band jumps to 8 one logic cycle before pfd_en falls.
      - minor
-     - Open the loop before band, dbl_band or trim change.
-     - Not built yet (the restart with the loop opened first).
+     - band, dbl_band and cp_trim load only while pfd_en is low and the state keeps it low,
+       so they move one cycle after pfd_en falls.
+     - Every logic bench case counts band, dbl_band or trim changes with pfd_en high and fails
+       on any. On the previous logic drop_four_edges counts one, at the relock.
    * - N3
      - The model sets C1 to the force level at once, while the circuit's C1 follows through R,
        about 85 mV above mid when the loop closes at tt.
      - moderate
-     - Model the force as the circuit applies it, and change the close if it costs windows.
-     - Not built yet (the model's close).
+     - The model drives vctrl through the ladder's measured source resistance and C1 follows
+       through R. The close then costs no lock-detect window at any corner, so the close is
+       unchanged.
+     - Own row review_close_force: the model against a transistor run of the force sequence
+       at tt, 1.06 mV apart with C1 103 mV above mid. Lock time from the model at every
+       corner.
    * - N4
      - The jitter budget takes bias points and kicks while the VCO's swing still settles,
        about 0.7 dB optimistic.
@@ -559,9 +566,13 @@ below are the faults that remained, then those found in the revised plan.
      - A detector on the running error's change over a short span has a dead zone: a steady
        error under 2/k counts a window, or a slip every third window, never drops lock.
      - serious
-     - Sums of the per-window errors over two spans, about two windows and 256 windows, with
-       the same ±2 threshold.
-     - Not built yet (the lock detector over two spans).
+     - Sums of the per-window errors over two spans, two windows and 256 windows (kept as
+       sixteen blocks of sixteen), with the same ±2 threshold, and any clipped window or
+       block sum a loss in itself.
+     - Logic bench cases slips_in_one_window and slip_every_third_window (lock falls at the
+       third slip), beyond_band_reach (fb_ck 0.05% slow with vctrl at the rail, lock falls
+       about 11 windows later) and gross_loss_after_slips (130 slips a long span apart keep
+       lock, then 8 missing edges drop it).
    * - N9
      - Binding range rows taken on the schematic bank would leave the pending list and then
        fail CI when the extracted bank moves the tank.
@@ -578,7 +589,9 @@ below are the faults that remained, then those found in the revised plan.
        write in lock steps the doubler's bank by 100 to 140 MHz.
      - moderate
      - BAND, CP_TRIM and DBL_OFFSET take effect at the next start.
-     - Not built yet (register writes with the loop closed).
+     - Logic bench case registers_written_in_lock: all three written in lock move nothing,
+       and the restart takes them. On the previous logic the same writes move band, trim and
+       dbl_band with the loop closed.
    * - N12
      - Read kick by kick, the doubler's tracking reads about half of what it is.
      - minor

@@ -242,6 +242,71 @@ def test_drop_checks():
     assert logic_bench.check_drop(lost, {"lock": "0", "band": "5"})
 
 
+def slips_result(**changes):
+    result = {"lock_before": 1, "irq_before": 0, "slips_done": 3, "slip_edges": 1,
+              "fell_after_slips": -1, "final_edges": 0, "fell_after_final": 0,
+              "missing_after_slips": 3, "lock_falls": 0, "locked": 1, "status_locked": 1,
+              "lost": 0, "irq": 0, "state": 9}
+    result.update(changes)
+    return result
+
+
+def test_slips_held():
+    assert logic_bench.check_slips(slips_result(), {"slips": "3"}) == []
+    assert logic_bench.check_slips(slips_result(fell_after_slips=3, lost=1), {"slips": "3"})
+    assert logic_bench.check_slips(slips_result(slips_done=2), {"slips": "3"})
+    assert logic_bench.check_slips(slips_result(missing_after_slips=2), {"slips": "3"})
+    assert logic_bench.check_slips(slips_result(lock_falls=1), {"slips": "3"})
+
+
+def test_slips_dropped():
+    dropped = slips_result(fell_after_slips=3, lock_falls=1, locked=0, lost=1, irq=1, state=1)
+    assert logic_bench.check_slips(dropped, {"fell_at": "3"}) == []
+    assert logic_bench.check_slips(dict(dropped, fell_after_slips=4), {"fell_at": "3"})
+    assert logic_bench.check_slips(dict(dropped, fell_after_slips=-1), {"fell_at": "3"})
+    assert logic_bench.check_slips(dict(dropped, lost=0), {"fell_at": "3"})
+
+
+def test_slips_then_gross_loss():
+    gross = slips_result(slips_done=130, missing_after_slips=138, final_edges=8,
+                         fell_after_final=1, lock_falls=1, locked=0, lost=1, irq=1, state=1)
+    expect = {"slips": "130", "final": "1"}
+    assert logic_bench.check_slips(gross, expect) == []
+    assert logic_bench.check_slips(dict(gross, fell_after_final=0), expect)
+    assert logic_bench.check_slips(dict(gross, fell_after_slips=21, slips_done=21), expect)
+
+
+def lockwrite_result(**changes):
+    result = {"lock_before": 1, "band_before": 7, "dbl_band_before": 7, "trim_before": 9,
+              "written_locked": 1, "written_falls": 0, "written_band": 7,
+              "written_dbl_band": 7, "written_trim": 9, "restart_locked": 1,
+              "restart_band": 8, "restart_dbl_band": 9, "restart_trim": 11, "lost": 0}
+    result.update(changes)
+    return result
+
+
+LOCKWRITE = {"band": "7", "trim": "9", "band_write": "8", "trim_write": "11",
+             "offset_write": "1"}
+
+
+def test_lockwrite_checks():
+    assert logic_bench.check_lockwrite(lockwrite_result(), LOCKWRITE) == []
+    for name, value in (("written_band", 8), ("written_dbl_band", 8), ("written_trim", 11),
+                        ("written_falls", 1), ("restart_dbl_band", 8), ("restart_trim", 9),
+                        ("restart_locked", 0)):
+        assert logic_bench.check_lockwrite(lockwrite_result(**{name: value}), LOCKWRITE), name
+
+
+def test_kvco_for_the_band_kept():
+    expect = {"band": "7,8", "kvco": "132.64,127.98"}
+    assert logic_bench.expected_kvco(expect, 8) == pytest.approx(127.98)
+    assert logic_bench.expected_kvco(expect, 7) == pytest.approx(132.64)
+    assert logic_bench.expected_kvco(expect, 6) is None
+    assert logic_bench.expected_kvco({"band": "7", "kvco": "132.13"}, 7) == pytest.approx(132.13)
+    with pytest.raises(logic_bench.BenchError, match="accepted bands"):
+        logic_bench.expected_kvco({"band": "7,8,9", "kvco": "1,2"}, 8)
+
+
 def test_case_list_reads():
     cases = logic_bench.read_cases()
     names = [case["name"] for case in cases]
@@ -391,8 +456,8 @@ def test_rail_clamp_known_answer(model, tmp_path, vctrl, step):
 
 
 def test_cold_start_stays_within_the_rails(model):
-    """The fast blocks set rails vctrl on the first pulses after the loop closes."""
-    path = ROOT / "tests" / "cases" / "blocks_params_fast.txt"
+    """The tt blocks of one run rail vctrl on the first pulses after the loop closes."""
+    path = ROOT / "tests" / "cases" / "blocks_params_tt_rails.txt"
     vdd = pllmodel.read_params(path)["vdd"]
     result = pllmodel.run(model, path, "coldstart")
     print(f"rail clamps {result['rail_clamps']}, vctrl {result['acquisition_vctrl_low_v']} to "

@@ -40,31 +40,53 @@ logic_ck domain, so a count error in one window is made up in the next.
 | trim | force low, then high, each 64 to settle and 4096 to count; the trim whose (8 + trim) × Kvco count is nearest BW_TARGET is kept, clamped to 0 to 15 | 8,320 |
 | close | force mid for 64 cycles, then force off and the PFD enabled | 192 |
 | lock detect | four windows of 256 cycles whose running count error stays within ±1 | 1,024 |
+| locked | loss of lock judged on the per-window count errors summed over two spans | |
 
 Calibration stops with band_fail when the kept band misses the target by more than 8 counts, and
 with lock_timeout when lock detect has not passed within 32 windows. Both leave the loop open with
 irq high until software restarts it. A clamped trim whose gain misses BW_TARGET by more than 10%
-sets trim_fail and irq, and the loop still closes with it. In lock, a running error past ±2
-counts drops lock, sets lost and irq, and restarts calibration when auto_relock is set. One or
-two missing fb_ck edges in lock do not drop it. A watchdog in the fb_ck domain drops lock and
-sets ref_lost within 16 fb_ck cycles of the reference stopping (15 in the logic bench), without
-any logic_ck edge.
+sets trim_fail and irq, and the loop still closes with it.
+
+The force drives vctrl through the ladder and its switches, and C1 follows through R with about
+1.2 µs at tt. The close's 64 cycles of mid force after the high force of the trim therefore leave
+C1 about 100 mV above mid when the loop closes (103 mV at tt on transistors), and the loop pulls
+in from there. In the model at every corner this costs no lock-detect window.
+
+In lock, each window's count error (count less 512) goes into two sums. The short sum covers the
+last two windows and catches a gross loss within a window or two. The long sum covers the last
+256 windows (0.84 ms), kept as sixteen block sums of sixteen windows, so it spans 241 to 256
+windows and exactly 256 at the end of each block. It catches a steady error down to about 15 ppm
+and a train of slips, while single slips further apart than the span are forgotten. When either
+sum passes ±(tolerance + 1), ±2 at reset, lock drops, lost and irq are set, and calibration
+restarts when auto_relock is set. A window error or block sum that reaches ±127 counts as a loss
+in itself, so no sum is taken on a clipped value. The count's sampling can add one count at
+either end of a span when fb_ck sits on logic_ck's edge, so two slips within one long span may
+drop lock, while one slip a span never does. A watchdog in the fb_ck domain drops lock and sets
+ref_lost within 16 fb_ck cycles of the reference stopping (16 in the logic bench), without any
+logic_ck edge.
+
+band, dbl_band and cp_trim change only while the loop is open. pfd_en is registered from the
+state, so on a restart from lock the banks and the trim move one cycle after pfd_en has fallen,
+and the trim found by the calibration reaches the pump before pfd_en rises. The logic bench
+checks this in every case.
 
 | Addr | Register | Fields | Reset |
 |---|---|---|---|
 | 0x00 | CTRL | [0] enable, [1] restart (self-clearing), [2] auto_relock, [3] manual_band, [4] manual_trim | 0x05 |
 | 0x01 | STATUS | [0] locked, [1] lost (write 1 to clear), [2] ref_lost (write 1 to clear), [3] cal_done, [4] band_fail, [5] trim_fail, [6] lock_timeout | 0x00 |
-| 0x02 | BAND | band in use, written value used with manual_band | 8 |
-| 0x03 | DBL_OFFSET | signed doubler band offset, dbl_band = band + offset saturated to 0 to 15 | 0 |
-| 0x04 | CP_TRIM | trim in use, written value used with manual_trim | 5 |
+| 0x02 | BAND | band in use; the written value is used with manual_band from the next start | 8 |
+| 0x03 | DBL_OFFSET | signed doubler band offset from the next start, dbl_band = band + offset saturated to 0 to 15 | 0 |
+| 0x04 | CP_TRIM | trim in use; the written value is used with manual_trim from the next start | 5 |
 | 0x05, 0x06 | BW_TARGET | low and high byte of the trim target | 1704 |
 | 0x07, 0x08 | KVCO | last Kvco count difference | 0 |
 | 0x09, 0x0A | COUNT | last window count | 0 |
 | 0x0B | LOCK_CFG | [3:0] lock windows, [5:4] tolerance | 0x14 |
 | 0x0C | STATE | [3:0] sequencer state, read only | 0 |
 
-manual_band and manual_trim are taken when calibration starts (after reset, a restart or a
-relock), so a write to either during calibration or in lock takes effect at the next start.
+manual_band, manual_trim, BAND, CP_TRIM and DBL_OFFSET are taken when calibration starts (after
+reset, a restart or a relock), so a write to any of them during calibration or in lock takes
+effect at the next start. To apply a new band, trim or offset, write it and then write CTRL with
+restart set.
 
 The STATE register is an addition to the architecture's register table, because STATUS has no
 room for the state field. Its codes are 0 idle, 1 start, 2 search, 3 check, 4 trim low, 5 trim
@@ -86,7 +108,13 @@ pump's up and down current at every trim, its leakage, R, C1 and C2 (with the ba
 wires), the PFD reset pulse and the loop's static phase offset (t_static). The model's detector
 is skewed so that the loop settles with the phase error at t_static, whatever offset its own
 pump mismatch and leakage would give. When vctrl reaches a rail, only vctrl is clamped, and C1
-keeps its charge and moves toward the rail through R. Lock time is taken from reset, and the
+keeps its charge and moves toward the rail through R. The force works as the circuit applies it:
+the ladder drives vctrl through its source resistance at that level (r_force, the ladder's
+Thevenin resistance and two switches, which the pump run measures), and C1 follows through R.
+The model neglects C2's transient of a few nanoseconds, so C1 relaxes toward v_f + i·Rs with the
+time constant (R + Rs)·C1, and vctrl sits Rs/(R + Rs) of the way from that level to C1. The
+blocks bench holds this against a transistor run of the same force sequence on the pump, filter
+and both banks at tt (own row review_close_force, at most 3 mV). Lock time is taken from reset, and the
 bandwidth and peaking from sinusoidal reference phase modulation between 0.3 and 30 MHz after a
 cold start.
 

@@ -285,6 +285,15 @@ schematic at the corner named.
 - Releasing the clamp could loop for ever: the closed form at a segment's start rounded just
   past the rail it had left, found it again at once and hung. Fix: the rail search starts from
   the segment's own vctrl.
+- The model set C1 to the force level at once, while on transistors at tt C1 was still 103 mV
+  above mid when the loop closed after 64 cycles of mid force. Cause: the ladder was taken as a
+  stiff source on both nodes, but it drives vctrl through 2.3 to 3.4 kohm at tt, and C1 follows
+  through R with about 1.2 µs. Fix: the model drives vctrl through the measured source
+  resistance and C1 follows through R, within 1.1 mV of the transistor run. The force switches
+  measured about 1 kohm each near mid-supply, against the 300 ohm their comments gave.
+- placement_5 kept band 8 once the force settled as the circuit does, and failed on a Kvco count
+  that the case list took from band 7, although it accepts both. Fix: the case list gives a Kvco
+  count for each band it accepts.
 
 ## Control logic
 
@@ -298,3 +307,18 @@ schematic at the corner named.
 - STATUS.ref_lost read 0 after the reference stopped, because the sticky bit is set only on a
   logic_ck edge, and logic_ck had stopped with the reference. Fix: the register reads the sticky
   bit ORed with the watchdog flag synchronised into logic_ck.
+
+- In lock the running count error was never re-zeroed, so three slips absorbed at any time apart
+  dropped lock, and a detector on the error's change over a short span would have had a dead
+  zone. Fix: loss is judged on the window errors summed over the last two and the last 256
+  windows.
+- With the long span in place, 130 slips 129 windows apart dropped lock at the 21st. Cause: when
+  fb_ck sits on logic_ck's edge the sampled count can read one edge early or late at either end
+  of a span, so two slips in one span can read -3. This is the detector's designed sensitivity,
+  so the case spaces its slips one long span apart.
+- On a restart from lock, band jumped to 8 one cycle before pfd_en fell, and BAND, CP_TRIM and
+  DBL_OFFSET writes reached the outputs in lock. Fix: the outputs load only while the loop is
+  open, and the three registers are taken at the next start.
+- With the outputs held while the loop is closed, the trim found by calibration never reached
+  the pump, because it was set on the same cycle that the close began. Fix: the code goes out
+  as soon as the trim search ends, during the mid force.
