@@ -1,6 +1,5 @@
 # Detector bench tests
 
-import math
 import sys
 import types
 from pathlib import Path

@@ -1,6 +1,5 @@
 # Doubler feedthrough bench tests
 
-import math
 import sys
 from pathlib import Path
 

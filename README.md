@@ -495,6 +495,16 @@ read-back, manual band and trim, manual_band written during the band search and 
 during the trim, and one, two and four fb_ck edges dropped in lock on the slow parameter set
 (lock held, held, and lost with lost, irq and the restart).
 
+Six cases check the loss of lock over two spans and the register writes. On the slow set, three
+single slips 300 windows apart keep lock, and three slips within one window and a slip every
+third window drop it at the third slip. On the matched set, 130 single slips spaced one long
+span apart keep lock, and eight missing edges after them drop it. On the tt set, the reference
+ramps over 100 µs to 0.05% beyond the reach of the locked band with vctrl at the top rail, lock
+must fall after the ramp has left the band's reach, and calibration finds a new band. After a
+manual start at tt, BAND, CP_TRIM and DBL_OFFSET are written in lock; nothing may move until a
+restart, which must take all three. In every case the bench also counts changes of band,
+dbl_band or trim with pfd_en high, and fails the case on any.
+
 ## Benches and CPU time
 
 CPU time is counted in units of a reference job, so that the figures and the CI gate mean the
