@@ -632,34 +632,37 @@ module pll_model;
     count_figure("lock_before", lock);
     count_figure("irq_before", irq);
 
-    // start a few fb_ck cycles after a lock window's count is taken
+    // start a few fb_ck cycles after a lock window's count is taken; without lock there are
+    // no lock windows to wait for, and the case fails on lock_before
     missing_before = missing_count;
     lock_falls = 0;
-    watch_slips = 1;
-    @(posedge u_ctrl.count_ready);
-    repeat (lead) @(posedge fb_divided);
+    if (lock) begin
+      watch_slips = 1;
+      @(posedge u_ctrl.count_ready);
+      repeat (lead) @(posedge fb_divided);
 
-    // wait out the spacing by time, since waiting on every fb_ck edge costs more than the loop
-    for (int k = 0; k < slips && lock_falls == 0; k++) begin
-      if (k > 0) #((spacing - 1) / f_ref / PS);
-      if (lock_falls == 0) begin
-        drop_edges(edges);
-        slips_done++;
+      // wait out the spacing by time, since waiting on every fb_ck edge costs more than the loop
+      for (int k = 0; k < slips && lock_falls == 0; k++) begin
+        if (k > 0) #((spacing - 1) / f_ref / PS);
+        if (lock_falls == 0) begin
+          drop_edges(edges);
+          slips_done++;
+        end
       end
-    end
 
-    // a gross loss in the same direction, while still locked
-    if (final_edges > 0) begin
-      #(final_gap / f_ref / PS);
-      watch_slips = 0;
-      if (lock_falls == 0) begin
-        drop_edges(final_edges);
+      // a gross loss in the same direction, while still locked
+      if (final_edges > 0) begin
+        #(final_gap / f_ref / PS);
+        watch_slips = 0;
+        if (lock_falls == 0) begin
+          drop_edges(final_edges);
+          logic_cycles(watch);
+          fell_final = lock_falls > 0;
+        end
+      end else begin
         logic_cycles(watch);
-        fell_final = lock_falls > 0;
+        watch_slips = 0;
       end
-    end else begin
-      logic_cycles(watch);
-      watch_slips = 0;
     end
     count_figure("slips_done", slips_done);
     count_figure("slip_edges", edges);
