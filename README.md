@@ -120,13 +120,15 @@ cold start.
 
 ## Results
 
-The figures in the two tables below come from one CI run: `.ci/run` on commit 43ce341 in a
+The figures in the two tables below come from one CI run: `.ci/run` on commit 52ce14a in a
 clean clone beside a copy of the shared folder, with an empty HOME, which ran the tests and
-`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 9,911 units of CPU, 1,845 s
-on 8 cores, faults 3 of 3). A CI run of 41cc93d, which differs only in where the loop and spur
-scripts take their constants from, gave the same values.csv. The jitter and spur figures at tt
-and fast come from a hand run of `make estimates` on the same blocks, detector, spur and jitter
-code. The last column names the
+`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 8,464 units of CPU, 1,787 s
+on 8 cores, faults 3 of 3). Against the CI run of 43ce341, bandwidth and peaking moved in their
+sixth digit with the model's force, the logic bench has 37 cases, and the close's own row is new;
+every other figure in values.csv is unchanged. The jitter and spur figures at tt and fast come
+from a hand run of `make estimates` on the blocks, detector, spur and jitter code of 43ce341,
+which 52ce14a changes only by adding the force's source resistance to the pump run; they were
+not run again. The last column names the
 bench, the run inside it, and whether the figure comes from the model or from the schematic
 (transistors with estimated wire loads). Nothing is extracted from layout yet. Noise figures are
 estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
@@ -157,7 +159,9 @@ analysis and its devices are silent in transient.
 | Power from vdd and vddh, locked | 28.8, 24.9, 35.0 mW | 36 mW at tt | loop, whole-deck run, schematic |
 | Model against the settling run | 13.4, 19.8, 14.9 % | 20% | loop, model and schematic |
 | Model against the whole-deck run (printed only) | 9.9, 69.4, 230.5 % | | loop, model and schematic |
-| Logic bench failures, cases, unknown outputs after reset | 0, 31, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
+| Logic bench failures, cases, unknown outputs after reset | 0, 37, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
+| Model's vctrl and C1 against a transistor run of the close's force sequence, larger gap | 1.06 mV at tt | 3 mV at tt (own row) | blocks, close run, model and schematic |
+| C1 above the mid force when the loop closes | 103.4 mV at tt | | blocks, close run, schematic |
 
 The lock transient below is the tt corner's settling and whole-deck runs from the CI run of 41cc93d
 (loop bench, schematic).
@@ -543,39 +547,43 @@ agreed within 1.1%, while the job's timings before and after moved by -8.6% in t
 therefore timed in three rounds a side, which the constant does not change, and a single run's
 total in units should be read as within about 10%.
 
-In the CI run of 43ce341 the three rounds before `make test` read 28.90, 27.18 and 26.55
-CPU-seconds a copy and the three after 25.99, 26.37 and 25.87, a spread of -5.5% between the two
-means, so one CPU-second there was 1.132 units. The tests and the whole sign-off, three faults
-included, took 8,755 CPU-seconds, which is 9,911 units against the limit of 12,000, in 1,845 s
-of wall time on 8 cores. The longest chain was the loop bench at fast (1,027 s of wall time) plus
-the faults (608 s). The run before it, of 41cc93d with the same figures, took 8,113 CPU-seconds
-at 1.045 units each, 8,476 units. Between the two runs the raw CPU rose by 8% while the
-reference job took 8% less CPU a copy, so the total in units moved by 17%. A total within about 2,000
-units of the limit can therefore fail on a single run.
+In the CI run of 52ce14a the three rounds before `make test` read 31.25, 30.91 and 33.22
+CPU-seconds a copy and the three after 30.17, 30.69 and 28.36 (a mean of 31.79 before and 29.74
+after), a spread of -6.7% between the two means, so one CPU-second there was 0.986 units. The
+tests and the whole sign-off, three faults included, took 8,580 CPU-seconds, which is 8,464
+units against the limit of 12,000, in 1,787 s of wall time on 8 cores. The longest chain was the
+loop bench at fast (940 s of wall time) plus the faults (578 s). Earlier runs on this machine
+counted 9,911 units (43ce341, at 1.132 units a CPU-second) and 8,476 units (41cc93d, at 1.045),
+and a run of 858ce6c, which differs from 52ce14a only in the model's slip mode when the cold start
+fails to lock, counted 8,882 units at 1.025. Between 43ce341 and 41cc93d the raw CPU rose by 8%
+while the reference job took 8% less CPU a copy, so the total in units moved by 17%. A total
+within about 2,000 units of the limit can therefore fail on a single run.
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
 bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
-43ce341. For blocks, loop and doubler they are the CPU figures that each bench printed, times
-1.132. For the other benches they are the durations of their single-thread runs in that run,
-times 1.132, which are close to their CPU. The budget column is the plan's, in units.
+52ce14a. For blocks, loop and doubler they are the CPU figures that each bench printed, times
+0.986. For the other benches they are the durations of their single-thread runs in that run,
+times 0.986, which are close to their CPU. The budget column is the plan's, in units.
 
 | Bench | What it shows | tt | slow | fast | Budget |
 |---|---|---|---|---|---|
-| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; spur and jitter budget at slow | 292 | 465 | 316 | 270 (460 at slow) |
-| loop | the blocks part, three free runs, the reference hold, whole-deck run, settling run and the model | 1,011 | 966 | 1,155 | 600 |
-| logic | model build and 31 cases, reset test (no corners) | about 146 | | | 270 with the tests and builds |
-| doubler | five mismatch samples, band pick and 10 ns each | 205 | 213 | 281 | 45 a sample |
-| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | about 328 | about 377 | about 301 | taken over by the range bench (550 a corner) |
-| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 617 | about 644 | about 798 | taken over by the range bench |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 15 | about 15 | about 15 | 320 for bank, bias_refbuf and div2 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 106 | about 89 | about 91 | |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 11 | about 24 | about 14 | |
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 266 | 394 | 278 | 270 (460 at slow) |
+| loop | the blocks part, three free runs, the reference hold, whole-deck run, settling run and the model | 825 | 788 | 921 | 600 |
+| logic | model build (71 CPU-s) and 37 cases (293 CPU-s), reset test (no corners) | about 364 | | | 270 with the tests and builds |
+| doubler | five mismatch samples, band pick and 10 ns each | 237 | 205 | 240 | 45 a sample |
+| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | about 273 | about 303 | about 276 | taken over by the range bench (550 a corner) |
+| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 453 | about 485 | about 662 | taken over by the range bench |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 12 | about 12 | about 14 | 320 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 65 | about 68 | about 70 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 13 | about 20 | about 11 | |
 
-The faults took 608 s of wall time, most of it the filter fault's three reruns of the blocks
-bench, and the tests about 85 CPU-seconds. The loop bench is over its budget of 600 units at
-every corner, because it still characterises all 16 bands where its own runs use one. blocks is
-over its budget at tt and fast, and the doubler's samples cost 41 to 60 units each against the
-budget's 45.
+The faults took 578 s of wall time, most of it the filter fault's three reruns of the blocks
+bench, and the tests 127 s of wall time. The loop bench is over its budget of 600 units at
+every corner, because it still characterises all 16 bands where its own runs use one. The logic
+bench is over its share of the budget: the case gross_loss_after_slips alone took 206
+CPU-seconds, because its 130 slips must lie a long span of 256 windows apart, which is 110 ms of
+simulated time, and the model runs at about 0.5 ms a CPU-second. blocks is at its budget at tt
+and fast, and the doubler's samples cost 40 to 51 units each against the budget's 45.
 
 ## Layout of the repository
 
