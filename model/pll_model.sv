@@ -583,16 +583,22 @@ module pll_model;
     fb_pass = 1;
   endtask
 
-  // Missing fb_ck edges in lock, seen by the PFD, the logic and the monitor alike
-  task automatic run_drop();
-    int  waited, edges, watch, missing_before, fell = 0, opened = 0, relock = 0;
-    real t_fall;
-    if (!$value$plusargs("edges=%d", edges)) edges = 1;
-    if (!$value$plusargs("watch=%d", watch)) watch = 8192;
+  // Cold start and hold, then report lock and irq before edges go missing
+  task automatic lock_before_drops();
+    int waited;
     cold_start(waited);
     if (lock) logic_cycles(hold_cycles);
     count_figure("lock_before", lock);
     count_figure("irq_before", irq);
+  endtask
+
+  // Missing fb_ck edges in lock, seen by the PFD, the logic and the monitor alike
+  task automatic run_drop();
+    int  edges, watch, missing_before, fell = 0, opened = 0, relock = 0;
+    real t_fall;
+    if (!$value$plusargs("edges=%d", edges)) edges = 1;
+    if (!$value$plusargs("watch=%d", watch)) watch = 8192;
+    lock_before_drops();
 
     // drop the edges, then watch the lock windows and any restart
     missing_before = missing_count;
@@ -618,7 +624,7 @@ module pll_model;
 
   // Single fb_ck slips in lock, a set number of fb_ck cycles apart, then an optional gross loss
   task automatic run_slips();
-    int waited, slips, edges, spacing, lead, final_edges, final_gap, watch, missing_before;
+    int slips, edges, spacing, lead, final_edges, final_gap, watch, missing_before;
     int fell_final = 0;
     if (!$value$plusargs("slips=%d", slips)) slips = 3;
     if (!$value$plusargs("edges=%d", edges)) edges = 1;
@@ -627,10 +633,7 @@ module pll_model;
     if (!$value$plusargs("final=%d", final_edges)) final_edges = 0;
     if (!$value$plusargs("final_gap=%d", final_gap)) final_gap = 4096;
     if (!$value$plusargs("watch=%d", watch)) watch = 4096;
-    cold_start(waited);
-    if (lock) logic_cycles(hold_cycles);
-    count_figure("lock_before", lock);
-    count_figure("irq_before", irq);
+    lock_before_drops();
 
     // start a few fb_ck cycles after a lock window's count is taken; without lock there are
     // no lock windows to wait for, and the case fails on lock_before

@@ -231,6 +231,13 @@ def model_figures(corner, params):
     return model_values(coldstart, jtf), cpu, binary
 
 
+def model_number(name, value):
+    """A figure the model printed, which must be a finite number."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"model: {name} is {value!r}")
+    return value
+
+
 def model_values(coldstart, jtf):
     """The bench's figures from the model's cold start and jitter transfer runs."""
     if coldstart.get("locked") != 1:
@@ -241,10 +248,7 @@ def model_values(coldstart, jtf):
     for name, source in (("lock_time_us", coldstart), ("band", coldstart), ("trim", coldstart),
                          ("kvco_count", coldstart), ("trim_fail", coldstart),
                          ("bandwidth_mhz", jtf), ("peaking_db", jtf)):
-        value = source.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"model: {name} is {value!r}")
-        figures[name] = value
+        figures[name] = model_number(name, source.get(name))
     if (jtf.get("band"), jtf.get("trim")) != (figures["band"], figures["trim"]):
         raise BenchError(f"model: the jitter transfer ran at band {jtf.get('band')}, trim "
                          f"{jtf.get('trim')}, the cold start locked at band {figures['band']}, "
@@ -295,10 +299,8 @@ def close_figures(corner, binary, band, trim):
     cpu += model["cpu_s"]
     figures = {f"close_{name}_v": value for name, value in circuit.items()}
     for name in circuit:
-        value = model.get(f"{name}_v")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"model: close mode gave {name}_v = {value!r}")
-        figures[f"close_model_{name}_v"] = value
+        figures[f"close_model_{name}_v"] = model_number(f"close mode's {name}_v",
+                                                        model.get(f"{name}_v"))
     for node in ("vctrl", "c1"):
         figures[f"close_{node}_gap_mv"] = 1e3 * max(
             abs(figures[f"close_model_{node}_{when}_v"] - figures[f"close_{node}_{when}_v"])

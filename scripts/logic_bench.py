@@ -25,6 +25,9 @@ WATCHDOG_FB = 16
 WATCHDOG_EARLY = 4
 RAIL_V = 0.001
 LOCKED_STATE = 9
+# Flags of a loop that stayed locked through a disturbance
+HELD = (("lock_falls", 0), ("locked", 1), ("status_locked", 1), ("lost", 0), ("irq", 0),
+        ("state", LOCKED_STATE))
 MODES = ("coldstart", "manual", "registers", "refstop", "duty", "aligned", "jump", "drop",
          "calwrite", "slips", "lockwrite")
 
@@ -278,9 +281,7 @@ def check_drop(result, expect):
         reasons.append(f"the monitor saw {result['missing_after_drop']} missing edges of "
                        f"{result['edges_dropped']} dropped")
     if int(expect.get("lock", 1)):
-        for name, wanted in (("lock_fell", 0), ("loop_opened", 0), ("lock_falls", 0),
-                             ("locked", 1), ("status_locked", 1), ("lost", 0), ("irq", 0),
-                             ("state", LOCKED_STATE)):
+        for name, wanted in (("lock_fell", 0), ("loop_opened", 0)) + HELD:
             expect_equal(reasons, result, name, wanted)
         return reasons
     for name, wanted in (("lock_fell", 1), ("loop_opened", 1), ("lost", 1), ("irq", 1),
@@ -313,8 +314,7 @@ def check_slips(result, expect):
     if int(expect.get("final", 0)):
         expect_equal(reasons, result, "fell_after_final", 1)
     if fell_at < 0 and not int(expect.get("final", 0)):
-        for name, wanted in (("lock_falls", 0), ("locked", 1), ("status_locked", 1), ("lost", 0),
-                             ("irq", 0), ("state", LOCKED_STATE)):
+        for name, wanted in HELD:
             expect_equal(reasons, result, name, wanted)
     else:
         for name, wanted in (("lost", 1), ("irq", 1)):

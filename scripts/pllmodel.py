@@ -20,6 +20,8 @@ TRIMS = 16
 SCALARS = ("vdd", "f_ref", "leak", "r", "c1", "c2", "t_reset", "t_fb_delay", "t_static",
            "dbl_lock")
 T_STATIC_LIMIT = 1e-9
+# Force levels and their source resistances, one value each for low, mid and high
+FORCE_KEYS = {"vforce": "voltages", "r_force": "resistances"}
 BEGIN = "pllmodel "
 END = "pllmodel end"
 VERILATOR_LINE = re.compile(r"^- \S+:\d+: Verilog \$finish$")
@@ -205,13 +207,9 @@ def read_params(path):
             if len(values) != 1:
                 raise ModelError(f"{where}: n_div needs one value")
             params[key] = _count(values[0], where)
-        elif key == "vforce":
+        elif key in FORCE_KEYS:
             if len(values) != 3:
-                raise ModelError(f"{where}: vforce needs 3 voltages")
-            params[key] = [_number(v, where) for v in values]
-        elif key == "r_force":
-            if len(values) != 3:
-                raise ModelError(f"{where}: r_force needs 3 resistances")
+                raise ModelError(f"{where}: {key} needs 3 {FORCE_KEYS[key]}")
             params[key] = [_number(v, where) for v in values]
         elif key == "tune_v":
             if not values:

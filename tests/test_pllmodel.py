@@ -1,6 +1,7 @@
 # Loop model wrapper and logic bench checks
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -98,9 +99,9 @@ def test_params_round_trip(tmp_path):
     (lambda lines: [line for line in lines if not line.startswith("r_force ")], "lacks r_force"),
     (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("r_force ") else line
                     for line in lines], "r_force needs 3 resistances"),
-    (lambda lines: [line.replace("r_force 1936.1", "r_force 1.9k") for line in lines],
+    (lambda lines: [re.sub(r"^r_force \S+", "r_force 1.9k", line) for line in lines],
      "'1.9k' is not a number"),
-    (lambda lines: [line.replace("r_force 1936.1", "r_force -1936.1") for line in lines],
+    (lambda lines: [re.sub(r"^r_force (\S+)", r"r_force -\1", line) for line in lines],
      "3 positive finite resistances"),
     (lambda lines: lines + ["r_force 2000 2000 2000"], "r_force given twice"),
 ])
@@ -607,10 +608,10 @@ def test_model_needs_force_resistance(model, tmp_path):
                             if not line.startswith("r_force")))
     with pytest.raises(pllmodel.ModelError, match="no 'r_force' line"):
         pllmodel.run(model, path, "close")
-    path.write_text(text.replace("r_force 1936.1", "r_force 0"))
+    path.write_text(re.sub(r"^r_force \S+", "r_force 0", text, flags=re.M))
     with pytest.raises(pllmodel.ModelError, match="r_force must be positive"):
         pllmodel.run(model, path, "close")
-    path.write_text(text.replace("r_force 1936.1", "r_force 1.9k"))
+    path.write_text(re.sub(r"^r_force \S+", "r_force 1.9k", text, flags=re.M))
     with pytest.raises(pllmodel.ModelError, match="'1.9k' is not a number"):
         pllmodel.run(model, path, "close")
 

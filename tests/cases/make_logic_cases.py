@@ -22,7 +22,8 @@ TUNE_V = (0.0, 0.3, 0.6, 0.9, 1.2)
 SLOPES = (0.7, 1.05, 0.95, 0.7)
 ICP_UNIT = 18e-6
 # Force ladder of six 1 kohm units under a 25 ohm supply switch, tapped at 2, 3 and 4 units,
-# and two 300 ohm switches in series to vctrl
+# and two switches in series to vctrl at the 300 ohm they were sized for. The pump run measures
+# about 1 kohm each near mid-supply, and the blocks bench's parameters carry that.
 LADDER_UNIT = 1e3
 LADDER_UNITS = 6
 LADDER_SUPPLY_SWITCH = 25.0

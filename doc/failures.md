@@ -322,3 +322,7 @@ schematic at the corner named.
 - With the outputs held while the loop is closed, the trim found by calibration never reached
   the pump, because it was set on the same cycle that the close began. Fix: the code goes out
   as soon as the trim search ends, during the mid force.
+- With the band-check fault planted, the cold start never locked, and the logic bench's slip mode
+  waited for a lock window until the model's time limit, so the bench stopped with an error and
+  the fault read no value (CI of 858ce6c). Fix: without lock the slip mode skips its slips, and
+  the case fails on lock_before.
