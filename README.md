@@ -120,14 +120,15 @@ cold start.
 
 ## Results
 
-The figures in the two tables below come from one CI run: `.ci/run` on commit 52ce14a in a
+The figures in the two tables below come from one CI run: `.ci/run` on commit 3cafd3d in a
 clean clone beside a copy of the shared folder, with an empty HOME, which ran the tests and
-`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 8,464 units of CPU, 1,787 s
-on 8 cores, faults 3 of 3). Against the CI run of 43ce341, bandwidth and peaking moved in their
+`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 8,615 units of CPU, 1,790 s
+on 8 cores, faults 3 of 3). A CI run of 52ce14a, before the review's mends, gave the same
+values.csv. Against the CI run of 43ce341, bandwidth and peaking moved in their
 sixth digit with the model's force, the logic bench has 37 cases, and the close's own row is new;
 every other figure in values.csv is unchanged. The jitter and spur figures at tt and fast come
 from a hand run of `make estimates` on the blocks, detector, spur and jitter code of 43ce341,
-which 52ce14a changes only by adding the force's source resistance to the pump run; they were
+which 3cafd3d changes only by adding the force's source resistance to the pump run; they were
 not run again. The last column names the
 bench, the run inside it, and whether the figure comes from the model or from the schematic
 (transistors with estimated wire loads). Nothing is extracted from layout yet. Noise figures are
@@ -547,43 +548,42 @@ agreed within 1.1%, while the job's timings before and after moved by -8.6% in t
 therefore timed in three rounds a side, which the constant does not change, and a single run's
 total in units should be read as within about 10%.
 
-In the CI run of 52ce14a the three rounds before `make test` read 31.25, 30.91 and 33.22
-CPU-seconds a copy and the three after 30.17, 30.69 and 28.36 (a mean of 31.79 before and 29.74
-after), a spread of -6.7% between the two means, so one CPU-second there was 0.986 units. The
-tests and the whole sign-off, three faults included, took 8,580 CPU-seconds, which is 8,464
-units against the limit of 12,000, in 1,787 s of wall time on 8 cores. The longest chain was the
-loop bench at fast (940 s of wall time) plus the faults (578 s). Earlier runs on this machine
-counted 9,911 units (43ce341, at 1.132 units a CPU-second) and 8,476 units (41cc93d, at 1.045),
-and a run of 858ce6c, which differs from 52ce14a only in the model's slip mode when the cold start
-fails to lock, counted 8,882 units at 1.025. Between 43ce341 and 41cc93d the raw CPU rose by 8%
+In the CI run of 3cafd3d the three rounds before `make test` read 33.12, 30.16 and 31.88
+CPU-seconds a copy and the three after 29.97, 28.58 and 26.98 (a mean of 31.72 before and 28.51
+after), a spread of -10.7% between the two means, so one CPU-second there was 1.008 units. The
+tests and the whole sign-off, three faults included, took 8,548 CPU-seconds, which is 8,615
+units against the limit of 12,000, in 1,790 s of wall time on 8 cores. The longest chain was the
+loop bench at fast (958 s of wall time) plus the faults (592 s). Earlier runs on this machine
+counted 9,911 units (43ce341, at 1.132 units a CPU-second), 8,476 units (41cc93d, at 1.045),
+8,882 units (858ce6c, at 1.025) and 8,464 units (52ce14a, at 0.986). Between 43ce341 and 41cc93d the raw CPU rose by 8%
 while the reference job took 8% less CPU a copy, so the total in units moved by 17%. A total
 within about 2,000 units of the limit can therefore fail on a single run.
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
 bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
-52ce14a. For blocks, loop and doubler they are the CPU figures that each bench printed, times
-0.986. For the other benches they are the durations of their single-thread runs in that run,
-times 0.986, which are close to their CPU. The budget column is the plan's, in units.
+3cafd3d. For blocks, loop and doubler they are the CPU figures that each bench printed, times
+1.008. For the other benches they are the durations of their single-thread runs in that run,
+times 1.008, which are close to their CPU. The budget column is the plan's, in units.
 
 | Bench | What it shows | tt | slow | fast | Budget |
 |---|---|---|---|---|---|
-| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 266 | 394 | 278 | 270 (460 at slow) |
-| loop | the blocks part, three free runs, the reference hold, whole-deck run, settling run and the model | 825 | 788 | 921 | 600 |
-| logic | model build (71 CPU-s) and 37 cases (293 CPU-s), reset test (no corners) | about 364 | | | 270 with the tests and builds |
-| doubler | five mismatch samples, band pick and 10 ns each | 237 | 205 | 240 | 45 a sample |
-| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | about 273 | about 303 | about 276 | taken over by the range bench (550 a corner) |
-| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 453 | about 485 | about 662 | taken over by the range bench |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 12 | about 12 | about 14 | 320 for bank, bias_refbuf and div2 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 65 | about 68 | about 70 | |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 13 | about 20 | about 11 | |
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 264 | 411 | 271 | 270 (460 at slow) |
+| loop | the blocks part, three free runs, the reference hold, whole-deck run, settling run and the model | 839 | 792 | 958 | 600 |
+| logic | model build (72 CPU-s) and 37 cases (309 CPU-s), reset test (no corners) | about 390 | | | 270 with the tests and builds |
+| doubler | five mismatch samples, band pick and 10 ns each | 202 | 186 | 257 | 45 a sample |
+| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | about 265 | about 292 | about 279 | taken over by the range bench (550 a corner) |
+| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 489 | about 507 | about 650 | taken over by the range bench |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 12 | about 12 | about 12 | 320 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 81 | about 71 | about 70 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 10 | about 22 | about 12 | |
 
-The faults took 578 s of wall time, most of it the filter fault's three reruns of the blocks
-bench, and the tests 127 s of wall time. The loop bench is over its budget of 600 units at
+The faults took 592 s of wall time, most of it the filter fault's three reruns of the blocks
+bench, and the tests 109 s of wall time. The loop bench is over its budget of 600 units at
 every corner, because it still characterises all 16 bands where its own runs use one. The logic
-bench is over its share of the budget: the case gross_loss_after_slips alone took 206
+bench is over its share of the budget: the case gross_loss_after_slips alone took 214
 CPU-seconds, because its 130 slips must lie a long span of 256 windows apart, which is 110 ms of
 simulated time, and the model runs at about 0.5 ms a CPU-second. blocks is at its budget at tt
-and fast, and the doubler's samples cost 40 to 51 units each against the budget's 45.
+and fast, and the doubler's samples cost 37 to 54 units each against the budget's 45.
 
 ## Layout of the repository
 
