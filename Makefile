@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CORNER ?= tt
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
-CROSSING_BENCHES = bank vco div2 div16 pfd_cp bias_refbuf dbl_lock
+CROSSING_BENCHES = bank range div2 div16 pfd_cp bias_refbuf
 
 .PHONY: lock test unit signoff pending bench-% estimates tail-margin crossings cpu-reference
 
@@ -30,7 +30,7 @@ pending:
 cpu-reference:
 	$(PYTHON) scripts/cpu_units.py reference build/cpu-reference
 
-# one block bench at one corner, e.g. make bench-vco CORNER=slow
+# one bench at one corner, e.g. make bench-range CORNER=slow
 bench-%:
 	$(SIGNOFF) sim signoff/pll.toml $* --corner $(CORNER)
 
@@ -38,9 +38,9 @@ bench-%:
 estimates:
 	BLOCKS_ESTIMATES=all $(SIGNOFF) sim signoff/pll.toml blocks --corner tt,fast --out build/estimates
 
-# doubler margins with 15 fF more on the tail route, e.g. make tail-margin CORNER=slow
+# range and doubler margins with 15 fF more on the tail route, e.g. make tail-margin CORNER=slow
 tail-margin:
-	DBL_TAIL_EXTRA=15f $(SIGNOFF) sim signoff/pll.toml dbl_lock --corner $(CORNER) --out build/tail-margin
+	DBL_TAIL_EXTRA=15f $(SIGNOFF) sim signoff/pll.toml range --corner $(CORNER) --out build/tail-margin
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 # Every run goes on after a failure, and the target fails at the end if any run failed.
