@@ -962,7 +962,6 @@ module pll_model;
     if (!$value$plusargs("hold=%d", hold_cycles)) hold_cycles = 2048;
     if (!$value$plusargs("max_us=%f", limit_us)) limit_us = 2000.0;
     time_limit = limit_us * US;
-    load(params_file);
     if ($value$plusargs("f_fit=%f", f_fit)) begin
       linear = 1;
       if (!$value$plusargs("kvco_fit=%f", kvco_fit) || !$value$plusargs("v_fit=%f", v_fit)) begin
@@ -970,6 +969,7 @@ module pll_model;
         $fatal(1, "incomplete oscillator fit");
       end
     end
+    load(params_file);
     f_ref_now = f_ref;
     ready = 1;
 

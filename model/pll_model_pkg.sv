@@ -226,8 +226,11 @@ package pll_model_pkg;
     // check completeness and ranges
     foreach (required[k])
       if (!seen.exists(required[k])) fail($sformatf("%s: no '%s' line", path, required[k]));
-    for (int k = 0; k < BANDS; k++)
-      if (!band_seen[k]) fail($sformatf("%s: no band_f line for band %0d", path, k));
+    // A run with the linear override reads no band table, so its file may leave bands out.
+    if (!linear)
+      for (int k = 0; k < BANDS; k++)
+        if (!band_seen[k])
+          fail($sformatf("%s: no band_f line for band %0d, needed without +f_fit", path, k));
     for (int k = 0; k < TRIMS; k++) begin
       if (!up_seen[k]) fail($sformatf("%s: no icp_up line for trim %0d", path, k));
       if (!dn_seen[k]) fail($sformatf("%s: no icp_dn line for trim %0d", path, k));

@@ -381,10 +381,19 @@ def overlaps(record, threshold, period):
 
 # Tuning table
 
+def band_row(params, band):
+    """A band's row of the band table, which fails for a band that was not characterised."""
+    row = params["band_f"][band]
+    if row is None:
+        raise BenchError(f"band {band} was not characterised, so the band table has no row "
+                         "for it")
+    return row
+
+
 def tuning(params, band, volts):
     """Frequency of a band at volts, piecewise linear with the end slopes continued."""
     tune_v = params["tune_v"]
-    row = params["band_f"][band]
+    row = band_row(params, band)
     index = min(max(int(np.searchsorted(tune_v, volts)) - 1, 0), len(tune_v) - 2)
     slope = (row[index + 1] - row[index]) / (tune_v[index + 1] - tune_v[index])
     return row[index] + slope * (volts - tune_v[index]), slope
@@ -393,7 +402,7 @@ def tuning(params, band, volts):
 def lock_point(params, band, target=F_VCO):
     """Control voltage where the band reaches the target, and Kvco there in Hz/V."""
     tune_v = params["tune_v"]
-    row = params["band_f"][band]
+    row = band_row(params, band)
     segments = len(tune_v) - 1
     for index in range(segments):
         f0, f1 = row[index], row[index + 1]

@@ -47,15 +47,17 @@ def log(text):
 
 # Oscillator bands at the force voltages
 
-def band_sweep(corner, tune_v):
+def sweep_deck(corner, tune_v, points):
+    """The band sweep's deck, one transient for each (band, levels) of points, each writing
+    band{band}_{level}.txt."""
     stop = LEVEL_NS * 1e-9
     steps = []
-    for band in range(16):
+    for band, levels in points:
         for index, bit in enumerate(bits(band)):
             steps.append(f"alter vb{index} dc = {corner.vdd * bit:g}")
             steps.append(f"alter vd{index} dc = {corner.vdd * bit:g}")
-        for level, volts in enumerate(tune_v):
-            steps += [f"alter vvctrl dc = {volts:.6f}",
+        for level in levels:
+            steps += [f"alter vvctrl dc = {tune_v[level]:.6f}",
                       f"tran 1p {stop:.4e} 0 {MAX_STEP}",
                       f"wrdata band{band}_{level}.txt v(tank_p) v(tank_n)",
                       "destroy all"]
@@ -75,33 +77,44 @@ def band_sweep(corner, tune_v):
              *code_sources(corner, "b", 0), *code_sources(corner, "d", 0),
              f"ikick tank_n tank_p {KICK}",
              *control(steps)]
-    _, cpu = run_ngspice(corner, "band_sweep", "\n".join(lines))
-    return read_bands(corner.dir, len(tune_v), stop), cpu
+    return "\n".join(lines)
+
+
+def band_sweep(corner, tune_v):
+    levels = range(len(tune_v))
+    text = sweep_deck(corner, tune_v, [(band, levels) for band in range(16)])
+    _, cpu = run_ngspice(corner, "band_sweep", text)
+    return read_bands(corner.dir, len(tune_v), LEVEL_NS * 1e-9), cpu
+
+
+def band_frequency(run_dir, band, level, stop):
+    """Tank frequency of one band at one level from its record of the band sweep's deck."""
+    name = f"band{band}_{level}.txt"
+    try:
+        record = loopmeas.read_wrdata(Path(run_dir) / name, ["v(tank_p)", "v(tank_n)"])
+    except loopmeas.MeasureError as error:
+        raise BenchError(f"band sweep: {error}") from None
+    check_record(record, stop, name)
+    return tank_frequency(record, name)
 
 
 def read_bands(run_dir, levels, stop):
     """Tank frequency of every band at every level from the band sweep's records."""
-    table = []
-    for band in range(16):
-        row = []
-        for level in range(levels):
-            name = f"band{band}_{level}.txt"
-            try:
-                record = loopmeas.read_wrdata(Path(run_dir) / name, ["v(tank_p)", "v(tank_n)"])
-            except loopmeas.MeasureError as error:
-                raise BenchError(f"band sweep: {error}") from None
-            check_record(record, stop, name)
-            row.append(tank_frequency(record, name))
-        table.append(row)
+    table = [[band_frequency(run_dir, band, level, stop) for level in range(levels)]
+             for band in range(16)]
     check_bands(table)
     return table
 
 
 def check_bands(table):
     for band, row in enumerate(table):
-        if any(later <= earlier for earlier, later in zip(row, row[1:])):
-            raise BenchError(f"band sweep: band {band} does not rise with vctrl "
-                             f"({', '.join(f'{f / 1e9:.4f}' for f in row)} GHz)")
+        check_row(band, row)
+
+
+def check_row(band, row):
+    if any(later <= earlier for earlier, later in zip(row, row[1:])):
+        raise BenchError(f"band sweep: band {band} does not rise with vctrl "
+                         f"({', '.join(f'{f / 1e9:.4f}' for f in row)} GHz)")
 
 
 def loop_band(table, level):
@@ -109,12 +122,109 @@ def loop_band(table, level):
     return min(range(len(table)), key=lambda band: abs(table[band][level] - F_VCO))
 
 
+def sweep_table(corner, tune_v):
+    """Every band at every force level, the loop's band and the CPU seconds."""
+    table, cpu = band_sweep(corner, tune_v)
+    for band, row in enumerate(table):
+        log(f"band {band:2d}: " + "  ".join(f"{f / 1e9:.4f}" for f in row) + " GHz")
+    return table, loop_band(table, 1), cpu
+
+
+# Loop's band alone
+
+def check_monotone(freqs):
+    """Fail unless the measured bands run strictly one way with the code."""
+    codes = sorted(freqs)
+    steps = [freqs[later] - freqs[earlier] for earlier, later in zip(codes, codes[1:])]
+    if all(step < 0 for step in steps) or all(step > 0 for step in steps):
+        return
+    listed = ", ".join(f"band {code} {freqs[code] / 1e9:.4f}" for code in codes)
+    raise BenchError(f"band search: the bands do not run one way with the code ({listed} GHz)")
+
+
+def search_band(measure, target=F_VCO, bands=16):
+    """Band nearest the target, as loop_band picks it from a whole level, found by bisection.
+    measure(band) gives a band's frequency, which may rise or fall with the code but must run
+    one way.
+
+    The two middle bands give the direction. The bisection then ends on two neighbouring
+    codes that straddle the target, both measured, unless the target lies beyond the first
+    or the last band. A tie keeps the lower code. Returns the band and the dict of measured
+    frequencies.
+    """
+    # take the direction from the middle pair
+    low, high = bands // 2 - 1, bands // 2
+    freqs = {code: measure(code) for code in (low, high)}
+    check_monotone(freqs)
+    falling = freqs[high] < freqs[low]
+
+    def ahead(code):
+        if code not in freqs:
+            freqs[code] = measure(code)
+            check_monotone(freqs)
+        return freqs[code] >= target if falling else freqs[code] <= target
+
+    if not ahead(low):
+        low, high = -1, low
+    elif ahead(high):
+        low, high = high, bands
+
+    # bisect between the codes on either side of the target
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ahead(middle):
+            low = middle
+        else:
+            high = middle
+    if low < 0:
+        return high, freqs
+    if high >= bands:
+        return low, freqs
+    if abs(freqs[high] - target) < abs(freqs[low] - target):
+        return high, freqs
+    return low, freqs
+
+
+def loop_table(corner, tune_v):
+    """The loop's band found by a search at the middle force level on the band sweep's deck,
+    a table that holds that band's row alone, and the CPU seconds.
+
+    The loop bench runs at this band only, so its other rows stay None.
+    """
+    stop = LEVEL_NS * 1e-9
+    middle = 1
+    cpu = []
+
+    def measure(band):
+        name = f"band_search{band}"
+        _, seconds = run_ngspice(corner, name, sweep_deck(corner, tune_v, [(band, [middle])]))
+        cpu.append(seconds)
+        freq = band_frequency(corner.dir, band, middle, stop)
+        log(f"band {band:2d} at {tune_v[middle]:.4f} V: {freq / 1e9:.4f} GHz")
+        return freq
+
+    band, freqs = search_band(measure)
+    others = [level for level in range(len(tune_v)) if level != middle]
+    _, seconds = run_ngspice(corner, "band_row", sweep_deck(corner, tune_v, [(band, others)]))
+    cpu.append(seconds)
+    row = [freqs[band] if level == middle else band_frequency(corner.dir, band, level, stop)
+           for level in range(len(tune_v))]
+    check_row(band, row)
+    log(f"band {band:2d}: " + "  ".join(f"{f / 1e9:.4f}" for f in row) + " GHz, the loop's "
+        f"band after {len(freqs)} runs at the middle level")
+    table = [None] * 16
+    table[band] = row
+    return table, band, sum(cpu)
+
+
 # Characterisation
 
-def characterise(corner, spur_corner=False):
+def characterise(corner, spur_corner=False, bands=sweep_table):
     """Parameters of the model at the corner, the CPU seconds of each step, and the detector's
     search at zero net charge (detector.static_offset's result, with the band and control
-    voltage it ran at). With spur_corner the search ends close enough for the spur."""
+    voltage it ran at). With spur_corner the search ends close enough for the spur. bands
+    gives the band table, the loop's band and the CPU seconds from the corner and the force
+    voltages."""
     cpu = {}
     icp_up, icp_dn, vforce, r_force, leak_pump, cpu["pump"] = pump(corner)
     log("pump at trim 5: up {:.1f} uA, down {:.1f} uA; force {} V through {} kohm".format(
@@ -122,10 +232,7 @@ def characterise(corner, spur_corner=False):
         ", ".join(f"{v:.4f}" for v in vforce), ", ".join(f"{r / 1e3:.3f}" for r in r_force)))
 
     log(f"pump alone leaks {leak_pump * 1e9:.3f} nA into vctrl at {corner.vdd / 2:g} V")
-    table, cpu["band"] = band_sweep(corner, vforce)
-    for band, row in enumerate(table):
-        log(f"band {band:2d}: " + "  ".join(f"{f / 1e9:.4f}" for f in row) + " GHz")
-    band = loop_band(table, 1)
+    table, band, cpu["band"] = bands(corner, vforce)
 
     r, c1, c2_filter, cpu["filter"] = filter_fit(corner)
     load, leak, cpu["load"] = control_load(corner, band, vforce[1])

@@ -86,16 +86,7 @@ def log(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-# Band, preset and step
-
-def pick_band(freqs, target=F_VCO):
-    """Band whose frequency lies nearest the target."""
-    if len(freqs) != 16:
-        raise BenchError(f"band table has {len(freqs)} bands, not 16")
-    if not all(math.isfinite(f) and f > 0 for f in freqs):
-        raise BenchError("band table holds a frequency that is not a positive number")
-    return min(range(16), key=lambda band: abs(freqs[band] - target))
-
+# Preset and step
 
 def second_voltage(v1, f1, vdd, target=F_VCO):
     """Control voltage of the second free run: a first secant step at the nominal Kvco,
@@ -668,7 +659,8 @@ def model_response(corner, binary, params, band, fit, step, cycles):
     transistor runs do.
     """
     path = Path(corner.dir) / "params.txt"
-    pllmodel.write_params(path, params, f"loop model parameters at corner {corner.name}")
+    pllmodel.write_params(path, params, f"loop model parameters at corner {corner.name}",
+                          fitted=True)
     f_fit, kvco, v_fit = fit
     name = f"model_step_{step / 1e-12:.1f}ps"
     try:
@@ -705,14 +697,13 @@ def main():
     write_spiceinit(corner.dir)
     log(f"corner {corner.name}, vdd {corner.vdd} V, vddh {corner.vddh} V, run folder {corner.dir}")
 
-    # characterise the blocks and pick the band at the middle force level
-    params, block_cpu, found = blocks.characterise(corner)
+    # characterise the blocks at the band nearest the target at the middle force level
+    params, block_cpu, found = blocks.characterise(corner, bands=blocks.loop_table)
     cpu = {"blocks": sum(block_cpu.values())}
     offset = params["t_static"]
     mid = params["vforce"][1]
-    freqs = [benchparts.tuning(params, code, mid)[0] for code in range(16)]
-    band = pick_band(freqs)
-    log(f"band {band}: {freqs[band] / 1e9:.4f} GHz at {mid:.4f} V; static offset "
+    band = found["band"]
+    log(f"band {band}: {params['band_f'][band][1] / 1e9:.4f} GHz at {mid:.4f} V; static offset "
         f"{offset * 1e12:+.2f} ps")
 
     # preset vctrl from two free runs with the pump side idle

@@ -97,8 +97,13 @@ def _count(text, where):
     return int(value)
 
 
-def check_params(params):
-    """Check a parameter dict for every key, the table sizes and the orderings."""
+def check_params(params, fitted=False):
+    """Check a parameter dict for every key, the table sizes and the orderings.
+
+    fitted is for a set whose runs all tune the oscillator from a fitted line (+f_fit), which
+    the model takes in place of the band table. Its bands may then be None, and the model
+    refuses the file in any run without that line.
+    """
     needed = ("corner", "n_div", "vforce", "r_force", "tune_v", "band_f", "icp_up",
               "icp_dn") + SCALARS
     missing = [key for key in needed if key not in params]
@@ -123,6 +128,10 @@ def check_params(params):
     if len(params["band_f"]) != BANDS:
         raise ModelError(f"band_f needs {BANDS} bands")
     for band, row in enumerate(params["band_f"]):
+        if row is None and fitted:
+            continue
+        if row is None:
+            raise ModelError(f"band_f has no row for band {band}")
         if len(row) != len(tune) or min(row) <= 0:
             raise ModelError(f"band_f {band} needs {len(tune)} positive frequencies")
     for key in ("icp_up", "icp_dn"):
@@ -143,9 +152,10 @@ def check_params(params):
         raise ModelError(f"t_static {static:.4g} s lies beyond {T_STATIC_LIMIT * 1e9:.0f} ns")
 
 
-def write_params(path, params, title=None):
-    """Write a parameter dict as the model's parameter file."""
-    check_params(params)
+def write_params(path, params, title=None, fitted=False):
+    """Write a parameter dict as the model's parameter file, leaving out the bands that are
+    None in a fitted set (see check_params)."""
+    check_params(params, fitted)
     lines = [f"# {title}"] if title else []
     lines += [f"corner {params['corner']}",
               f"vdd {params['vdd']:.6g}",
@@ -155,7 +165,8 @@ def write_params(path, params, title=None):
               "r_force " + " ".join(f"{v:.6g}" for v in params["r_force"]),
               f"tune_v {len(params['tune_v'])} " + " ".join(f"{v:.6g}" for v in params["tune_v"])]
     for band, row in enumerate(params["band_f"]):
-        lines.append(f"band_f {band} " + " ".join(f"{f:.10g}" for f in row))
+        if row is not None:
+            lines.append(f"band_f {band} " + " ".join(f"{f:.10g}" for f in row))
     for key in ("icp_up", "icp_dn"):
         for trim, current in enumerate(params[key]):
             lines.append(f"{key} {trim} {current:.6g}")

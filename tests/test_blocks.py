@@ -1,7 +1,9 @@
 # Blocks bench tests
 
 import math
+import re
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -175,6 +177,138 @@ def test_loop_band_picks_the_nearest_in_both_orders():
     above_nearer = [[target + 10e6], [target - 40e6], [target - 90e6]]
     assert blocks.loop_band(below_nearer, 0) == 1
     assert blocks.loop_band(above_nearer, 0) == 0
+
+
+# Loop's band by search
+
+def falling_level(top_hz, step_hz=55e6):
+    return [top_hz - band * step_hz for band in range(16)]
+
+
+def counted(level):
+    calls = []
+
+    def measure(band):
+        calls.append(band)
+        return level[band]
+    return measure, calls
+
+
+def check_search(level):
+    measure, calls = counted(level)
+    band, freqs = blocks.search_band(measure)
+    whole = blocks.loop_band([[freq] for freq in level], 0)
+    print(f"band 0 at {level[0] / 1e9:.4f} GHz: band {band} after runs {calls}, "
+          f"the whole level gives {whole}")
+    assert band == whole
+    assert len(calls) == len(set(calls)) <= 5
+    assert freqs == {code: level[code] for code in calls}
+    return band
+
+
+@pytest.mark.parametrize("top_hz", [5.0e9 + 55e6 * band + offset for band in range(16)
+                                    for offset in (-20e6, 0.0, 20e6)])
+def test_search_band_finds_the_nearest_with_frequency_falling(top_hz):
+    check_search(falling_level(top_hz))
+
+
+@pytest.mark.parametrize("bottom_hz", [5.0e9 - 55e6 * band + offset for band in range(16)
+                                       for offset in (-20e6, 0.0, 20e6)])
+def test_search_band_finds_the_nearest_with_frequency_rising(bottom_hz):
+    check_search(falling_level(bottom_hz, -55e6))
+
+
+@pytest.mark.parametrize("step_hz", [60e6, -60e6])
+def test_search_band_keeps_the_lower_code_on_a_tie(step_hz):
+    level = falling_level(5.0e9 + 6.5 * step_hz, step_hz)
+    print(f"bands 6 and 7 at {level[6] / 1e9:.3f} and {level[7] / 1e9:.3f} GHz")
+    assert abs(level[6] - 5e9) == abs(level[7] - 5e9)
+    assert check_search(level) == 6
+
+
+@pytest.mark.parametrize("level, expected", [
+    (falling_level(6.5e9), 15),
+    (falling_level(4.9e9), 0),
+    (falling_level(4.0e9, -55e6), 15),
+    (falling_level(5.1e9, -55e6), 0),
+])
+def test_search_band_keeps_the_end_band_beyond_the_range(level, expected):
+    assert check_search(level) == expected
+
+
+def test_search_band_fails_when_the_bands_do_not_run_one_way():
+    level = falling_level(5.6e9)
+    level[10] = level[4]
+    measure, _ = counted(level)
+    with pytest.raises(BenchError, match="do not run one way.*band 10 5.3800"):
+        blocks.search_band(measure)
+    level = falling_level(5.6e9)
+    level[8] = level[7]
+    measure, _ = counted(level)
+    with pytest.raises(BenchError, match="band 7 5.2150, band 8 5.2150"):
+        blocks.search_band(measure)
+
+
+def test_sweep_deck_alters_each_band_and_level():
+    corner = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.2)
+    text = blocks.sweep_deck(corner, [0.4, 0.6, 0.8], [(10, [0, 2])])
+    steps = [line for line in text.splitlines() if line.startswith(("alter", "tran", "wrdata"))]
+    assert steps[:8] == ["alter vb0 dc = 0", "alter vd0 dc = 0", "alter vb1 dc = 1.2",
+                         "alter vd1 dc = 1.2", "alter vb2 dc = 0", "alter vd2 dc = 0",
+                         "alter vb3 dc = 1.2", "alter vd3 dc = 1.2"]
+    assert [line for line in steps[8:] if not line.startswith("tran")] == [
+        "alter vvctrl dc = 0.400000", "wrdata band10_0.txt v(tank_p) v(tank_n)",
+        "alter vvctrl dc = 0.800000", "wrdata band10_2.txt v(tank_p) v(tank_n)"]
+
+
+def fake_sweep(level_hz, calls):
+    """Stand-in for run_ngspice that writes a tank record for each band and level the band
+    sweep's deck asks for, at level_hz[level][band]."""
+    def run(corner, name, text):
+        calls.append(name)
+        band = 0
+        for line in text.splitlines():
+            if line.startswith("alter vb"):
+                index, value = int(line[8]), float(line.split("=")[1])
+                band = band & ~(1 << index) | (1 << index if value > 0 else 0)
+            found = re.match(r"wrdata band(\d+)_(\d+)\.txt", line)
+            if found:
+                assert int(found.group(1)) == band
+                level = int(found.group(2))
+                write_tank(Path(corner.dir) / found.group(0).split()[1], level_hz[level][band])
+        return "", 1.5
+    return run
+
+
+def test_loop_table_holds_the_loop_band_alone(tmp_path, monkeypatch):
+    level_hz = [falling_level(5.40e9 + offset) for offset in (-40e6, 0.0, 45e6)]
+    calls = []
+    monkeypatch.setattr(blocks, "run_ngspice", fake_sweep(level_hz, calls))
+    corner = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.2,
+                                   dir=tmp_path)
+    table, band, cpu = blocks.loop_table(corner, [0.4, 0.6, 0.8])
+    full = [[level_hz[level][code] for level in range(3)] for code in range(16)]
+    print(f"runs {calls}, band {band}")
+    assert band == blocks.loop_band(full, 1) == 7
+    assert table[band] == pytest.approx(full[band], rel=2e-5)
+    assert [code for code, row in enumerate(table) if row is not None] == [band]
+    assert calls[-1] == "band_row" and len(calls) <= 6
+    assert cpu == pytest.approx(1.5 * len(calls))
+    params = {"tune_v": [0.4, 0.6, 0.8], "band_f": table}
+    assert benchparts.lock_point(params, band)[0] == pytest.approx(0.6 - 15e6 / 200e6, abs=2e-3)
+    with pytest.raises(BenchError, match="band 8 was not characterised"):
+        benchparts.lock_point(params, 8)
+    with pytest.raises(BenchError, match="band 0 was not characterised"):
+        benchparts.tuning(params, 0, 0.6)
+
+
+def test_loop_table_fails_when_the_row_falls_with_vctrl(tmp_path, monkeypatch):
+    level_hz = [falling_level(5.40e9 + offset) for offset in (-40e6, 0.0, -45e6)]
+    monkeypatch.setattr(blocks, "run_ngspice", fake_sweep(level_hz, []))
+    corner = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.2,
+                                   dir=tmp_path)
+    with pytest.raises(BenchError, match="band 7 does not rise with vctrl"):
+        blocks.loop_table(corner, [0.4, 0.6, 0.8])
 
 
 # Loop filter fit and tables

@@ -22,31 +22,6 @@ PS = 1e-12
 T_REF = 6.4 * NS
 
 
-# Band pick
-
-def test_band_pick_takes_the_nearest_above_or_below():
-    freqs = [5.40e9 - 60e6 * band for band in range(16)]
-    freqs[6], freqs[7] = 5.020e9, 4.970e9
-    assert loop.pick_band(freqs) == 6
-    freqs[6], freqs[7] = 5.030e9, 4.980e9
-    assert loop.pick_band(freqs) == 7
-
-
-def test_band_pick_in_reversed_order():
-    freqs = [4.55e9 + 60e6 * band for band in range(16)]
-    freqs[8], freqs[9] = 4.985e9, 5.021e9
-    assert loop.pick_band(freqs) == 8
-    freqs[8], freqs[9] = 4.975e9, 5.015e9
-    assert loop.pick_band(freqs) == 9
-
-
-def test_band_pick_fails_on_a_short_or_broken_table():
-    with pytest.raises(BenchError, match="15 bands"):
-        loop.pick_band([5e9] * 15)
-    with pytest.raises(BenchError, match="positive"):
-        loop.pick_band([5e9] * 15 + [float("nan")])
-
-
 # Preset
 
 def test_secant_preset_known_answer():

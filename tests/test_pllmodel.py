@@ -156,6 +156,25 @@ def test_write_rejects_descending_tuning(tmp_path):
         pllmodel.write_params(tmp_path / "bad.params", params)
 
 
+def fitted_set(band):
+    params = make_logic_cases.design_set("tt", matched=True)
+    params["band_f"] = [row if code == band else None for code, row in enumerate(params["band_f"])]
+    return params
+
+
+def test_fitted_set_holds_only_its_bands(tmp_path):
+    path = tmp_path / "fitted.params"
+    pllmodel.write_params(path, fitted_set(7), "fitted set", fitted=True)
+    written = [line.split()[1] for line in path.read_text().splitlines()
+               if line.startswith("band_f ")]
+    print(f"band_f lines for bands {written}")
+    assert written == ["7"]
+    with pytest.raises(pllmodel.ModelError, match="band_f has no row for band 0"):
+        pllmodel.write_params(tmp_path / "full.params", fitted_set(7))
+    with pytest.raises(pllmodel.ModelError, match="no band_f line for 0, 1, 2, 3, 4, 5, 6, 8"):
+        pllmodel.read_params(path)
+
+
 # Build
 
 def test_build_needs_verilator(tmp_path, monkeypatch):
@@ -622,3 +641,19 @@ def test_model_rejects_static_offset(model, tmp_path):
     path.write_text(path.read_text().replace("t_static 0\n", "t_static 1.2e-9\n"))
     with pytest.raises(pllmodel.ModelError, match="t_static lies beyond 1 ns"):
         pllmodel.run(model, path, "step", cycles=3)
+
+
+def test_fitted_set_runs_only_with_the_fitted_line(model, tmp_path):
+    fit = {"f_fit": 5e9, "kvco_fit": 200e6, "v_fit": 0.6}
+    full = tmp_path / "full.params"
+    pllmodel.write_params(full, make_logic_cases.design_set("tt", matched=True))
+    fitted = tmp_path / "fitted.params"
+    pllmodel.write_params(fitted, fitted_set(7), fitted=True)
+    runs = [pllmodel.run(model, path, "step", band=7, trim=5, vctrl=0.6, step_ps=30, cycles=5,
+                         **fit)["cycle"] for path in (full, fitted)]
+    print(f"full table {runs[0]}, band 7 alone {runs[1]}")
+    assert runs[0] == runs[1]
+    for mode in ("step", "coldstart"):
+        with pytest.raises(pllmodel.ModelError, match="no band_f line for band 0, needed "
+                                                      "without \\+f_fit"):
+            pllmodel.run(model, fitted, mode, band=7, cycles=3)

@@ -408,14 +408,27 @@ transistors and runs the model:
 
 Steps 6 and 7 run at the slow corner only, where their rows are read. `make estimates` runs them
 at tt and fast as well (BLOCKS_ESTIMATES=all), into `build/estimates/`. The loop bench repeats
-steps 1 to 4 only. `make bench-detector CORNER=tt` runs step 4 alone at the reset band.
+steps 1 to 4 only, and step 2 at its own band alone. `make bench-detector CORNER=tt` runs step 4
+alone at the reset band.
 
 ## The loop bench
 
 `scripts/loop.py` is the sign-off bench `loop`. It starts with the blocks bench's
-characterisation, and takes the band nearest 5.000 GHz at the middle force level from it and
-the static offset from step 4. The doubler bank gets the same code, which is the reset value of
-DBL_OFFSET. Then, each step a plain ngspice deck in the run folder:
+characterisation, with the band nearest 5.000 GHz at the middle force level and the static
+offset from step 4. The doubler bank gets the same code, which is the reset value of
+DBL_OFFSET.
+
+The loop's runs use no other band, so the bench does not take the whole band table. A bisection
+at the middle force level finds the band, each of its steps a run of one band on the band
+sweep's deck with the same frequency count, and one more run adds that band's low and high
+levels. The two middle bands give the direction in which frequency runs with the code, so the
+search takes at most five runs and picks the band that the whole table gives, a tie going to
+the lower code. It fails if the bands it measures do not run one way with the code. The
+parameter file of the bench's model runs holds that band's row alone. Those runs tune the
+oscillator from the fitted line (+f_fit) and read no band table, and the model refuses a file
+with bands left out in any run without that line.
+
+After the characterisation, each step is a plain ngspice deck in the run folder:
 
 1. **Preset.** refbuf's input coupling is preset from the steady state of a run of refbuf alone,
    because its 38 ns time constant would otherwise move the reference edges by tens of
