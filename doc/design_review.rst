@@ -213,9 +213,11 @@ plan was then read by a reviewer who had only the specification and the plan.
        exit code ignored, and lock_error taken from the wrong run.
      - serious
      - The bench's own steps are small functions with known-answer tests.
-     - ``tests/test_loop.py`` imports the loop bench: band pick with unequal distances in both
-       orders, secant preset, step alignment, first error, bank-load parse, and a free run end to
-       end on the fake ngspice.
+     - ``tests/test_loop.py`` imports the loop bench: secant preset, step alignment, first
+       error, bank-load parse, and a free run end to end on the fake ngspice. The loop's band
+       search is tested in ``tests/test_blocks.py``: the nearest band with frequency falling and
+       rising with the code, a tie, the target beyond the first and the last band, bands that do
+       not run one way, and the search on a stand-in for ngspice.
    * - L3
      - The phase step itself was never checked, and the Kvco sign was fixed at 1 although the
        bench measures Kvco.
