@@ -2,10 +2,14 @@
 .subckt dbl_bank dtank_p dtank_n vctrl d0 d1 d2 d3 vdd vss
 * MOS diffusions: ad=as=W*0.3u, pd=ps=2*(W+0.3u), W the total width
 * Every device on the tank is the VCO bank's at half its capacitance, so each band and
-* control voltage lands at twice the VCO frequency with the same code.
+* control voltage lands near twice the VCO frequency with the same code. The unit capacitors
+* are 2% under that, which tilts the free-running error up by about 35 MHz from band 0 to
+* band 15. The corners move the error by 30 to 60 MHz against each other, lowest at slow and
+* highest at fast, and without the tilt no fixed capacitor leaves errors of both signs at every
+* corner.
 
 * fixed tank capacitance
-xcf dtank_p dtank_n cap_cmim w=12.16u l=12.16u $ trimmed so the bands sit at twice the VCO
+xcf dtank_p dtank_n cap_cmim w=12.05u l=12.05u $ centres the free-running error over the corners
 
 * bit 0, 1 unit cell
 * Each unit cell is a cap_cmim pair across one switch. The switch sides are pulled to the
@@ -14,8 +18,8 @@ xmi0 db0 d0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.
 xni0 db0 d0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic level, as in the VCO bank
 xrp0 sp0 db0 vss rhigh w=0.5u l=40u $ bias feed, as in the VCO bank
 xrn0 sn0 db0 vss rhigh w=0.5u l=40u $ bias feed, as in the VCO bank
-xcp0_0 dtank_p sp0 cap_cmim w=4.42u l=4.42u $ half the VCO bank's
-xcn0_0 dtank_n sn0 cap_cmim w=4.42u l=4.42u $ half the VCO bank's
+xcp0_0 dtank_p sp0 cap_cmim w=4.37u l=4.37u $ 2% under half the VCO bank's
+xcn0_0 dtank_n sn0 cap_cmim w=4.37u l=4.37u $ 2% under half the VCO bank's
 xms0 sp0 d0 sn0 vss sg13_lv_nmos w=21u l=0.13u ng=3 ad=6.3p as=6.3p pd=42.6u ps=42.6u $ half the VCO bank's switch
 
 * bit 1, 2 unit cells
@@ -23,10 +27,10 @@ xmi1 db1 d1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.
 xni1 db1 d1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic level, as in the VCO bank
 xrp1 sp1 db1 vss rhigh w=0.5u l=40u $ bias feed, as in the VCO bank
 xrn1 sn1 db1 vss rhigh w=0.5u l=40u $ bias feed, as in the VCO bank
-xcp1_0 dtank_p sp1 cap_cmim w=4.37u l=4.37u $ half the VCO bank's
-xcn1_0 dtank_n sn1 cap_cmim w=4.37u l=4.37u $ half the VCO bank's
-xcp1_1 dtank_p sp1 cap_cmim w=4.37u l=4.37u $ half the VCO bank's
-xcn1_1 dtank_n sn1 cap_cmim w=4.37u l=4.37u $ half the VCO bank's
+xcp1_0 dtank_p sp1 cap_cmim w=4.32u l=4.32u $ 2% under half the VCO bank's
+xcn1_0 dtank_n sn1 cap_cmim w=4.32u l=4.32u $ 2% under half the VCO bank's
+xcp1_1 dtank_p sp1 cap_cmim w=4.32u l=4.32u $ 2% under half the VCO bank's
+xcn1_1 dtank_n sn1 cap_cmim w=4.32u l=4.32u $ 2% under half the VCO bank's
 xms1 sp1 d1 sn1 vss sg13_lv_nmos w=42u l=0.13u ng=6 ad=12.6p as=12.6p pd=84.6u ps=84.6u $ half the VCO bank's switch
 
 * bit 2, 4 unit cells
@@ -34,14 +38,14 @@ xmi2 db2 d2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.
 xni2 db2 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic level, as in the VCO bank
 xrp2 sp2 db2 vss rhigh w=0.5u l=40u $ bias feed, as in the VCO bank
 xrn2 sn2 db2 vss rhigh w=0.5u l=40u $ bias feed, as in the VCO bank
-xcp2_0 dtank_p sp2 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn2_0 dtank_n sn2 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp2_1 dtank_p sp2 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn2_1 dtank_n sn2 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp2_2 dtank_p sp2 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn2_2 dtank_n sn2 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp2_3 dtank_p sp2 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn2_3 dtank_n sn2 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
+xcp2_0 dtank_p sp2 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn2_0 dtank_n sn2 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp2_1 dtank_p sp2 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn2_1 dtank_n sn2 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp2_2 dtank_p sp2 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn2_2 dtank_n sn2 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp2_3 dtank_p sp2 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn2_3 dtank_n sn2 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
 xms2 sp2 d2 sn2 vss sg13_lv_nmos w=84u l=0.13u ng=12 ad=25.2p as=25.2p pd=168.6u ps=168.6u $ half the VCO bank's switch
 
 * bit 3, 8 unit cells
@@ -49,22 +53,22 @@ xmi3 db3 d3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.
 xni3 db3 d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u $ logic level, as in the VCO bank
 xrp3 sp3 db3 vss rhigh w=0.5u l=40u $ bias feed, as in the VCO bank
 xrn3 sn3 db3 vss rhigh w=0.5u l=40u $ bias feed, as in the VCO bank
-xcp3_0 dtank_p sp3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn3_0 dtank_n sn3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp3_1 dtank_p sp3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn3_1 dtank_n sn3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp3_2 dtank_p sp3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn3_2 dtank_n sn3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp3_3 dtank_p sp3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn3_3 dtank_n sn3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp3_4 dtank_p sp3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn3_4 dtank_n sn3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp3_5 dtank_p sp3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn3_5 dtank_n sn3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp3_6 dtank_p sp3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn3_6 dtank_n sn3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcp3_7 dtank_p sp3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
-xcn3_7 dtank_n sn3 cap_cmim w=4.35u l=4.35u $ half the VCO bank's
+xcp3_0 dtank_p sp3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn3_0 dtank_n sn3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp3_1 dtank_p sp3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn3_1 dtank_n sn3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp3_2 dtank_p sp3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn3_2 dtank_n sn3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp3_3 dtank_p sp3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn3_3 dtank_n sn3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp3_4 dtank_p sp3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn3_4 dtank_n sn3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp3_5 dtank_p sp3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn3_5 dtank_n sn3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp3_6 dtank_p sp3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn3_6 dtank_n sn3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcp3_7 dtank_p sp3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
+xcn3_7 dtank_n sn3 cap_cmim w=4.30u l=4.30u $ 2% under half the VCO bank's
 xms3 sp3 d3 sn3 vss sg13_lv_nmos w=168u l=0.13u ng=24 ad=50.4p as=50.4p pd=336.6u ps=336.6u $ half the VCO bank's switch
 
 * varactor bias ladder from vdd, one gate tap a group and an idle channel level at vdd/2
