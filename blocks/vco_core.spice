@@ -30,11 +30,15 @@ xcb vb vss cap_cmim w=20u l=20u
 xrbp vb bp vss rppd w=0.5u l=8u
 xrbn vb bn vss rppd w=0.5u l=8u
 
-* tail choke at 2f0
-* The emitters follow the higher base, so the tail carries the 2f0 swing that the doubler takes
-* from the tail port, and the coil keeps the mirror's capacitance from shunting it. The node is
-* broad: beside the floorplan's 18 fF route, 15 fF more moves the swing by 5% or less at tt and
-* slow, and 2 to 5 nH move it by -15% to +9% at tt, so 3 nH stays for its area.
+* tail network
+* The emitters follow the higher base and drive the tail as a 2f0 source of about 81 mV behind
+* 91 ohm, capacitive, which the doubler takes from the tail port. The network alone (coil,
+* source capacitor, mirror, wires and the doubler's input) resonates near 12.9 GHz and is
+* inductive at 2f0, so it partly cancels the source's capacitance. With the pair, the node peaks
+* near 9.56 GHz through the tank's common mode. The swing falls as the coil grows, 93, 77 and
+* 68 mV for 2, 3 and 5 nH at tt on band 6, and 15 fF more than the floorplan's 18 fF route
+* takes about 5% off it at tt and slow. 2 nH would give the most swing in the least area, but
+* it moves f0 by -18 MHz, and the bands and the doubler are centred on 3 nH.
 xlt tail src vss coil l=3n f=10g
 xcs src vss cap_cmim w=30u l=30u
 

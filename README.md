@@ -291,16 +291,47 @@ bands lie nearly equally far from 5.000 GHz and the bench reads them at vdd/2 wi
 level's tail load. A hand run of the same bench on band 10 at fast, on an earlier version of
 the VCO core, gave a margin of 0.11.
 
+The CI run above predates the doubler bank's re-centring (the design review's finding N13).
+Then the free-running doubler ran below twice the VCO at every band, control voltage and
+corner. The bank's fixed capacitor is now 4 fF smaller and its unit capacitors are 2% under
+half the VCO bank's, which tilts the error up towards band 15 so that it takes both signs at
+every corner. Hand runs of the bench's locked point at bands 0, 3, 7, 11 and 15, at 0.3 V,
+vdd/2 and vdd - 0.3 V with the code equal to the band, gave these errors before the change
+(commit 0d37e9d) and after it (commit b35fc66).
+
+| Free-running error over bands 0 to 15 | tt | slow | fast |
+|---|---|---|---|
+| Before | -78 to -34 MHz | -102 to -68 MHz | -76 to -18 MHz |
+| After | -8 to +46 MHz | -34 to +7 MHz | -4 to +65 MHz |
+| Tail amplitude at 2f0, after | 63 to 97 mV | 38 to 74 mV | 93 to 132 mV |
+
+The worst share of the lock range, from ramps started well inside the lock, is 0.35 at fast
+on band 15 at 0.3 V (+65 MHz against 183 MHz). The dbl_lock bench on commit b35fc66 gives
+dbl_margin 0.186, 0.060 and 0.270 at tt, slow and fast. At fast it picks band 10 there, since
+bands 10 and 11 lie 25.9 and 26.0 MHz from 5.000 GHz.
+
 The floorplan puts the VCO and doubler cores face to face across a 150 um gap, so the tail route
-carries 18 fF and the vctrl route to both banks 44 fF (`blocks/pll_top.spice`). The tail was not
-re-centred for that load. In hand runs on an earlier version of the VCO core, its 2f0
-amplitude rose steadily with the tail coil from 2 to 5 nH at tt on band 8 (87, 102, 108 and
-110 mV), with no resonance peak over the band range, so the node works as a driven follower
-more than as a resonator, and 15 fF more changed it by -4 to +6%. `make tail-margin
-CORNER=slow` reruns the dbl_lock bench with 15 fF more on the tail. At slow on band 3 the worst
-margin becomes 0.40 against 0.38 without the extra load, with free-running errors of -80, -92
-and -90 MHz, lock ranges of 257, 243 and 224 MHz on that side, and a tail amplitude of 58 to
-60 mV (hand run of commit 9c7f163 after its CI run).
+carries 18 fF and the vctrl route to both banks 44 fF (`blocks/pll_top.spice`). The tail node
+is not a resonator at 2f0. As measured for the design review (finding K16), the tail network
+alone (the 3 nH coil, its source capacitor, the mirror, the wires and the doubler's input)
+resonates near 12.9 GHz and is inductive at 2f0. With the pair, the emitter node peaks near
+9.56 GHz through the tank's common-mode resonance, and the emitters drive it as a 2f0 source of
+about 81 mV behind 91 ohm. The 2f0 amplitude therefore falls as the coil grows.
+
+| Tail coil | 2 nH | 3 nH | 5 nH |
+|---|---|---|---|
+| Tail amplitude at 2f0 | 93.2 mV | 77.2 mV | 67.6 mV |
+| VCO frequency | 5.0023 GHz | 5.0208 GHz | 5.0331 GHz |
+
+These are hand runs of the dbl_lock bench's locked point at tt on band 6 and vdd/2, on commit
+b35fc66 with only the coil's inductance changed in a copy of the netlist. In the same kind of
+run, 15 fF more on the tail took 5.1% off the amplitude at tt on band 6 and 4.4% at slow on
+band 3. The coil stays at 3 nH, on which the bands and the doubler are centred, although 2 nH
+gives 21% more amplitude in less area. `make tail-margin CORNER=slow` reruns the dbl_lock bench
+with 15 fF more on the tail. On commit b35fc66 at slow on band 3 the worst margin becomes 0.113
+against 0.060 without the extra load, with free-running errors of -9, -19 and -16 MHz, lock
+ranges of 179, 170 and 172 MHz on that side, and a tail amplitude of 58 to 61 mV (hand run of
+the target's command).
 
 ### Crossings
 

@@ -190,11 +190,30 @@ schematic at the corner named.
   -211.7 MHz, no further out than its start at -214.3 MHz". Cause: with the code three steps off
   the band, the ramp began at the doubler's lock edge, so it slipped at once. Fix: such a ramp
   counts as not locked, and the next code nearer the band is tried (margin 0.45 there).
-- The tail was to be re-centred at 2f0 with the floorplan's 18 fF. At tt on band 8 the tail's 2f0
-  amplitude rises steadily with the tail coil (87, 102, 108 and 110 mV at 2, 3, 4 and 5 nH), with
-  no resonance peak over the band range, and 15 fF more moves it by -4 to +6%. The emitters follow
-  the higher base, so the node is driven as a follower more than as a resonator. The 3 nH coil and
-  its 30 um cap_cmim were kept.
+- The tail was to be re-centred at 2f0 with the floorplan's 18 fF, and a coil sweep on an earlier
+  VCO core (87, 102, 108 and 110 mV at 2, 3, 4 and 5 nH, tt, band 8) was read as a tail that
+  gains swing with the coil. On the present core the swing falls as the coil grows: 93.2, 77.2
+  and 67.6 mV at 2, 3 and 5 nH (tt, band 6, vdd/2, hand runs of the dbl_lock bench's locked
+  point on commit b35fc66 with the coil changed in a copy of the netlist). Cause: the tail is not
+  a resonator at 2f0. The network alone (coil, source capacitor, mirror, wires and the doubler's
+  input) resonates near 12.9 GHz and is inductive at 2f0, the emitter node with the pair peaks
+  near 9.56 GHz through the tank's common mode, and the emitters drive it as a 2f0 source of
+  about 81 mV behind 91 ohm (design review, finding K16). The 3 nH coil and its 30 um cap_cmim
+  were kept, since the bands and the doubler are centred on them. 2 nH gives 21% more swing in
+  less area but moves the VCO by -18 MHz.
+- The free-running doubler ran below twice the VCO at every band, control voltage and corner,
+  -78 to -34 MHz at tt, -102 to -68 MHz at slow and -76 to -18 MHz at fast (bands 0, 3, 7, 11
+  and 15 at 0.3 V, vdd/2 and vdd - 0.3 V, code equal to the band), while the tail at slow fell
+  from about 70 mV on band 0 to 37 mV on band 15. Cause: with every device at half the VCO bank's
+  capacitance, the doubler's tank carried about 2 to 11 fF more than half the VCO's, least at
+  fast and most at slow. A smaller fixed capacitor alone moves band 0 about 1.7 times as far as
+  band 15, which narrows the error's spread over the bands below the 30 to 60 MHz between the
+  corners, so no size left errors of both signs at every corner (11.99 um gave +12 to +43 MHz at
+  tt, -28 to +10 MHz at slow and +21 to +53 MHz at fast). Fix: unit capacitors 2% under half the
+  VCO bank's (4.37, 4.32 and 4.30 um), which tilt the error up by about 35 MHz from band 0 to
+  band 15, and the fixed capacitor at 12.05 um. The error is now -8 to +46 MHz at tt, -34 to
+  +7 MHz at slow and -4 to +65 MHz at fast. The worst share of the lock range, from ramps started
+  well inside the lock, is 0.35 at fast on band 15 at 0.3 V (+65 against 183 MHz).
 
 ## vco_buf, div2, cml2cmos and div16
 
