@@ -26,27 +26,29 @@ SUFFIX = "_schematic"
 
 # Point runs, timed after the kick while the tank still settles
 # The tank's swing falls by about 7% from 1 to 20 ns, which moves its frequency by about 100 ppm,
-# and every point is read in the same window, so the tail ratios between points hold.
-POINT_NS = 2.0
-POINT_FROM_NS = 1.0
-POINT_TO_NS = 1.9
+# and every point is read in the same window, so the tail ratios between points hold. Read at
+# 0.8 to 1.5 ns against 1.0 to 1.9 ns, the doubled frequencies moved by 0.6 MHz or less and the
+# tail ratios by 1.3% or less at tt.
+POINT_NS = 1.6
+POINT_FROM_NS = 0.8
+POINT_TO_NS = 1.5
 LINEAR_BANDS = (0, 5, 10, 15)
 
 # The slope runs read frequency alone, and the kick's overshoot moves the four voltages alike.
-LINEAR_NS = 1.4
-LINEAR_FROM_NS = 0.7
-LINEAR_TO_NS = 1.35
+LINEAR_NS = 1.2
+LINEAR_FROM_NS = 0.6
+LINEAR_TO_NS = 1.15
 
 # Free-running doubler copies, one deck each
-# The copy's frequency settles to within 1 MHz by 1.2 ns. Copies at different frequencies in
+# The copy's frequency settles to within 2 MHz by 1.1 ns. Copies at different frequencies in
 # one deck share every time point, which cost twice as much as separate decks.
-FREE_NS = 1.8
-FREE_FROM_NS = 1.2
-FREE_TO_NS = 1.78
+FREE_NS = 1.6
+FREE_FROM_NS = 1.1
+FREE_TO_NS = 1.58
 
 # Ramps of both controls apart from a point, after a hold at the point
 # The controls stay at their ends for AFTER_NS, so a slip that lags the ramp's end is seen.
-HOLD_NS = 4.0
+HOLD_NS = 3.5
 RAMP_NS = 8.0
 AFTER_NS = 1.0
 SETTLE_NS = 1.0
