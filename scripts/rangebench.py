@@ -28,16 +28,18 @@ SUFFIX = "_schematic"
 # The tank's swing falls by about 7% from 1 to 20 ns, which moves its frequency by about 100 ppm,
 # and every point is read in the same window, so the tail ratios between points hold. Read at
 # 0.8 to 1.5 ns against 1.0 to 1.9 ns, the doubled frequencies moved by 0.6 MHz or less and the
-# tail ratios by 1.3% or less at tt.
+# tail ratios by 1.3% or less at tt. The window holds three periods of the lowest band at slow.
 POINT_NS = 1.6
-POINT_FROM_NS = 0.8
-POINT_TO_NS = 1.5
+POINT_FROM_NS = 0.75
+POINT_TO_NS = 1.55
 LINEAR_BANDS = (0, 5, 10, 15)
 
-# The slope runs read frequency alone, and the kick's overshoot moves the four voltages alike.
-LINEAR_NS = 1.2
-LINEAR_FROM_NS = 0.6
-LINEAR_TO_NS = 1.15
+# The slope runs take differences of frequencies 0.1 V apart, where the settling drift does not
+# cancel. Read from 0.6 ns the slope error at tt was 7.3%, and the earlier vco bench read 4.2%
+# over eight periods from 1.5 ns, as these runs do.
+LINEAR_NS = 3.2
+LINEAR_FROM_NS = 1.5
+LINEAR_TO_NS = 3.1
 
 # Free-running doubler copies, one deck each
 # The copy's frequency settles to within 2 MHz by 1.1 ns. Copies at different frequencies in
@@ -47,10 +49,12 @@ FREE_FROM_NS = 1.1
 FREE_TO_NS = 1.58
 
 # Ramps of both controls apart from a point, after a hold at the point
-# The controls stay at their ends for AFTER_NS, so a slip that lags the ramp's end is seen.
+# The controls stay at their ends for AFTER_NS. Near its edge the doubler's phase lags the ramp
+# by 2 to 3 ns, and the ends of the controls set the reach, so a slip that comes after the
+# ramp's end is still seen (at tt on band 15 the lower side's slip came 1 ns after it).
 HOLD_NS = 3.5
 RAMP_NS = 8.0
-AFTER_NS = 1.0
+AFTER_NS = 3.0
 SETTLE_NS = 1.0
 GRID_NS = 0.02
 TRACK_NS = 0.5

@@ -637,7 +637,7 @@ and fast, and the doubler's samples cost 37 to 54 units each against the budget'
 | `rtl/` | the control logic `pll_ctrl`, one module a file |
 | `model/` | the real-number model of the loop |
 | `benches/` | block benches (plain ngspice decks), the crossings configuration, and the behavioural stand-ins with the design deck that closed the loop first |
-| `scripts/` | the blocks, loop, logic, detector, dbl_lock and doubler benches, the band pick, spur and jitter budget, the parts they share (`benchparts.py`: records, supplies, control, bias block, wire loads, pump, filter, control-side load, PFD edges and the tuning table), their measurements, the model wrapper, the lock plot and the CPU units with their reference job |
+| `scripts/` | the blocks, loop, range, logic, detector and doubler benches, the band pick, spur and jitter budget, the parts they share (`benchparts.py`: records, supplies, control, bias block, wire loads, pump, filter, control-side load, PFD edges and the tuning table), their measurements, the model wrapper, the lock and tuning-curve plots and the CPU units with their reference job |
 | `tests/` | tests of the measurement code and the model, the reset test, and planted faults; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, failure log and plots |
