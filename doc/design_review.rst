@@ -98,8 +98,9 @@ First review
        lock margin.
      - moderate
      - Every 5 and 10 GHz transient uses trap with a 2 ps maximum step.
-     - All benches and the loop deck. The 1 ps rerun of a range point belongs to the range
-       bench, not built yet.
+     - All benches and the loop deck. Row review_range_step: the range bench reruns its point
+       of least tail amplitude at a 1 ps step, and the VCO frequency must move by less than
+       0.2%.
    * - R12
      - 10 ns range runs cannot tell a locked doubler from one that slips every 18 ns.
      - moderate
@@ -370,9 +371,9 @@ bench, the drawn bank or the doubler's measured tracking.
      - The extracted bank and the range sweep do not fit under 12,000 CPU-seconds (then
        the gate, now 12,000 units) as the benches stood.
      - serious
-     - The range bench takes over the vco and dbl_lock sweeps; jitter and spur run at slow only.
-     - Jitter and spur now run at slow only (``make estimates`` runs tt and fast). The range
-       bench is not built yet.
+     - The range bench takes over the vco and dbl_lock sweeps, the loop bench characterises
+       only its own band, and jitter and spur run at slow only.
+     - ``.ci/run``'s printed total, and each bench's units in the README's CPU table.
    * - K5
      - Magic's resistor generators write no EXTBlock, so LVS finds no resistors while
        extraction still passes, and generated multi-finger devices fail DRC.
@@ -404,7 +405,9 @@ bench, the drawn bank or the doubler's measured tracking.
      - low
      - The crossing phase against twice the VCO's stays within ±0.02 cycle in sub-windows
        over at least 20 ns.
-     - Not built yet (range bench).
+     - Row review_dbl_watch: a 50 ns run at the point of worst share, four 10 ns sub-windows
+       from 10 ns, and that point counts as unlocked in range_doubler_locked_schematic if it
+       fails. ``test_watch_excursions_catch_a_slow_beat``.
    * - K10
      - The static offset followed div16's 102 to 144 ps edge, about 0.37 ps for each ps of rise
        time, so the whole deck locked at about -25 ps (tt) and -37.5 ps (slow). The settling
@@ -444,12 +447,16 @@ bench, the drawn bank or the doubler's measured tracking.
      - dbl_margin's worst of three points and the choice of the error's side were untested.
      - serious
      - A function for both, with tests in both orders.
-     - Not built yet (range bench).
+     - ``margins`` and ``worst`` in the range bench, with
+       ``test_worst_point_is_the_largest_share_in_any_order`` and
+       ``test_worst_point_uses_the_narrow_side``; rows review_dbl_margin and
+       range_doubler_locked_schematic.
    * - K15
      - first_order_slip's initial phase and the spur tone's drift term were tested too loosely.
      - moderate
      - A large start held to ±1 MHz, and a drift of 400 µV a cycle.
-     - ``test_lock_edge_finds_the_edge_of_a_first_order_lock`` and
+     - ``test_lock_edge_finds_the_edge_of_a_first_order_lock``,
+       ``test_first_order_slip_starts_from_the_locked_phase`` and
        ``test_tone_under_a_steep_drift``.
    * - K16
      - The tail network alone is inductive at 2f0; the emitter node peaks through the tank's
@@ -485,8 +492,12 @@ bench, the drawn bank or the doubler's measured tracking.
      - A lock range measured at every range point costs too much, and one band's range
        flatters another band.
      - moderate
-     - Measure at the point of least tail amplitude and scale by tail amplitude.
-     - Not built yet (range bench).
+     - Measure both sides at the point of least tail amplitude and scale by tail amplitude.
+       A straight scaling checked against a direct ramp at the vdd/2 point of largest tail read
+       that range up to 34% high, so both points are measured and each side's range follows a
+       power of the tail amplitude through the two.
+     - The range bench's straight_up_excess_pct and straight_down_excess_pct, and
+       ``test_tail_law_passes_through_both_measurements``.
    * - M5
      - The repairs and the range work were each well over three hours with their runs.
      - moderate
@@ -580,7 +591,9 @@ below are the faults that remained, then those found in the revised plan.
        fail CI when the extracted bank moves the tank.
      - moderate
      - The range bench prints its schematic figures under names of its own.
-     - Not built yet (range bench).
+     - Own rows range_out_low_schematic, range_out_high_schematic, range_overlap_schematic and
+       range_doubler_locked_schematic; out_low, out_high, band_overlap and doubler_locked stay
+       in ``signoff/pending`` until the extracted bank gives their figures.
    * - N10
      - The planned work items were each too large to land in one session.
      - moderate
@@ -610,4 +623,9 @@ below are the faults that remained, then those found in the revised plan.
        may start at its lock edge.
      - serious
      - Ramp the VCO's own control, and tighten the start check.
-     - Not built yet (range bench).
+     - Each side's ramp moves the VCO's and the doubler's controls apart to their rails and
+       holds them 3 ns there. A ramp starts only with its phase within 0.02 cycle over the
+       hold's last nanosecond and its detuning within 0.7 of the range found.
+       ``test_lock_edge_refuses_a_start_that_still_drifts`` and
+       ``test_lock_edge_refuses_a_start_near_its_edge``; the range bench prints whether each
+       edge was found.

@@ -52,7 +52,10 @@ LAST_CYCLES = 10
 CPU_LIMIT = {"free": 300, "bank_load": 60, "settling": 1200, "deck": 3600, "hold": 30}
 
 # A held .ic above vddh stalls the fast corner, so the tanks start from a current kick.
+# Without its own kick the re-centred doubler took about 6 ns to lock from the tail alone and
+# pulled the VCO's phase through the first reference cycles.
 KICK = "pulse(0 4m 10p 20p 20p 100p 1)"
+DBL_KICK = "pulse(0 0.5m 20p 10p 10p 50p 1)"
 
 FREE_VECTORS = ["v(xtop.ref_ck)", "v(fb_ck)", "v(vctrl)", "v(xtop.tank_p)", "v(xtop.tank_n)",
                 "v(xtop.xdiv16.q4)"]
@@ -413,6 +416,7 @@ def top_deck(corner, title, band, vctrl, tstop, ref_delay, state, pfd_on, vector
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
              pfd_en,
              f"ikick xtop.tank_n xtop.tank_p {KICK}",
+             f"idkick xtop.dtank_p xtop.dtank_n {DBL_KICK}",
              f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={vctrl:.6f}",
              f".save {' '.join(vectors)}",
              ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",

@@ -55,6 +55,11 @@ FREE_TO_NS = 1.58
 HOLD_NS = 3.5
 RAMP_NS = 8.0
 AFTER_NS = 3.0
+
+# The controls end 0.3 V beyond the rails, since at band 15 the rails alone left the lower side
+# locked at fast. The junctions they reach stay 0.3 V short of conducting, and the tail's change
+# on the way is taken out by the amplitude at the edge.
+OVERDRIVE_V = 0.3
 SETTLE_NS = 1.0
 GRID_NS = 0.02
 TRACK_NS = 0.5
@@ -230,9 +235,10 @@ def free_deck(corner, name, code, vctrl, tail):
 
 def ramp_controls(corner, start_vco, start_dbl, side):
     """Piecewise-linear controls that hold, then move apart: for the upper side (+1) the
-    doubler's control rises to vdd while the VCO's falls to 0, for the lower side the
-    reverse, so the reach does not depend on where the point lies."""
-    end_vco, end_dbl = (0.0, corner.vdd) if side > 0 else (corner.vdd, 0.0)
+    doubler's control rises while the VCO's falls, for the lower side the reverse, so the
+    reach does not depend on where the point lies. Each ends OVERDRIVE_V beyond its rail."""
+    low, high = -OVERDRIVE_V, corner.vdd + OVERDRIVE_V
+    end_vco, end_dbl = (low, high) if side > 0 else (high, low)
     hold, stop = HOLD_NS, HOLD_NS + RAMP_NS
 
     def pwl(first, last):

@@ -489,12 +489,10 @@ def test_model_values_need_lock_and_one_operating_point():
         blocks.model_values(coldstart, dict(jtf, peaking_db=None))
 
 
-def test_model_agrees_with_the_closed_form(tmp_path):
-    print("building the loop model")
+def test_model_agrees_with_the_closed_form(model_binary):
     params = pllmodel.read_params(PARAMS)
-    binary, _ = pllmodel.build(tmp_path / "model")
-    print("running its jitter transfer")
-    jtf = pllmodel.run(binary, PARAMS, "jtf")
+    print("running the model's jitter transfer")
+    jtf = pllmodel.run(model_binary, PARAMS, "jtf")
     bandwidth, peaking = blocks.closed_form(params, jtf["band"], jtf["trim"])
     print(f"model {jtf['bandwidth_mhz']:.3f} MHz {jtf['peaking_db']:.3f} dB, "
           f"closed form {bandwidth / 1e6:.3f} MHz {peaking:.3f} dB")

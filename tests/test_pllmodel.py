@@ -384,9 +384,8 @@ def first_correction(params, step, f_vco, kvco):
 
 
 @pytest.fixture(scope="module")
-def model(tmp_path_factory):
-    binary, _ = pllmodel.build(tmp_path_factory.mktemp("model"), optimize=False)
-    return binary
+def model(model_binary):
+    return model_binary
 
 
 def test_step_known_answer(model, tmp_path):

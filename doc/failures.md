@@ -314,6 +314,37 @@ schematic at the corner named.
   that the case list took from band 7, although it accepts both. Fix: the case list gives a Kvco
   count for each band it accepts.
 
+## Range bench
+
+- Sixteen free-running doubler copies in one deck, one for each code, took 59 to 70 CPU-s for
+  2 ns at tt, where one copy alone takes about 2.3 CPU-s. Cause: every copy's crossings set the
+  time step for all of them. Fix: one deck a copy.
+- The first ramps drove the VCO bank's control through 1 kohm with the loop filter left out, and
+  the tail's 2f0 in the hold read 54.3 mV against 65.2 mV in the point run (tt, band 15,
+  0.3 V). Cause: the filter's shunt capacitor grounds the tank's common mode through the
+  varactors, and the tail follows it. Fix: the ramps keep the filter, preset, and drive it
+  through 1 kohm.
+- The direct check of the upper side at band 0 and vdd - 0.3 V ended locked at 144 MHz. Cause:
+  the doubler's control has only 0.3 V left to rise there, and no code lies below 0. Fix: the
+  second direct point is the vdd/2 point of largest tail.
+- A straight scaling of the lock range by tail amplitude, from band 15 at 0.3 V to band 0 at
+  vdd/2, read the lower side's range there 18% above the direct ramp at tt (247 against
+  209 MHz, before the doubler's re-centring), and the upper side 34% high at fast. Cause: the
+  injection pair compresses its input, so the range grows more slowly than the tail. Fix: each
+  side's range follows a power of the tail amplitude through the two direct points.
+- After the doubler's re-centring the lower ramp at band 15 ended locked at tt (a lower bound
+  of 128 MHz). Cause: near its edge the doubler's phase lags the ramp by 2 to 3 ns, and the
+  ramp stopped 1 ns after its end. Fix: the controls stay 3 ns at their ends.
+- Stepping vctrl through the four slope voltages in one run, to save CPU, left vctrl 3.7 mV
+  short of its step 1 ns after it (tt, band 15, driven through 100 ohm). Cause: the varactors'
+  gates sit behind rhigh feeds, so a fast step of the channel carries the gates with it and
+  they relax back over many nanoseconds, and the tank does not show the static tuning curve
+  meanwhile. Fix: none taken; each slope voltage and each free-running point has a run of its
+  own from a preset filter.
+- Slope runs read from 0.6 to 1.15 ns saw only four crossings at band 15 at slow, and the bench
+  stopped. Read that early they also put the slope error at 7.3% at tt, against 4.2% over eight
+  periods from 1.5 ns in the earlier vco bench. Fix: eight periods from 1.5 ns.
+
 ## Control logic
 
 - Writing manual_band during the band search moved the band output while the search went on
