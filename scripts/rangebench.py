@@ -71,6 +71,12 @@ SLIP_CYCLES = 0.5
 START_DRIFT_CYCLES = 0.02
 START_SHARE = 0.7
 
+# Past its edge the doubler's swing can collapse under the beat, and its crossings drop out. A
+# phase that moves by more than JUMP_CYCLES in one grid step cannot be a slip, which moves a
+# few thousandths of a cycle in 20 ps, so it ends the lock there. At slow on band 15 the count
+# fell by 2.35 cycles within a nanosecond, 0.43 cycle into a slip.
+JUMP_CYCLES = 0.25
+
 # Watch run at the worst point
 WATCH_NS = 50.0
 WATCH_FROM_NS = 10.0
@@ -366,7 +372,8 @@ def lock_edge(grid, slip, detune, settle_points):
     which the slip is seen, and whether the ramp reached the edge.
 
     slip is the doubler's cycle count less twice the VCO's on a uniform time grid, and
-    detune the free-running copy's frequency less twice the VCO's there. The first
+    detune the free-running copy's frequency less twice the VCO's there. The lock ends where
+    the slip first passes SLIP_CYCLES, or where the count jumps. The first
     settle_points lie in the hold before the ramp. The ramp counts only if it starts well
     inside the lock: the slip stays within START_DRIFT_CYCLES of its first value over the
     hold, and the start's detuning is at most START_SHARE of the range found.
@@ -389,10 +396,13 @@ def lock_edge(grid, slip, detune, settle_points):
         raise NotLocked(f"the doubler drifts {drift:.3f} cycle at {detune[0] / 1e6:+.1f} MHz "
                         "of detuning before the ramp starts")
     beyond = np.flatnonzero(np.abs(offset) >= SLIP_CYCLES)
-    reached = beyond.size > 0
-    seen = int(beyond[0]) if reached else grid.size - 1
+    jumps = np.flatnonzero(np.abs(np.diff(offset)) > JUMP_CYCLES) + 1
+    ends = [int(found[0]) for found in (beyond, jumps) if found.size]
+    reached = bool(ends)
+    seen = min(ends) if reached else grid.size - 1
     direction = 1.0 if detune[seen] > 0 else -1.0
-    if reached and offset[seen] * direction < 0:
+    jumped = reached and jumps.size > 0 and seen == int(jumps[0])
+    if reached and not jumped and offset[seen] * direction < 0:
         raise BenchError(f"lock edge: the slip runs against the detuning of "
                          f"{detune[seen] / 1e6:+.1f} MHz")
 

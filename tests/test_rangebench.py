@@ -369,3 +369,17 @@ def test_tail_network_fails_on_a_missing_coil(tmp_path):
 @pytest.mark.parametrize("band, offset, code", [(3, 0, 3), (15, 2, 15), (0, -1, 0), (7, 2, 9)])
 def test_doubler_code_stays_in_the_bank(band, offset, code):
     assert rangebench.doubler_code(band, offset) == code
+
+
+def test_lock_edge_ends_the_lock_where_the_count_jumps():
+    # the doubler's swing collapses 0.4 cycle into a slip and its count drops by two cycles
+    grid, slip, detune = adler(-100 * MHZ, -25 * MHZ / NS, 250 * MHZ)
+    clean, clean_seen, _ = rangebench.lock_edge(grid, slip, detune, 50)
+    offset = slip - slip[0]
+    at = int(np.flatnonzero(np.abs(offset) >= 0.4)[0])
+    broken = slip.copy()
+    broken[at:] += 2.0
+    edge, seen, reached = rangebench.lock_edge(grid, broken, detune, 50)
+    assert reached
+    assert seen == at
+    assert abs(edge) < abs(clean)
