@@ -35,11 +35,11 @@ POINT_TO_NS = 1.55
 LINEAR_BANDS = (0, 5, 10, 15)
 
 # The slope runs take differences of frequencies 0.1 V apart, where the settling drift does not
-# cancel. Read from 0.6 ns the slope error at tt was 7.3%, and the earlier vco bench read 4.2%
-# over eight periods from 1.5 ns, as these runs do.
-LINEAR_NS = 3.2
-LINEAR_FROM_NS = 1.5
-LINEAR_TO_NS = 3.1
+# cancel. Read from 0.6 ns the slope error at tt was 7.3%, from 1.0 ns 6.6%, and over eight
+# periods from 1.5 ns 6.2% at twice the CPU. They are read from 1.0 ns.
+LINEAR_NS = 2.0
+LINEAR_FROM_NS = 1.0
+LINEAR_TO_NS = 1.9
 
 # Free-running doubler copies, one deck each
 # The copy's frequency settles to within 2 MHz by 1.1 ns. Copies at different frequencies in

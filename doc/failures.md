@@ -342,8 +342,9 @@ schematic at the corner named.
   meanwhile. Fix: none taken; each slope voltage and each free-running point has a run of its
   own from a preset filter.
 - Slope runs read from 0.6 to 1.15 ns saw only four crossings at band 15 at slow, and the bench
-  stopped. Read that early they also put the slope error at 7.3% at tt, against 4.2% over eight
-  periods from 1.5 ns in the earlier vco bench. Fix: eight periods from 1.5 ns.
+  stopped. Read that early they also put the slope error at 7.3% at tt, against 6.6% from 1.0 ns
+  and 6.2% over eight periods from 1.5 ns, which costs twice the CPU. Fix: 2 ns runs read from
+  1.0 to 1.9 ns.
 
 ## Control logic
 
