@@ -106,7 +106,7 @@ First review
      - moderate
      - Lock is judged by margin (free-running error within 0.8 of the lock range) plus one
        50 ns run at the worst point of each corner.
-     - range bench. Not built yet.
+     - Rows range_doubler_locked_schematic and review_dbl_watch on the range bench.
    * - R13
      - A 30 mV error in the preset of vctrl and C1 adds 32 ps to the last ten cycles and moves
        the model comparison by 17%.
@@ -463,13 +463,17 @@ bench, the drawn bank or the doubler's measured tracking.
        common mode.
      - moderate
      - Describe the tail as measured and choose the coil for the injection it gives.
-     - Not built yet (range bench).
+     - The vco_core comment, the README and the design failures log describe the tail as
+       measured. The coil stays at 3 nH, since the range bench's worst share of the lock range
+       is under 0.5 at every corner (review_dbl_margin).
    * - K17
      - The recorded coil sweep is backwards on the landed core: the 2f0 swing falls as the
        coil grows.
      - moderate
      - Rerun the sweep, choose the coil and correct the texts.
-     - Not built yet (range bench).
+     - Hand runs at tt on band 6 on commit b35fc66: 93.2, 77.2 and 67.6 mV for 2, 3 and 5 nH,
+       in the README with the three texts corrected. The coil stays at 3 nH on the range
+       bench's margins (K16).
    * - M1
      - Split finger by finger, the extracted bank costs 82 to 95% more on the oscillator chain.
      - serious
@@ -617,7 +621,9 @@ below are the faults that remained, then those found in the revised plan.
        margins at slow's top bands are thin.
      - moderate
      - Re-centre the doubler on twice the VCO's frequency.
-     - Not built yet (range bench).
+     - dbl_bank's fixed capacitor is 4 fF smaller and its unit cells 2% under half the VCO
+       bank's, so the free-running error takes both signs at each corner. The range bench
+       prints every point's error and share, and review_dbl_margin reads the worst.
    * - N14
      - The lower lock range at band 15 cannot be measured by the doubler's code, and a ramp
        may start at its lock edge.

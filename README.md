@@ -267,48 +267,7 @@ mismatch off at slow sample 5 took the output from -60.6 to -96.5 dBc, while a s
 on each bank's vctrl tap (pole near 180 MHz) moved it by less than 0.1 dB, so the banks' shared
 vctrl path does not set it and the tap filter was not added.
 
-### The doubler where the loop runs
-
-`scripts/bandpick.py` picks the loop's band at each corner (the band nearest 5.000 GHz at vdd/2,
-by a bisection of short free runs of the whole oscillator chain with the top level's wire
-loads). The dbl_lock bench (`scripts/dbl_lock.py`) then runs the oscillator, both banks on vctrl
-behind the real filter, the doubler with the code equal to the band (DBL_OFFSET's reset value)
-and outdrv into 100 ohm with 100 fF pads, at 0.3 V, vdd/2 and vdd - 0.3 V. A free-running copy of
-the doubler with its own bias block runs beside it on a quiet copy of the tail network, which
-gives the free-running error. The lock range is measured directly by a 10 ns ramp of the doubler
-bank's own control, with the code up to three steps from the band, while the VCO runs fixed.
-The edge is the range that a first-order injection-locked phase model needs to slip at the
-moment the doubler slips, because the phase lags the ramp.
-
-| dbl_lock, CI run | tt (band 6) | slow (band 3) | fast (band 11) |
-|---|---|---|---|
-| Free-running error at 0.3 V, vdd/2, vdd - 0.3 V | -41, -54, -54 MHz | -71, -83, -82 MHz | -25, -40, -36 MHz |
-| Lock range on that side | 177, 257, 264 MHz | 249, 235, 216 MHz | at least 198, 196, 316 MHz |
-| Tail amplitude at 2f0 | 76 to 82 mV | 60 to 63 mV | 97 to 109 mV |
-
-At fast the bench picks band 11, while the model's cold start locks on band 10, because the two
-bands lie nearly equally far from 5.000 GHz and the bench reads them at vdd/2 with the top
-level's tail load. A hand run of the same bench on band 10 at fast, on an earlier version of
-the VCO core, gave a margin of 0.11.
-
-The CI run above predates the doubler bank's re-centring (the design review's finding N13).
-Then the free-running doubler ran below twice the VCO at every band, control voltage and
-corner. The bank's fixed capacitor is now 4 fF smaller and its unit capacitors are 2% under
-half the VCO bank's, which tilts the error up towards band 15 so that it takes both signs at
-every corner. Hand runs of the bench's locked point at bands 0, 3, 7, 11 and 15, at 0.3 V,
-vdd/2 and vdd - 0.3 V with the code equal to the band, gave these errors before the change
-(commit 0d37e9d) and after it (commit b35fc66).
-
-| Free-running error over bands 0 to 15 | tt | slow | fast |
-|---|---|---|---|
-| Before | -78 to -34 MHz | -102 to -68 MHz | -76 to -18 MHz |
-| After | -8 to +46 MHz | -34 to +7 MHz | -4 to +65 MHz |
-| Tail amplitude at 2f0, after | 63 to 97 mV | 38 to 74 mV | 93 to 132 mV |
-
-The worst share of the lock range, from ramps started well inside the lock, is 0.35 at fast
-on band 15 at 0.3 V (+65 MHz against 183 MHz). The dbl_lock bench on commit b35fc66 gives
-dbl_margin 0.186, 0.060 and 0.270 at tt, slow and fast. At fast it picks band 10 there, since
-bands 10 and 11 lie 25.9 and 26.0 MHz from 5.000 GHz.
+@@RANGE_SECTION@@
 
 The floorplan puts the VCO and doubler cores face to face across a 150 um gap, so the tail route
 carries 18 fF and the vctrl route to both banks 44 fF (`blocks/pll_top.spice`). The tail node
@@ -323,15 +282,13 @@ about 81 mV behind 91 ohm. The 2f0 amplitude therefore falls as the coil grows.
 | Tail amplitude at 2f0 | 93.2 mV | 77.2 mV | 67.6 mV |
 | VCO frequency | 5.0023 GHz | 5.0208 GHz | 5.0331 GHz |
 
-These are hand runs of the dbl_lock bench's locked point at tt on band 6 and vdd/2, on commit
-b35fc66 with only the coil's inductance changed in a copy of the netlist. In the same kind of
-run, 15 fF more on the tail took 5.1% off the amplitude at tt on band 6 and 4.4% at slow on
-band 3. The coil stays at 3 nH, on which the bands and the doubler are centred, although 2 nH
-gives 21% more amplitude in less area. `make tail-margin CORNER=slow` reruns the dbl_lock bench
-with 15 fF more on the tail. On commit b35fc66 at slow on band 3 the worst margin becomes 0.113
-against 0.060 without the extra load, with free-running errors of -9, -19 and -16 MHz, lock
-ranges of 179, 170 and 172 MHz on that side, and a tail amplitude of 58 to 61 mV (hand run of
-the target's command).
+These are hand runs of the locked point of the dbl_lock bench, which the range bench has
+replaced, at tt on band 6 and vdd/2, on commit b35fc66 with only the coil's inductance changed
+in a copy of the netlist. In the same kind of run, 15 fF more on the tail took 5.1% off the
+amplitude at tt on band 6 and 4.4% at slow on band 3. 2 nH would give 21% more amplitude in
+less area, but the coil stays at 3 nH, on which the bands and the doubler are centred, because
+the range bench's worst share of the lock range is under 0.5 at every corner. `make tail-margin
+CORNER=slow` runs the range bench with 15 fF more on the tail. @@TAIL_MARGIN@@
 
 ### Crossings
 
