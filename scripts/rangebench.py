@@ -77,6 +77,11 @@ START_SHARE = 0.7
 # fell by 2.35 cycles within a nanosecond, 0.43 cycle into a slip.
 JUMP_CYCLES = 0.25
 
+# Pulled hard, the doubler's swing can also collapse before its phase slips: at slow on band 15
+# it fell from 0.36 to 0.06 V within 3 ns, and the count lost crossings. The lock ends where the
+# swing over half a nanosecond falls below COLLAPSE_SHARE of the hold's.
+COLLAPSE_SHARE = 0.5
+
 # Watch run at the worst point
 WATCH_NS = 50.0
 WATCH_FROM_NS = 10.0
@@ -367,13 +372,14 @@ class NotLocked(BenchError):
     pass
 
 
-def lock_edge(grid, slip, detune, settle_points):
+def lock_edge(grid, slip, detune, settle_points, collapse=None):
     """Lock range on the side that a ramp moves to, signed as its detuning, the index at
     which the slip is seen, and whether the ramp reached the edge.
 
     slip is the doubler's cycle count less twice the VCO's on a uniform time grid, and
     detune the free-running copy's frequency less twice the VCO's there. The lock ends where
-    the slip first passes SLIP_CYCLES, or where the count jumps. The first
+    the slip first passes SLIP_CYCLES, where the count jumps, or at collapse, the index where
+    the doubler's swing has fallen below COLLAPSE_SHARE of the hold's. The first
     settle_points lie in the hold before the ramp. The ramp counts only if it starts well
     inside the lock: the slip stays within START_DRIFT_CYCLES of its first value over the
     hold, and the start's detuning is at most START_SHARE of the range found.
@@ -398,11 +404,15 @@ def lock_edge(grid, slip, detune, settle_points):
     beyond = np.flatnonzero(np.abs(offset) >= SLIP_CYCLES)
     jumps = np.flatnonzero(np.abs(np.diff(offset)) > JUMP_CYCLES) + 1
     ends = [int(found[0]) for found in (beyond, jumps) if found.size]
+    if collapse is not None:
+        ends.append(int(collapse))
     reached = bool(ends)
     seen = min(ends) if reached else grid.size - 1
     direction = 1.0 if detune[seen] > 0 else -1.0
-    jumped = reached and jumps.size > 0 and seen == int(jumps[0])
-    if reached and not jumped and offset[seen] * direction < 0:
+    slipped = reached and beyond.size > 0 and seen == int(beyond[0])
+    if jumps.size and seen == int(jumps[0]) or collapse is not None and seen == collapse:
+        slipped = False
+    if slipped and offset[seen] * direction < 0:
         raise BenchError(f"lock edge: the slip runs against the detuning of "
                          f"{detune[seen] / 1e6:+.1f} MHz")
 
@@ -684,7 +694,11 @@ def ramp_edge(record, free, name):
                 - cycles_at(edges, counts, at - half, name)) / (2 * half)
 
     detune = track(free_edges, free_counts, grid) - 2 * track(vco_edges, vco_counts, grid)
-    edge, seen, reached = lock_edge(grid, slip, detune, int(round(SETTLE_NS / GRID_NS)))
+    settle_points = int(round(SETTLE_NS / GRID_NS))
+    swing = swing_track(time, record["dtank_p"] - record["dtank_n"], grid, half)
+    low = np.flatnonzero(swing < COLLAPSE_SHARE * np.median(swing[:settle_points]))
+    collapse = int(low[0]) if low.size else None
+    edge, seen, reached = lock_edge(grid, slip, detune, settle_points, collapse)
 
     # tail amplitude over the hold's last nanosecond and around the slip
     hold_from = (HOLD_NS - SETTLE_NS) * NS
@@ -694,6 +708,13 @@ def ramp_edge(record, free, name):
     f_edge = track(vco_edges, vco_counts, np.array([at]))[0]
     edge_tail = tone_amplitude(time, record["tail"], 2 * f_edge, at - 2 * half, at + 2 * half)
     return edge, at, reached, (hold_tail, edge_tail)
+
+
+def swing_track(time, value, grid, half):
+    """Peak-to-peak of value over a window of +-half around each grid time."""
+    starts = np.searchsorted(time, grid - half)
+    stops = np.searchsorted(time, grid + half)
+    return np.array([np.ptp(value[a:b]) if b > a else 0.0 for a, b in zip(starts, stops)])
 
 
 def watch_run(corner, point, tail_extra):

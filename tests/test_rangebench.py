@@ -383,3 +383,21 @@ def test_lock_edge_ends_the_lock_where_the_count_jumps():
     assert reached
     assert seen == at
     assert abs(edge) < abs(clean)
+
+
+def test_lock_edge_ends_the_lock_where_the_swing_collapses():
+    grid, slip, detune = adler(-100 * MHZ, -25 * MHZ / NS, 250 * MHZ)
+    clean, clean_seen, _ = rangebench.lock_edge(grid, slip, detune, 50)
+    early = clean_seen - 20
+    edge, seen, reached = rangebench.lock_edge(grid, slip, detune, 50, collapse=early)
+    assert reached and seen == early
+    assert abs(edge) < abs(clean)
+
+
+def test_swing_track_follows_a_collapse():
+    time = np.arange(0.0, 4 * NS, 2e-12)
+    envelope = np.where(time < 2 * NS, 0.3, 0.05)
+    value = envelope * np.sin(2 * np.pi * 9e9 * time)
+    grid = np.array([1.0, 3.0]) * NS
+    swing = rangebench.swing_track(time, value, grid, 0.25 * NS)
+    assert swing == pytest.approx([0.6, 0.1], rel=0.02)
