@@ -42,8 +42,12 @@ LINEAR_FROM_NS = 1.0
 LINEAR_TO_NS = 1.9
 
 # Free-running doubler copies, one deck each
-# The copy's frequency settles to within 2 MHz by 1.1 ns. Copies at different frequencies in
-# one deck share every time point, which cost twice as much as separate decks.
+# The copy starts from a kick that lands near its steady swing, and read from 1.1 to 1.58 ns it
+# is within 0.7 MHz of its frequency at 4 to 6 ns at tt, slow and fast. The chain's 0.5 mA kick
+# left it 19 MHz low there at slow, where its swing builds slowly. Copies at different
+# frequencies in one deck share every time point, which cost about twice as much as separate
+# decks.
+FREE_KICK = "pulse(0 2m 20p 10p 10p 50p 1)"
 FREE_NS = 1.6
 FREE_FROM_NS = 1.1
 FREE_TO_NS = 1.58
@@ -230,7 +234,7 @@ def free_copy(corner, tag, code, control_net, tail):
             f"xcsq{t} {t}quiet_src 0 cap_cmim w={tail['w']} l={tail['len']}",
             f"cw_{t}quiet {t}quiet 0 {wire_load('tail'):.4e}",
             *code_sources(corner, f"{t}d", code),
-            f"ifkick{t} {t}ftank_p {t}ftank_n {DBL_KICK}"]
+            f"ifkick{t} {t}ftank_p {t}ftank_n {FREE_KICK}"]
 
 
 def free_deck(corner, name, code, vctrl, tail):
