@@ -365,7 +365,9 @@ bench, the drawn bank or the doubler's measured tracking.
      - out_ratio read 64.030, 64.038 and 64.038 against 64.04, because the deck corrected 30 to
        39 ps in its ten cycles.
      - serious
-     - The whole-deck run starts at the measured static offset with a 10 ps step.
+     - The whole-deck run starts at the measured static offset with a 10 ps step, now 15 ps,
+       since the re-centred doubler left a 10 ps correction at tt level with the deck's own
+       drift (design failures log).
      - lock_ratio and lock_correction rows at every corner.
    * - K4
      - The extracted bank and the range sweep do not fit under 12,000 CPU-seconds (then

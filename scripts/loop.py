@@ -30,10 +30,13 @@ SETTLE_MAX_STEP = "10p"
 # mode under 1 ps in its last ten cycles. div16's real output stage lands the settling run's
 # first edge a few ps past its intended step, and the model is stepped to each run's own first
 # error. The whole deck's output ratio moves by about 0.001 for each ps corrected in its ten
-# cycles, so its step keeps the ratio within 0.02 of 64.
+# cycles, so its step keeps the ratio within 0.02 of 64. The deck's VCO runs some 0.3 MHz off
+# the free runs' preset over its first tens of nanoseconds, which moves the phase by about
+# 0.4 ps a cycle, so the step is 15 ps: at 10 ps the re-centred doubler left the correction at
+# tt with 10.3 ps in cycles 3 to 6 against its own 10.3.
 SETTLE_STEP = 10e-12
 SETTLE_CYCLES = 50
-DECK_STEP = -10e-12
+DECK_STEP = -15e-12
 DECK_CYCLES = 10
 STEP_TOLERANCE = 10e-12
 END_MARGIN = 0.25e-9
@@ -52,13 +55,7 @@ LAST_CYCLES = 10
 CPU_LIMIT = {"free": 300, "bank_load": 60, "settling": 1200, "deck": 3600, "hold": 30}
 
 # A held .ic above vddh stalls the fast corner, so the tanks start from a current kick.
-# In the whole-deck run the doubler's tank gets one too. Without it the re-centred doubler took
-# about 6 ns to lock from the tail alone and pulled the VCO's phase through the first reference
-# cycles, which hid the correction at tt. The free runs keep their start, since their settling
-# fit is taken from it: with the doubler kicked there too, the model's error at slow rose from
-# 18.8 to 24.5%.
 KICK = "pulse(0 4m 10p 20p 20p 100p 1)"
-DBL_KICK = "pulse(0 0.5m 20p 10p 10p 50p 1)"
 
 FREE_VECTORS = ["v(xtop.ref_ck)", "v(fb_ck)", "v(vctrl)", "v(xtop.tank_p)", "v(xtop.tank_n)",
                 "v(xtop.xdiv16.q4)"]
@@ -389,7 +386,7 @@ def idle_top(corner):
 
 
 def top_deck(corner, title, band, vctrl, tstop, ref_delay, state, pfd_on, vectors, top,
-             preset=None, doubler_kick=False):
+             preset=None):
     """The whole deck; with top pll_top_idle the pump side is left out and pfd_on is None.
     With the pump side, the reference is held and refbuf's coupling node starts at preset.
 
@@ -419,7 +416,6 @@ def top_deck(corner, title, band, vctrl, tstop, ref_delay, state, pfd_on, vector
              "vfrc0 frc0 0 0", "vfrc1 frc1 0 0", "vbias bias_en 0 {vdd}",
              pfd_en,
              f"ikick xtop.tank_n xtop.tank_p {KICK}",
-             *([f"idkick xtop.dtank_p xtop.dtank_n {DBL_KICK}"] if doubler_kick else []),
              f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={vctrl:.6f}",
              f".save {' '.join(vectors)}",
              ".control", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
@@ -748,7 +744,7 @@ def main():
         f"state within {preset_error * 1e3:+.3f} mV")
     tstop = t_fb + deck_step + DECK_CYCLES * T_REF + END_MARGIN
     text = top_deck(corner, "deck", band, vctrl, tstop, ref_delay, state, pfd_on_deck,
-                    DECK_VECTORS, "pll_top", preset, doubler_kick=True)
+                    DECK_VECTORS, "pll_top", preset)
     deck, cpu["deck"] = run_record(corner, "deck", text, DECK_VECTORS, tstop, CPU_LIMIT["deck"])
     deck_times, deck_errors = loopmeas.cycle_errors(deck, DECK_NAMES["ref"], DECK_NAMES["fb"],
                                                     corner.vdd)

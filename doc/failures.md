@@ -107,6 +107,16 @@ schematic at the corner named.
   the trough, that edge alone still comes 1.8 ps late in refbuf alone, although the node agrees
   within 0.04 mV.
 
+- After the doubler's re-centring, the whole-deck run at tt no longer showed its correction:
+  with a 10 ps step the phase error's largest distance from equilibrium in cycles 3 to 6 was
+  10.3 ps against 10.3 ps at the first cycle (slow and fast still corrected). Cause: the deck's
+  VCO runs about 0.3 MHz off the free runs' preset over its first tens of nanoseconds, which
+  moves the phase by about 0.4 ps a cycle and ate the step's correction. A kick on the
+  doubler's tank in every loop run gave a better preset but moved the model's error at slow
+  from 18.8 to 24.5%, and the kick in the whole-deck run alone changed nothing. Fix: a 15 ps
+  step, which reads 14.5, 13.1 and 10.2 ps against 15.2, 15.4 and 15.2 at tt, slow and fast,
+  with out_ratio within 0.008 of 64 (hand runs of the loop bench).
+
 ## vco_core, vco_bank and coil
 
 - Tank at 13.4 GHz on band 0 in the first run. The bank and pair parasitics give only about
