@@ -115,7 +115,7 @@ schematic at the corner named.
   doubler's tank in every loop run gave a better preset but moved the model's error at slow
   from 18.8 to 24.5%, and the kick in the whole-deck run alone changed nothing. Fix: a 15 ps
   step, which reads 14.5, 13.1 and 10.2 ps against 15.2, 15.4 and 15.2 at tt, slow and fast,
-  with out_ratio within 0.008 of 64 (hand runs of the loop bench).
+  with out_ratio at 64.0069, 64.0071 and 64.0144 (hand runs of the loop bench).
 
 ## vco_core, vco_bank and coil
 
