@@ -500,7 +500,7 @@ bench, the drawn bank or the doubler's measured tracking.
      - moderate
      - Measure both sides at the point of least tail amplitude and scale by tail amplitude.
        A straight scaling checked against a direct ramp at the vdd/2 point of largest tail read
-       that range up to 34% high, so both points are measured and each side's range follows a
+       that range up to 35% high, so both points are measured and each side's range follows a
        power of the tail amplitude through the two.
      - The range bench's straight_up_excess_pct and straight_down_excess_pct, and
        ``test_tail_law_passes_through_both_measurements``.

@@ -467,8 +467,8 @@ def side_of(error):
 def tail_law(low, high):
     """Exponent of each side's lock range against tail amplitude, through two direct
     measurements. low and high are (tail, {side: range}) at the least and the largest tail.
-    A first measurement here put the range at the largest tail 18% below a straight
-    scaling from the least, since the injection pair compresses its input."""
+    A straight scaling from the least tail read the range at the largest up to 35% high,
+    since the injection pair compresses its input."""
     (tail_low, ranges_low), (tail_high, ranges_high) = low, high
     if not 0 < tail_low < tail_high:
         raise BenchError(f"tail amplitudes of {tail_low * 1e3:.2f} and {tail_high * 1e3:.2f} mV "

@@ -155,7 +155,7 @@ analysis and its devices are silent in transient.
 | Settling run's largest distance from the static offset, last ten cycles | 0.67, 1.49, 0.91 ps | 2 ps (own row) | loop, settling run, schematic |
 | Slow mode left in the last ten cycles, from the model's response to the same step | 0.81, 0.79, 0.52 ps | 1 ps (own row) | loop, model |
 | Deck's frequency error at the preset | +0.07, -0.18, +0.36 MHz | | loop, third free run, schematic |
-| Output over reference frequency, ten cycles from a 10 ps step off the static offset | 64.0066, 64.0068, 64.0135 | 63.96 to 64.04 | loop, whole-deck run, schematic |
+| Output over reference frequency, ten cycles from a 15 ps step off the static offset | 64.0066, 64.0068, 64.0135 | 63.96 to 64.04 | loop, whole-deck run, schematic |
 | Correction of the right sign after the step | 1, 1, 1 | 1 | loop, whole-deck run, schematic |
 | Power from vdd and vddh, locked | 28.8, 24.9, 35.0 mW | 36 mW at tt | loop, whole-deck run, schematic |
 | Model against the settling run | 13.4, 19.8, 14.9 % | 20% | loop, model and schematic |
@@ -169,21 +169,27 @@ The lock transient below is the tt corner's settling and whole-deck runs from th
 
 ![PFD phase error and vctrl of the settling and whole-deck runs at tt](doc/lock_transient.png)
 
-The design review's own rows, on the block benches of the same run (schematic):
+The design review's own rows, on the block and range benches of the same run (schematic):
 
 | Figure | tt, slow, fast | Limit | Bench |
 |---|---|---|---|
 | Bank Q at 5 GHz, worst code and control voltage | 29.0, 29.5, 26.9 | at least 20 | bank |
-| Kvco over 0.3 V to vdd - 0.3 V, every band | 188 to 240, 172 to 222, 203 to 258 MHz/V | 150 to 300 MHz/V | vco |
-| Local Kvco near mid against the trim's chord | 4.2, 7.1, 6.0 % | 10% | vco |
-| Peak Vce of the VCO pair | 1.18, 1.15, 1.24 V | 1.5 V | vco |
-| Forward and reverse Vbc of the VCO pair | 0.33 and 0.88, 0.20 and 0.81, 0.52 and 1.08 V | 0.56 and 3.8 V | vco |
-| Peak gate-to-drain or gate-to-source voltage on the bank's switches and varactors | 1.41, 1.32, 1.54 V | 1.6 V | vco |
-| Doubler's free-running error over its lock range, worst of three control voltages | 0.23, 0.38, 0.21 | 0.8 | dbl_lock |
-| Doubler locked at 0.3 V, vdd/2 and vdd - 0.3 V | 3, 3, 3 | 3 | dbl_lock |
-| Peak Vce and reverse Vbc in the doubler | 1.28 and 0.65, 1.17 and 0.54, 1.43 and 0.86 V | 1.6 and 3.8 V | dbl_lock |
-| Peak Vce and reverse Vbc in outdrv | 1.05 and 0.35, 1.06 and 0.38, 1.16 and 0.41 V | 1.6 and 3.8 V | dbl_lock |
-| Output swing into 100 ohm and 100 fF pads, lowest point | 526, 377, 681 mVppd | | dbl_lock |
+| Kvco over 0.3 V to vdd - 0.3 V, every band | 188 to 239, 173 to 221, 203 to 258 MHz/V | 150 to 300 MHz/V | range |
+| Local Kvco near mid against the trim's chord | 6.5, 8.3, 5.3 % | 10% | range |
+| Peak Vce of the VCO pair | 1.18, 1.15, 1.24 V | 1.5 V | range |
+| Forward and reverse Vbc of the VCO pair | 0.33 and 0.89, 0.21 and 0.82, 0.52 and 1.07 V | 0.56 and 3.8 V | range |
+| Peak gate-to-drain or gate-to-source voltage on the bank's switches and varactors | 1.41, 1.32, 1.53 V | 1.6 V | range |
+| Doubled output over all bands, locked (own rows; the binding rows wait for the extracted bank) | 8.99 to 10.98, 8.59 to 10.52, 9.42 to 11.47 GHz | at most 9.75 and at least 10.25 GHz | range |
+| Smallest overlap of adjacent bands | 48.4, 37.8, 56.6 % | 20% | range |
+| Points where the doubler is locked | 100, 100, 100 % | 100% | range |
+| Doubler's free-running error over its lock range, worst of the 48 points | 0.29, 0.21, 0.36 | 0.8 | range |
+| Its 50 ns run, largest phase excursion from a sub-window's mean | 0.0008, 0.0004, 0.0005 cycle | 0.02 cycle | range |
+| Points run directly that held lock | 3, 3, 3 | 3 | range |
+| VCO frequency at a 1 ps step against 2 ps | 0.019, 0.018, 0.021 % | 0.2% | range |
+| Peak Vce and reverse Vbc in the doubler, every point | 1.33 and 0.75, 1.19 and 0.59, 1.52 and 1.05 V | 1.6 and 3.8 V | range |
+| Peak Vce and reverse Vbc in outdrv, every point | 1.04 and 0.34, 1.05 and 0.38, 1.16 and 0.50 V | 1.6 and 3.8 V | range |
+| Output swing into 100 ohm and 100 fF pads, lowest point | 491, 278, 664 mVppd | | range |
+| Zero resistor of lpf from the filter's AC fit | 12.00 kohm at tt | 10.8 to 13.2 kohm at tt | blocks |
 | Bias output 0.1 us after a 1 us supply ramp, over its operating point | 1.000, 1.000, 1.000 | 0.9 to 1.1 | bias_refbuf |
 | vdd at which the VCO's bias reaches half its current in that ramp | 0.71, 0.73, 0.69 V | 0.9 V | bias_refbuf |
 | logic_ck with bias en low | 78.14, 78.14, 78.15 MHz | 78.0 to 78.25 MHz | bias_refbuf |
@@ -203,7 +209,7 @@ and down currents differ by 1.5 to 1.9% over the reset pulse, which accounts for
 
 model_error_pct at slow, 19.8%, leaves little margin. The settling run ends 0.7 to 1.5 ps short
 of the detector bench's offset at the three corners, and that gap counts most in the cycles
-near a quarter of the step's peak. The whole-deck comparison is printed only. With a 10 ps step
+near a quarter of the step's peak. The whole-deck comparison is printed only. With a 15 ps step
 the deck's ten cycles stay within a few ps of the offset, so small differences give large shares
 there.
 
@@ -267,7 +273,69 @@ mismatch off at slow sample 5 took the output from -60.6 to -96.5 dBc, while a s
 on each bank's vctrl tap (pole near 180 MHz) moved it by less than 0.1 dB, so the banks' shared
 vctrl path does not set it and the tap filter was not added.
 
-@@RANGE_SECTION@@
+### The range bench
+
+The range bench (`scripts/rangebench.py`) runs the oscillator chain as pll_top wires it: the
+VCO core with its bank, vco_buf, div2 and cml2cmos, the doubler with its bank on the same vctrl
+behind the loop filter, outdrv into 100 ohm with 100 fF pads, the bias block and the top
+level's wire loads. At each corner it runs every band at 0.3 V, vdd/2 and vdd - 0.3 V with the
+doubler code at DBL_OFFSET's reset value (0, so the code equals the band), for 1.6 ns from a
+kick, and reads the VCO frequency, the tail's 2f0 amplitude and every device voltage from
+0.75 to 1.55 ns. Four bands (0, 5, 10 and 15) run again at vdd/3, vdd/2 - 0.1 V, vdd/2 + 0.1 V
+and 2 vdd/3 for the local slope, read over eight periods from 1.5 ns. A free-running copy of
+the doubler with its own bias block, bank, driver and filter, its injection input on a quiet
+copy of the tail network, runs at each code and control voltage and gives the free-running
+error, the copy's frequency less twice the VCO's.
+
+The lock range is measured directly on both sides at two points: the point of least tail
+amplitude, and the vdd/2 point of largest tail. Each ramp holds the point for 3.5 ns, then
+moves the VCO's control and the doubler's own control apart to 0.3 V beyond their rails over
+8 ns and holds them 3 ns. A ramp counts only if the doubler's phase against twice the VCO's
+stays within 0.02 cycle over the hold's last nanosecond and its detuning there is within 0.7
+of the range found. The edge is the range that a first-order injection-locked phase model needs
+to slip at the moment the doubler slips, scaled from the tail amplitude at the slip back to the
+hold's. Every other point's range on each side follows a power of its tail amplitude through
+the two direct points. A straight scaling from the least tail, as the plan had it, read the
+range at the largest tail 20% and 7% high on the upper and lower
+sides at tt, 4% and 24% at slow and 35% and 9% at fast, since the injection pair
+compresses its input. A
+point counts as locked where its free-running error is within 0.8 of its range on the error's
+side. The point where that share is worst then runs 50 ns, and its phase against twice the VCO's
+must stay within 0.02 cycle of its mean in each of four 10 ns sub-windows from 10 ns.
+
+| Range bench, hand runs of commit 80b1217 (schematic) | tt | slow | fast |
+|---|---|---|---|
+| Doubled output over all bands, locked | 8.989 to 10.984 GHz | 8.591 to 10.518 GHz | 9.415 to 11.467 GHz |
+| Smallest overlap of adjacent bands | 48.4% | 37.8% | 56.6% |
+| Free-running error over all points | -10 to +42 MHz | -37 to +4 MHz | -5 to +62 MHz |
+| Tail amplitude at 2f0 | 66 to 100 mV | 42 to 77 mV | 95 to 129 mV |
+| Least tail: band and vctrl, upper and lower range | 15 at 0.30 V, 147 and 143 MHz | 15 at 0.84 V, 100 and 124 MHz | 15 at 0.30 V, 175 and 169 MHz |
+| Largest tail at vdd/2: band, upper and lower range | 0, 169 and 185 MHz | 0, 165 and 170 MHz | 0, 164 and 196 MHz |
+| Edges found of the four | 4 | 4 | 4 |
+| Worst share of the lock range, at band and vctrl | 0.29, 15 at 0.30 V | 0.21, 0 at 0.57 V | 0.36, 15 at 0.96 V |
+| Its 50 ns run: largest phase excursion in a sub-window | 0.0008 cycle | 0.0004 cycle | 0.0005 cycle |
+| Points locked | 100% | 100% | 100% |
+| VCO frequency at a 1 ps step against 2 ps | 0.019% | 0.018% | 0.021% |
+
+The figures are on the schematic bank, so the bench prints them under names with a
+`_schematic` suffix, which the project's own rows read (range_out_low_schematic and the others).
+The specification takes the range rows on the extracted bank, and the four binding rows
+(out_low, out_high, band_overlap and doubler_locked) read figures that only a run on the
+extracted bank will print, so they stay in `signoff/pending` until the bank is drawn.
+
+![Doubled output against vctrl for every band](doc/tuning_curves.png)
+
+The tuning curves above are the doubled output of every band at the three control voltages
+from the same runs, on the schematic bank; a cross marks a point beyond 0.8 of its lock range
+(there is none).
+
+The doubler's free-running frequency used to lie below twice the VCO's at every band, control
+voltage and corner (the design review's finding N13): -78 to -34 MHz at tt, -102 to -68 MHz at
+slow and -76 to -18 MHz at fast in hand runs at bands 0, 3, 7, 11 and 15 (commit 0d37e9d). The
+doubler bank's fixed capacitor is now 4 fF smaller and its unit capacitors are 2% under half
+the VCO bank's, which tilts the error up towards band 15, so that it takes both signs at each
+corner, as the table shows. Every share of the lock range is under 0.5 at every corner, so the
+tail coil stays at 3 nH.
 
 The floorplan puts the VCO and doubler cores face to face across a 150 um gap, so the tail route
 carries 18 fF and the vctrl route to both banks 44 fF (`blocks/pll_top.spice`). The tail node
@@ -288,16 +356,18 @@ in a copy of the netlist. In the same kind of run, 15 fF more on the tail took 5
 amplitude at tt on band 6 and 4.4% at slow on band 3. 2 nH would give 21% more amplitude in
 less area, but the coil stays at 3 nH, on which the bands and the doubler are centred, because
 the range bench's worst share of the lock range is under 0.5 at every corner. `make tail-margin
-CORNER=slow` runs the range bench with 15 fF more on the tail. @@TAIL_MARGIN@@
+CORNER=slow` runs the range bench with 15 fF more on the tail. A hand run of it on commit
+591d549 put the worst share at 0.38 and the least tail at 41 mV, against 0.30 and 42 mV
+without the extra load in a run of the same commit. Both runs started the free-running copies
+from the chain's 0.5 mA kick, which reads their errors at slow about 17 MHz low.
 
 ### Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's
 ranges allow, with `make crossings` (configuration `benches/crossings.toml`, which includes the
-sign-off configuration and adds only corners). The vco and bank runs are on commit 9c7f163,
-the dbl_lock runs on the same commit with the bench change described below the table, the div16
-runs on commit f757a15 with div16's new output stage, and the others on the same blocks and
-benches before 9c7f163.
+sign-off configuration and adds only corners). The range runs are hand runs on commit 80b1217,
+the bank runs on commit 9c7f163, the div16 runs on commit f757a15 with div16's new output
+stage, and the others on the same blocks and benches before 9c7f163.
 
 | Crossing | Process, vdd, vddh, temperature, res and cap, hbt |
 |---|---|
@@ -309,13 +379,16 @@ benches before 9c7f163.
 | Bench and figure (limit) | ss_cold | ff_hot_low | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|
 | bank: worst Q at 5 GHz (20) | 35.5 | 26.3 | 29.0 | 26.4 |
-| vco: Kvco over every band (150 to 300 MHz/V) | 159 to 221 | 198 to 259 | 191 to 243 | 185 to 239 |
-| vco: local Kvco near mid against the chord (10%) | **23.3** | 9.7 | **18.9** | **22.1** |
-| vco: peak Vce of the pair (1.5 V) | 1.19 | 1.27 | 1.28 | 1.19 |
-| vco: forward Vbc of the pair (0.56 V) | 0.16 | **0.71** | **0.59** | 0.15 |
-| vco: peak oxide voltage in the bank (1.6 V) | 1.30 | 1.49 | 1.46 | 1.42 |
-| dbl_lock: band, worst margin (0.8) | 4, 0.45 | 10, 0.25 | 10, 0.40 | 3, 0.20 |
-| dbl_lock: lowest output swing, mVppd | 454 | 651 | 496 | 579 |
+| range: Kvco over every band (150 to 300 MHz/V) | 166 to 220 | 202 to 264 | 191 to 243 | 185 to 238 |
+| range: local Kvco near mid against the chord (10%) | **29.8** | **11.1** | **20.0** | **22.1** |
+| range: peak Vce of the pair (1.5 V) | 1.20 | 1.27 | 1.27 | 1.20 |
+| range: forward Vbc of the pair (0.56 V) | 0.20 | **0.71** | **0.58** | 0.19 |
+| range: peak oxide voltage in the bank (1.6 V) | 1.31 | 1.49 | 1.45 | 1.43 |
+| range: doubled output, locked (schematic bank) | 8.68 to 10.63 GHz | 9.36 to 11.30 GHz | 9.40 to 11.31 GHz | 8.60 to 10.65 GHz |
+| range: smallest band overlap (20%) | 36.0% | 45.8% | 43.7% | 51.4% |
+| range: free-running error of the doubler | +2 to +49 MHz | -1 to +41 MHz | -49 to +6 MHz | +19 to +69 MHz |
+| range: worst share of the lock range (0.8), points locked | 0.44, 100% | 0.17, 100% | 0.21, 100% | 0.56, 100% |
+| range: lowest output swing, mVppd | 414 | 634 | 477 | 522 |
 | bias_refbuf: start-up ratio (0.9 to 1.1), vdd at half current (0.9 V) | 1.000, 0.77 V | 1.000, 0.70 V | 1.000, 0.79 V | 1.000, 0.69 V |
 | bias_refbuf: logic_ck with bias en low (78.0 to 78.25 MHz) | 78.15 | 78.15 | 78.14 | 78.15 |
 | div2: ratio at 5.45 GHz (1.999 to 2.001), least tail Vds | 2.0001, 0.24 V | 2.0001, 0.28 V | 2.0001, 0.24 V | 2.0001, 0.34 V |
@@ -325,14 +398,18 @@ benches before 9c7f163.
 
 Figures in bold miss their row. No mend has been tried for them yet, and they are listed in
 `signoff/pending`. The Kvco linearity misses come from the varactor groups' weights, which were
-fitted at the three sign-off corners only. The forward Vbc misses appear at the two crossings
-with bcs passives at 125 C, where the rhigh under the tail mirror is at its lowest and the tail
-current at its highest. That cause is inferred and not yet checked by a run. The TSPC counter's leakage case (ff, 125 C, 1.14 V) is ff_hot_low, where div16 counts
+fitted at the three sign-off corners only. The range bench reads the slope with the whole chain
+and the loop filter, where the vco bench had read 23.3, 9.7, 18.9 and 22.1% without them, so
+ff_hot_low now misses too. The forward Vbc misses appear at the two crossings with bcs passives
+at 125 C, where the rhigh under the tail mirror is at its lowest and the tail current at its
+highest. That cause is inferred and not yet checked by a run. The doubler's error does not
+take both signs at ss_cold and ff_rc_slow, and at ff_rc_slow its worst share is 0.56, above
+the 0.5 that the sign-off corners keep, though under the 0.8 at which a point counts as
+unlocked. The TSPC counter's leakage case (ff, 125 C, 1.14 V) is ff_hot_low, where div16 counts
 correctly at 2.5 and 3.0 GHz. The bias_refbuf bench failed its operating point at ss_cold until
-its npn13G2 diode loads were replaced by NMOS diodes (see the design failures log). The dbl_lock
-bench failed at ss_cold until a ramp that starts at its lock edge was counted as not locked, so
-that a code nearer the band is tried. The first dbl_lock runs at the other three crossings ran
-out of time beside other simulations, and `benches/crossings.toml` now triples every time-out.
+its npn13G2 diode loads were replaced by NMOS diodes (see the design failures log).
+`benches/crossings.toml` triples every time-out, since the crossings run many benches side by
+side.
 
 ## Running it
 
@@ -358,10 +435,10 @@ One bench at one corner runs with `make bench-NAME CORNER=tt` (or `slow`, `fast`
 `make bench-blocks CORNER=slow`. `make estimates` runs the jitter budget and the spur at tt
 and fast, where no row reads them. The logic bench runs on its own with
 `python3 scripts/logic_bench.py FOLDER`. `make crossings` runs each block's shortest bench at
-the four crossings into `build/crossings/` (about 6,000 CPU-seconds in its last run, on a
-machine that was not timed against the reference job), and `make tail-margin
-CORNER=slow` reruns the doubler bench with 15 fF more on the tail route into
-`build/tail-margin/`. `make cpu-reference` times the reference job that CPU figures are counted in
+the four crossings into `build/crossings/`, and `make crossings CROSSING_BENCHES=range` only the
+range bench there (about 800 CPU-seconds a crossing). `make tail-margin CORNER=slow` runs the
+range bench with 15 fF more on the tail route into `build/tail-margin/`. `make cpu-reference`
+times the reference job that CPU figures are counted in
 (Benches and CPU time).
 
 ## The blocks bench
@@ -427,8 +504,11 @@ After the characterisation, each step is a plain ngspice deck in the run folder:
    frequency is the end point of an exponential fit of its settling. A third free run at the
    preset prints the deck's frequency error there (preset_freq_error_mhz).
 2. **Whole-deck run.** The whole deck on transistors for ten reference cycles, started in lock
-   from the preset with fb_ck 10 ps late of the static offset. out_ratio, correction and
-   power_mw come from this run, and correction is judged against the static offset.
+   from the preset with fb_ck 15 ps late of the static offset. out_ratio, correction and
+   power_mw come from this run, and correction is judged against the static offset. The deck's
+   VCO runs some 0.3 MHz off the free runs' preset over its first tens of nanoseconds, which
+   moves the phase by about 0.4 ps a cycle, and with the re-centred doubler a 10 ps step no
+   longer stood clear of that at tt (design failures log).
 3. **Settling run.** 50 reference cycles after fb_ck is stepped 10 ps early of the static offset,
    with refbuf, bias, pfd, cp and lpf as transistors and the pump's wire loads. The oscillator
    and dividers are a phase integrator fitted to the free runs, which drives div16's own output

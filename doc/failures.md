@@ -339,9 +339,10 @@ schematic at the corner named.
   second direct point is the vdd/2 point of largest tail.
 - A straight scaling of the lock range by tail amplitude, from band 15 at 0.3 V to band 0 at
   vdd/2, read the lower side's range there 18% above the direct ramp at tt (247 against
-  209 MHz, before the doubler's re-centring), and the upper side 34% high at fast. Cause: the
-  injection pair compresses its input, so the range grows more slowly than the tail. Fix: each
-  side's range follows a power of the tail amplitude through the two direct points.
+  209 MHz, before the doubler's re-centring). On the present netlist it reads the upper side
+  35% high at fast and the lower side 24% high at slow. Cause: the injection pair compresses
+  its input, so the range grows more slowly than the tail. Fix: each side's range follows a
+  power of the tail amplitude through the two direct points.
 - After the doubler's re-centring the lower ramp at band 15 ended locked at tt (a lower bound
   of 128 MHz). Cause: near its edge the doubler's phase lags the ramp by 2 to 3 ns, and the
   ramp stopped 1 ns after its end. Fix: the controls stay 3 ns at their ends.
