@@ -120,16 +120,17 @@ cold start.
 
 ## Results
 
-The figures in the two tables below come from one CI run: `.ci/run` on commit 3cafd3d in a
+The figures in the two tables below come from one CI run: `.ci/run` on commit 0173ff0 in a
 clean clone beside a copy of the shared folder, with an empty HOME, which ran the tests and
-`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 8,615 units of CPU, 1,790 s
-on 8 cores, faults 3 of 3). A CI run of 52ce14a, before the review's mends, gave the same
-values.csv. Against the CI run of 43ce341, bandwidth and peaking moved in their
-sixth digit with the model's force, the logic bench has 37 cases, and the close's own row is new;
-every other figure in values.csv is unchanged. The jitter and spur figures at tt and fast come
-from a hand run of `make estimates` on the blocks, detector, spur and jitter code of 43ce341,
-which 3cafd3d changes only by adding the force's source resistance to the pump run; they were
-not run again. The last column names the
+`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 6,994 units of CPU, 2,013 s
+on 8 cores, spec 47 of 54 with the other 7 in `signoff/pending`, faults 3 of 3). Against the CI
+run of 3cafd3d, the doubler bank's re-centring moved the feedthrough by 0.8 to 3.3 dB (lower),
+the jitter at slow from 0.507 to 0.509 ps and bandwidth and peaking in their fourth to sixth
+digit. The 15 ps step of the whole-deck run moved out_ratio by up to 0.0009, and the free runs
+under the new doubler moved model_error_pct to 13.6, 18.8 and 15.7%. The vco and dbl_lock rows
+now read the range bench. The jitter and spur figures at tt and fast come from a hand run of
+`make estimates` on the blocks, detector, spur and jitter code of 43ce341, with the doubler bank
+before its re-centring; they were not run again. The last column names the
 bench, the run inside it, and whether the figure comes from the model or from the schematic
 (transistors with estimated wire loads). Nothing is extracted from layout yet. Noise figures are
 estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
@@ -138,28 +139,28 @@ analysis and its devices are silent in transient.
 | Figure | tt, slow, fast | Limit | Bench, run, source |
 |---|---|---|---|
 | Lock time from reset, with band search and trim | 160.4, 160.4, 160.4 us | 200 us | blocks, model |
-| Closed-loop -3 dB bandwidth after trim | 3.580, 3.995, 3.827 MHz | 3 to 5 MHz | blocks, model |
+| Closed-loop -3 dB bandwidth after trim | 3.580, 3.994, 3.827 MHz | 3 to 5 MHz | blocks, model |
 | Closed-loop peaking | 0.48, 0.38, 0.56 dB | 1.5 dB | blocks, model |
 | Band and trim picked by the logic | 6 and 4, 3 and 5, 10 and 1 | | blocks, model |
-| Integrated jitter, 10 kHz to 78 MHz at 10 GHz | 0.371, 0.507, 0.274 ps | 1.5 ps at slow | blocks, jitter budget (estimate; tt and fast from `make estimates`) |
+| Integrated jitter, 10 kHz to 78 MHz at 10 GHz | 0.371, 0.509, 0.274 ps | 1.5 ps at slow | blocks, jitter budget (estimate; tt and fast from `make estimates`) |
 | Doubled phase noise less the VCO's at 1 MHz | 6.02, 6.02, 6.02 dB | 7 dB (stretch) | blocks, jitter budget (estimate; tt and fast from `make estimates`) |
-| VCO phase noise at 1 MHz, free running, 5 GHz | -109.4, -107.1, -112.9 dBc/Hz | | blocks, jitter budget (estimate; tt and fast from `make estimates`) |
+| VCO phase noise at 1 MHz, free running, 5 GHz | -109.4, -106.7, -112.9 dBc/Hz | | blocks, jitter budget (estimate; tt and fast from `make estimates`) |
 | Reference spur at the 10 GHz output, trim 5 | -69.7, -63.8, -72.4 dBc | -40 dBc at slow | blocks, zero-charge detector run, schematic (tt and fast from `make estimates`) |
-| 5 GHz feedthrough, worst of 5 mismatch samples | -65.9, -59.7, -71.9 dBc | -30 dBc | doubler, schematic |
+| 5 GHz feedthrough, worst of 5 mismatch samples | -67.6, -60.5, -73.8 dBc | -30 dBc | doubler, schematic |
 | Static phase offset, fb_ck against ref_ck at zero net pump charge | -15.1, -24.6, -7.7 ps | | blocks, detector runs, schematic |
 | Kvco at the lock point | 200.6, 215.2, 263.9 MHz/V | | blocks, schematic |
 | Pump current at trim 5 | 236, 198, 281 uA | | blocks, schematic |
 | C2 with the banks' load and wires | 1.60, 1.71, 1.96 pF | | blocks, schematic |
 | PFD reset pulse | 262, 369, 191 ps | | blocks, detector runs, schematic |
 | Largest PFD phase error, last ten of 50 cycles after a step from the static offset | 14.5, 23.3, 6.8 ps | 50 ps | loop, settling run, schematic |
-| Settling run's largest distance from the static offset, last ten cycles | 0.67, 1.49, 0.91 ps | 2 ps (own row) | loop, settling run, schematic |
-| Slow mode left in the last ten cycles, from the model's response to the same step | 0.81, 0.79, 0.52 ps | 1 ps (own row) | loop, model |
-| Deck's frequency error at the preset | +0.07, -0.18, +0.36 MHz | | loop, third free run, schematic |
-| Output over reference frequency, ten cycles from a 15 ps step off the static offset | 64.0066, 64.0068, 64.0135 | 63.96 to 64.04 | loop, whole-deck run, schematic |
+| Settling run's largest distance from the static offset, last ten cycles | 0.68, 1.42, 0.92 ps | 2 ps (own row) | loop, settling run, schematic |
+| Slow mode left in the last ten cycles, from the model's response to the same step | 0.81, 0.78, 0.52 ps | 1 ps (own row) | loop, model |
+| Deck's frequency error at the preset | -0.02, +0.03, +0.62 MHz | | loop, third free run, schematic |
+| Output over reference frequency, ten cycles from a 15 ps step off the static offset | 64.0069, 64.0071, 64.0144 | 63.96 to 64.04 | loop, whole-deck run, schematic |
 | Correction of the right sign after the step | 1, 1, 1 | 1 | loop, whole-deck run, schematic |
 | Power from vdd and vddh, locked | 28.8, 24.9, 35.0 mW | 36 mW at tt | loop, whole-deck run, schematic |
-| Model against the settling run | 13.4, 19.8, 14.9 % | 20% | loop, model and schematic |
-| Model against the whole-deck run (printed only) | 9.9, 69.4, 230.5 % | | loop, model and schematic |
+| Model against the settling run | 13.6, 18.8, 15.7 % | 20% | loop, model and schematic |
+| Model against the whole-deck run (printed only) | 34.2, 20.6, 55.2 % | | loop, model and schematic |
 | Logic bench failures, cases, unknown outputs after reset | 0, 37, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
 | Model's vctrl and C1 against a transistor run of the close's force sequence, larger gap | 1.06 mV at tt | 3 mV at tt (own row) | blocks, close run, model and schematic |
 | C1 above the mid force when the loop closes | 103.4 mV at tt | | blocks, close run, schematic |
@@ -207,7 +208,7 @@ read -24.0, -39.9 and -15.2 ps at tt, slow and fast against -14.7, -26.4 and -8.
 (hand runs of `make bench-detector` at the reset band). What remains comes from the pump: its up
 and down currents differ by 1.5 to 1.9% over the reset pulse, which accounts for 4 to 7 ps of it.
 
-model_error_pct at slow, 19.8%, leaves little margin. The settling run ends 0.7 to 1.5 ps short
+model_error_pct at slow, 18.8%, leaves little margin. The settling run ends 0.7 to 1.5 ps short
 of the detector bench's offset at the three corners, and that gap counts most in the cycles
 near a quarter of the step's peak. The whole-deck comparison is printed only. With a 15 ps step
 the deck's ten cycles stay within a few ps of the offset, so small differences give large shares
@@ -303,7 +304,7 @@ point counts as locked where its free-running error is within 0.8 of its range o
 side. The point where that share is worst then runs 50 ns, and its phase against twice the VCO's
 must stay within 0.02 cycle of its mean in each of four 10 ns sub-windows from 10 ns.
 
-| Range bench, hand runs of commit 80b1217 (schematic) | tt | slow | fast |
+| Range bench, CI run of 0173ff0 (schematic) | tt | slow | fast |
 |---|---|---|---|
 | Doubled output over all bands, locked | 8.989 to 10.984 GHz | 8.591 to 10.518 GHz | 9.415 to 11.467 GHz |
 | Smallest overlap of adjacent bands | 48.4% | 37.8% | 56.6% |
@@ -629,42 +630,50 @@ agreed within 1.1%, while the job's timings before and after moved by -8.6% in t
 therefore timed in three rounds a side, which the constant does not change, and a single run's
 total in units should be read as within about 10%.
 
-In the CI run of 3cafd3d the three rounds before `make test` read 33.12, 30.16 and 31.88
-CPU-seconds a copy and the three after 29.97, 28.58 and 26.98 (a mean of 31.72 before and 28.51
-after), a spread of -10.7% between the two means, so one CPU-second there was 1.008 units. The
-tests and the whole sign-off, three faults included, took 8,548 CPU-seconds, which is 8,615
-units against the limit of 12,000, in 1,790 s of wall time on 8 cores. The longest chain was the
-loop bench at fast (958 s of wall time) plus the faults (592 s). Earlier runs on this machine
-counted 9,911 units (43ce341, at 1.132 units a CPU-second), 8,476 units (41cc93d, at 1.045),
-8,882 units (858ce6c, at 1.025) and 8,464 units (52ce14a, at 0.986). Between 43ce341 and 41cc93d the raw CPU rose by 8%
-while the reference job took 8% less CPU a copy, so the total in units moved by 17%. A total
-within about 2,000 units of the limit can therefore fail on a single run.
+In the CI run of 0173ff0 the three rounds before `make test` read a mean of 36.06 CPU-seconds
+a copy and the three after 38.55, 45.16 and 36.67 (a mean of 40.13), a spread of +10.7% between
+the two means, so one CPU-second there was 0.797 units. The tests and the whole sign-off, three
+faults included, took 8,778 CPU-seconds, which is 6,994 units against the limit of 12,000 and
+the plan's target of 7,100 before the bank is drawn, in 2,013 s of wall time on 8 cores. The
+longest chain was the loop bench at fast (1,088 s of wall time) plus the faults (402 s). The
+machine ran slower than in the CI run of 3cafd3d, which counted 8,548 CPU-seconds at 1.008 units
+a CPU-second (8,615 units): the reference job took 26% more CPU a copy, and the blocks bench,
+which did not change, 30% to 42% more. Earlier runs on this machine counted 9,911 units
+(43ce341, at 1.132 units a CPU-second), 8,476 units (41cc93d, at 1.045), 8,882 units (858ce6c,
+at 1.025) and 8,464 units (52ce14a, at 0.986). Between 43ce341 and 41cc93d the raw CPU rose by
+8% while the reference job took 8% less CPU a copy, so the total in units moved by 17%. A total
+within about 2,000 units of the limit can therefore fail on a single run, and the 6,994 units
+here lie within the scatter of the 7,100 target.
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
 bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
-3cafd3d. For blocks, loop and doubler they are the CPU figures that each bench printed, times
-1.008. For the other benches they are the durations of their single-thread runs in that run,
-times 1.008, which are close to their CPU. The budget column is the plan's, in units.
+0173ff0. For blocks, loop, range and doubler they are the CPU figures that each bench printed,
+times 0.797. For the other benches they are the durations of their single-thread runs in that
+run, times 0.797, which are close to their CPU. The budget column is the plan's, in units.
 
 | Bench | What it shows | tt | slow | fast | Budget |
 |---|---|---|---|---|---|
-| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 264 | 411 | 271 | 270 (460 at slow) |
-| loop | the blocks part, three free runs, the reference hold, whole-deck run, settling run and the model | 839 | 792 | 958 | 600 |
-| logic | model build (72 CPU-s) and 37 cases (309 CPU-s), reset test (no corners) | about 390 | | | 270 with the tests and builds |
-| doubler | five mismatch samples, band pick and 10 ns each | 202 | 186 | 257 | 45 a sample |
-| dbl_lock | band pick, three locked points, lock-range ramps, device voltages | about 265 | about 292 | about 279 | taken over by the range bench (550 a corner) |
-| vco | every band at 0.3 V, mid and vdd - 0.3 V with the doubler chain on the tail, Kvco, linearity, device voltages | about 489 | about 507 | about 650 | taken over by the range bench |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 12 | about 12 | about 12 | 320 for bank, bias_refbuf and div2 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 81 | about 71 | about 70 | |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 10 | about 22 | about 12 | |
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 276 | 461 | 280 | 270 (460 at slow) |
+| loop | the loop's band only (a bisection of up to five runs and its three force levels), pump, filter and static offset, three free runs, the reference hold, whole-deck run, settling run and the model | 701 | 681 | 862 | 600 |
+| range | 48 points of the chain (158 to 192), 16 slope runs (58 to 78), 48 free-running copies (67 to 106), four lock-range ramps with their free copies (159 to 181), the 50 ns run (83 to 97) and the 1 ps step check | 535 | 577 | 659 | 550 |
+| logic | model build and 37 cases, reset test (no corners) | about 355 | | | 270 with the tests and builds |
+| doubler | five mismatch samples, band pick and 10 ns each | 209 | 196 | 300 | 45 a sample |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 11 | about 12 | about 13 | 320 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 82 | about 73 | about 78 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 11 | about 21 | about 9 | |
 
-The faults took 592 s of wall time, most of it the filter fault's three reruns of the blocks
-bench, and the tests 109 s of wall time. The loop bench is over its budget of 600 units at
-every corner, because it still characterises all 16 bands where its own runs use one. The logic
-bench is over its share of the budget: the case gross_loss_after_slips alone took 214
-CPU-seconds, because its 130 slips must lie a long span of 256 windows apart, which is 110 ms of
-simulated time, and the model runs at about 0.5 ms a CPU-second. blocks is at its budget at tt
-and fast, and the doubler's samples cost 37 to 54 units each against the budget's 45.
+The range bench takes over the vco and dbl_lock benches, which counted about 1,646 and 836
+units in the CI run of 3cafd3d, for about 1,771 units. The loop bench no longer sweeps all 16
+bands, which saved about 93 to 126 CPU-seconds a corner in hand runs, but it stays over its
+budget of 600 units at every corner, since its whole-deck run alone took 318 to 424 units here.
+The faults took 402 s of wall time. The filter fault is caught by the own row review_filter_zero,
+which reads the fitted zero resistor at tt, so it reruns the blocks bench at tt alone; when it
+was caught by the bandwidth row it reran the blocks bench at all three corners (about 990 CPU-
+seconds in the CI run of 3cafd3d). The logic bench is over its share of the budget: the case
+gross_loss_after_slips alone took 239 CPU-seconds here, because its 130 slips must lie a long
+span of 256 windows apart, which is 110 ms of simulated time. The doubler's samples cost 33 to
+73 units each against the budget's 45, and the tests took 105 s of wall time with one model
+build shared between them.
 
 ## Layout of the repository
 
