@@ -358,9 +358,11 @@ amplitude at tt on band 6 and 4.4% at slow on band 3. 2 nH would give 21% more a
 less area, but the coil stays at 3 nH, on which the bands and the doubler are centred, because
 the range bench's worst share of the lock range is under 0.5 at every corner. `make tail-margin
 CORNER=slow` runs the range bench with 15 fF more on the tail. A hand run of it on commit
-591d549 put the worst share at 0.38 and the least tail at 41 mV, against 0.30 and 42 mV
-without the extra load in a run of the same commit. Both runs started the free-running copies
-from the chain's 0.5 mA kick, which reads their errors at slow about 17 MHz low.
+409983f put the worst share at 0.28 (band 0 at vdd/2) and the least tail at 41.3 mV on band 15
+at vdd/2, with ranges of 103 and 108 MHz there, against 0.22 and 42.1 mV without the extra load
+in the CI run of 0173ff0, and every point stayed locked. Like `make bench-range`, it ends with
+exit status 1 until the bank is drawn, because the four binding range rows get no value; the
+project's own rows are printed above that.
 
 ### Crossings
 
