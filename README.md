@@ -647,6 +647,13 @@ at 1.025) and 8,464 units (52ce14a, at 0.986). Between 43ce341 and 41cc93d the r
 within about 2,000 units of the limit can therefore fail on a single run, and the 6,994 units
 here lie within the scatter of the 7,100 target.
 
+The last clean-clone CI run, on 38e0b94, which changes only README text against 0173ff0, gave the
+same values.csv. It counted 7,694 CPU-seconds at 0.904 units a CPU-second (reference job 34.60
+and 32.54 CPU-seconds a copy), which is 6,955 units in 1,649 s of wall time, with the longest
+chain the loop bench at fast (878 s) plus the faults (334 s). There the range bench took 559,
+581 and 728 units, the loop bench 754, 697 and 792, blocks 256, 395 and 275 and the logic bench
+about 397.
+
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
 bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
 0173ff0. For blocks, loop, range and doubler they are the CPU figures that each bench printed,
