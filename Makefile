@@ -1,56 +1,75 @@
 # pulsedoubler
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
+VENV = build/venv
+PYTHON = $(VENV)/bin/python3
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Benches call python3 from PATH, so every target runs with the environment's bin first.
+WITH_VENV = PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(CORNER)
 CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
 CROSSING_BENCHES = bank range div2 div16 pfd_cp bias_refbuf
 
-.PHONY: lock test unit signoff pending bench-% estimates tail-margin crossings cpu-reference
+.PHONY: lock test unit signoff venv pending bench-% estimates tail-margin crossings cpu-reference
 
 # typical lock on transistors, with its figures and plot
-lock:
-	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
+lock: venv
+	$(WITH_VENV) $(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/lock_transient.png
 
 # measurement tests, then the whole sign-off
 test: unit signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: venv
+	$(WITH_VENV) $(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run signoff/pll.toml
+# every configuration in signoff/, each run to its end
+signoff: venv
+	status=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  $(WITH_VENV) $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
+
+# python environment with pinned packages, made on first use
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 pending:
 	@cat signoff/pending
 
 # the reference job that CPU figures are counted in, as many copies at once as there are cores
-cpu-reference:
+cpu-reference: venv
 	$(PYTHON) scripts/cpu_units.py reference build/cpu-reference
 
 # one bench at one corner, e.g. make bench-range CORNER=slow
-bench-%:
-	$(SIGNOFF) sim signoff/pll.toml $* --corner $(CORNER)
+bench-%: venv
+	$(WITH_VENV) $(SIGNOFF) sim signoff/pll.toml $* --corner $(CORNER)
 
 # jitter budget and reference spur at tt and fast, where no row reads them
-estimates:
-	BLOCKS_ESTIMATES=all $(SIGNOFF) sim signoff/pll.toml blocks --corner tt,fast --out build/estimates
+estimates: venv
+	$(WITH_VENV) BLOCKS_ESTIMATES=all $(SIGNOFF) sim signoff/pll.toml blocks --corner tt,fast --out build/estimates
 
 # range and doubler margins with 15 fF more on the tail route, e.g. make tail-margin CORNER=slow
-tail-margin:
-	DBL_TAIL_EXTRA=15f $(SIGNOFF) sim signoff/pll.toml range --corner $(CORNER) --out build/tail-margin
+tail-margin: venv
+	$(WITH_VENV) DBL_TAIL_EXTRA=15f $(SIGNOFF) sim signoff/pll.toml range --corner $(CORNER) --out build/tail-margin
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 # Every run goes on after a failure, and the target fails at the end if any run failed.
-crossings:
+crossings: venv
 	mkdir -p build/crossings
 	status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "crossings: $$bench at $$corner"; \
-	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    $(WITH_VENV) $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 	      > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep '^row ' build/crossings/$$bench.$$corner.log || true; \
 	  done; \
