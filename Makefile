@@ -56,3 +56,23 @@ crossings:
 	  done; \
 	done; \
 	exit $$status
+
+# the drawn bank as Magic extracts it, each device's parallel fingers merged into one instance
+MERGED = build/layout/vco_bank_merged.spice
+EXTRACT = $(SIGNOFF) extract layout/extract.toml vco_bank
+MERGE = $(PYTHON) layout/merge_fingers.py vco_bank build/extracted/vco_bank.spice \
+	build/layout/vco_bank.spice $(MERGED)
+
+.PHONY: extracted extracted-if-matched
+
+extracted: layout
+	rm -f $(MERGED) build/extracted/vco_bank.spice
+	$(EXTRACT)
+	$(MERGE)
+
+# A layout fault's build: signoff refuses to extract a layout that fails LVS, and this target
+# then passes without a merged netlist, so the fault shows in drc or lvs, not as a failed build.
+# A failed drawing or merge still fails it.
+extracted-if-matched: layout
+	rm -f $(MERGED) build/extracted/vco_bank.spice
+	if $(EXTRACT); then $(MERGE); else echo "extracted: layout refused, no merged netlist"; fi
