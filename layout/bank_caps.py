@@ -7,6 +7,7 @@ import sys
 from merge_fingers import MergeError, read_lines, read_netlist, spice_number
 
 CELL = "vco_bank"
+GROUND = "vss"
 ESTIMATE = re.compile(r"^cw_(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$", re.I)
 
 
@@ -37,35 +38,38 @@ def estimates(path, cell=CELL):
 
 
 def wiring(path, cell=CELL):
-    """Parasitic capacitance from each net to every other net, and every net that a device
-    or element touches."""
+    """Parasitic capacitance from each net to every other net and to ground alone, and every
+    net that a device or element touches."""
     header, devices, elements = read_netlist(path, cell)
     nets = set(header[2:])
     for device in devices:
         nets.update(device["nodes"])
-    total = {}
+    total, grounded = {}, {}
     for line in elements:
         name, first, second, value = line.split()
         nets.update((first, second))
         if not name.lower().startswith("c") or first == second:
             continue
         farads = spice_number(value, f"{path}: {name}")
-        for net in (first, second):
+        for net, other in ((first, second), (second, first)):
             total[net] = total.get(net, 0.0) + farads
-    return total, nets
+            if other == GROUND:
+                grounded[net] = grounded.get(net, 0.0) + farads
+    return total, grounded, nets
 
 
 def table(extracted, schematic, cell=CELL):
     loads = estimates(schematic, cell)
-    total, nets = wiring(extracted, cell)
+    total, grounded, nets = wiring(extracted, cell)
     missing = [net for net in loads if net not in nets]
     if missing:
         raise MergeError(f"{extracted}: no net {', '.join(missing)}, which the schematic loads")
-    rows = ["| Net | Extracted (fF) | Estimate (fF) | Ratio |", "|---|---:|---:|---:|"]
+    rows = [f"| Net | Extracted (fF) | To {GROUND} (fF) | Estimate (fF) | Ratio |",
+            "|---|---:|---:|---:|---:|"]
     for net, estimate in loads.items():
         value = total.get(net, 0.0)
-        rows.append(f"| {net} | {value * 1e15:.2f} | {estimate * 1e15:.0f} | "
-                    f"{value / estimate:.2f} |")
+        rows.append(f"| {net} | {value * 1e15:.2f} | {grounded.get(net, 0.0) * 1e15:.2f} | "
+                    f"{estimate * 1e15:.0f} | {value / estimate:.2f} |")
     return rows
 
 
