@@ -70,8 +70,8 @@ extracted: layout
 	$(EXTRACT)
 	$(MERGE)
 
-# A layout fault's build: signoff refuses to extract a layout that fails LVS, and this target
-# then passes without a merged netlist, so the fault shows in drc or lvs, not as a failed build.
+# Signoff refuses to extract a layout that fails LVS. For a layout fault's build this target then
+# passes without a merged netlist, so the fault shows in drc or lvs rather than as a failed build.
 # A failed drawing or merge still fails it.
 extracted-if-matched: layout
 	rm -f $(MERGED) build/extracted/vco_bank.spice

@@ -30,7 +30,7 @@ def spice_number(text, where):
 
 
 def si(value, unit):
-    """A length in um or an area in pm^2, as Magic writes them."""
+    """A length in um or an area in um^2, with the suffixes that Magic writes (u, p)."""
     scale = {"u": 1e-6, "p": 1e-12}[unit]
     return f"{value / scale:.6g}{unit}"
 
