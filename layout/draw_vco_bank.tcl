@@ -560,7 +560,7 @@ pin vss metal3 0 $bus(vss) 9
 
 # Tank trunk resistance
 
-# Sheet and via resistances are the kit's typical values at 27 C, from the SG13G2 interconnect
+# Sheet and via resistances are the kit's typical values, from the SG13G2 interconnect
 # technology file (ITF), entries CONDUCTOR TopMetal2 (RPSQ) and VIA TopVia2 (RPV).
 set tm2_ohm_sq 0.011
 set topvia2_ohm 1.1
