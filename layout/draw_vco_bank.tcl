@@ -121,13 +121,11 @@ proc put {def name x y {orient 0}} {
 
 # Floorplan
 
-# switch bank rows from the bottom: bit 0 to bit 3, each with its unit cells and its switch
+# switches on the centre line from the bottom: bit 0 to bit 3
 set fingers {6 12 24 48}
 set unit_w {6.24 6.15 6.11 6.09}
 set row_bottom {0.0 8.6 17.2 31.4}
 set row_height {8.6 8.6 14.2 26.4}
-set pitch 8.6
-set column_u {19.8 28.4 37.0 45.6}
 set switch_fw 7.0
 set feed_u {7.4 8.9 10.4 11.9}
 set gate_line_u {4.4 5.0 5.6 6.2}
@@ -135,13 +133,42 @@ set gate_line_u {4.4 5.0 5.6 6.2}
 # TopMetal1 under each TopVia2 array is drawn 0.1 um inside the MIM edge, 0.1 um wider than
 # the generator's, which fits three vias a side on the unit cells instead of two.
 
-# unit-cell positions per bit, as {column row-offset} pairs
-set bit_cells {
-    {{0 0}}
-    {{0 0} {1 0}}
-    {{0 0} {1 0} {2 0} {3 0}}
-    {{0 -4.3} {1 -4.3} {2 -4.3} {3 -4.3} {0 4.3} {1 4.3} {2 4.3} {3 4.3}}
+# unit-cell array of each half: three columns by five rows, every bit centred on the middle site
+#   row 4:  3 2 3
+#   row 3:  3 1 3
+#   row 2:  2 0 2
+#   row 1:  3 1 3
+#   row 0:  3 2 3
+set column_u {28.4 37.0 45.6}
+set row_y {13.3 23.1 32.9 42.7 52.5}
+set bit_sites {
+    {{1 2}}
+    {{1 1} {1 3}}
+    {{1 0} {1 4} {0 2} {2 2}}
+    {{0 0} {0 1} {0 3} {0 4} {2 0} {2 1} {2 3} {2 4}}
 }
+
+# switch-node wiring: one Metal3 riser a bit beside the array, Metal4 tracks in the row channels
+set riser_u {20.0 18.0 16.0 14.0}
+
+# Each track is {bit channel offset reach landings}: channel k runs below row k (channel 5
+# above row 4), reach is the outermost column, and a landing {column row} is a Via4 under
+# that cell's plate rim. Bit 3 has its tracks outside the array, so that no channel holds
+# two tracks closer than 1.8 um. The top track runs straight into the bit 3 switch's strap.
+set channel_y {8.95 18.2 28.0 37.8 47.6 56.6}
+set tracks {
+    {3 0 0.0 2 {{0 0} {2 0}}}
+    {2 1 -0.9 1 {{1 0}}}
+    {1 1 0.9 1 {{1 1}}}
+    {2 2 0.0 2 {{0 2} {2 2}}}
+    {0 3 0.0 1 {{1 2}}}
+    {1 4 -0.9 1 {{1 3}}}
+    {2 4 0.9 1 {{1 4}}}
+    {3 5 0.0 2 {{0 4} {2 4}}}
+}
+
+# Metal5 bridges of bit 3, each {column row} joining that cell to the one above
+set bridges {{0 0} {2 0} {0 3} {2 3}}
 
 # varactor coupling capacitors in a column outside the array, group 0 at the top
 set group_u 57.2
@@ -192,44 +219,92 @@ for {set bit 0} {$bit < 4} {incr bit} {
         vialayer 4 [expr {$side * 0.3}] $bottom [expr {$side * ($half - 0.3)}] $top
     }
 
-    # unit cells, with a Metal5 plane joining their bottom plates to the strap
+    # unit cells on their sites
     set w [lindex $unit_w $bit]
     set cap [device cap_cmim w $w l $w]
-    set plate [expr {$w / 2.0 + 0.6}]
     set pad [expr {$w / 2.0 - 0.1}]
     set index 0
-    set umax 0
-    set ylo $bottom
-    set yhi $top
-    foreach cell [lindex $bit_cells $bit] {
-        lassign $cell column offset
+    foreach site [lindex $bit_sites $bit] {
+        lassign $site column row
         set u [lindex $column_u $column]
-        set y [expr {$c + $offset}]
+        set y [lindex $row_y $row]
+        set site_w($column,$row) $w
         foreach side {-1 1} net {p n} {
             put $cap xc${net}${bit}_$index [expr {$side * $u}] $y
             srect $side via6 [expr {$u - $pad}] [expr {$y - $pad}] [expr {$u + $pad}] [expr {$y + $pad}]
             lappend tank_cells [list $side bit$bit $u [expr {2 * $strip_half}] $y $pad]
         }
-        set umax [expr {max($umax, $u + $plate)}]
-        set ylo [expr {min($ylo, $y - $plate)}]
-        set yhi [expr {max($yhi, $y + $plate)}]
         incr index
-    }
-    prect metal5 0.3 [expr {$c - $plate}] $umax [expr {$c + $plate}]
-    if {$bit == 3} {
-        prect metal5 0.3 $ylo $umax $yhi
     }
     prect metal5 0.3 $bottom [expr {$half - 0.3}] $top
 
-    # switch-node feed, hanging down from the bit's row
+    # strap out to the bit's riser on Metal4
+    set riser [lindex $riser_u $bit]
+    prect metal4 [expr {$half - 0.5}] [expr {$c - 0.2}] [expr {$riser + 0.2}] [expr {$c + 0.2}]
+    foreach side {-1 1} {
+        stack [expr {$side * $riser}] $c 3 4
+    }
+    lappend riser_ends($bit) $c
+    lappend strap_bottom $bottom
+    lappend strap_top $top
+
+    # switch-node feed, hanging down from the switch
     set feed [device rhigh w 0.5 l 40 bar 0 guard 0]
     set fu [lindex $feed_u $bit]
     foreach side {-1 1} net {p n} {
         put $feed xr${net}$bit [expr {$side * $fu}] [expr {$c - 20.28}]
-        stack [expr {$side * $fu}] $c 2 5
+        stack [expr {$side * $fu}] $c 2 4
     }
     lappend feed_bottom [expr {$c - 40.56}]
     lappend gate_link $link
+}
+
+# Switch-node tracks and risers
+
+# A track's Via3 onto its riser sits at the inner end, and each landing's Metal4 stub runs
+# from the track to the middle of the cell's 0.6 um Metal5 rim, outside the MIM.
+foreach track $tracks {
+    lassign $track bit channel offset reach landings
+    set y [expr {[lindex $channel_y $channel] + $offset}]
+    set riser [lindex $riser_u $bit]
+    set outer [expr {[lindex $column_u $reach] + 0.2}]
+    if {$y > [lindex $strap_bottom $bit] && $y < [lindex $strap_top $bit]} {
+        prect metal4 [expr {$switch_fw / 2.0 - 0.5}] [expr {$y - 0.15}] $outer [expr {$y + 0.15}]
+    } else {
+        prect metal4 [expr {$riser - 0.2}] [expr {$y - 0.15}] $outer [expr {$y + 0.15}]
+        foreach side {-1 1} {
+            stack [expr {$side * $riser}] $y 3 4
+        }
+        lappend riser_ends($bit) $y
+    }
+    foreach landing $landings {
+        lassign $landing column row
+        set u [lindex $column_u $column]
+        set cell_y [lindex $row_y $row]
+        set rim_half [expr {$site_w($column,$row) / 2.0 + 0.3}]
+        if {$cell_y > $y} {
+            set rim [expr {$cell_y - $rim_half}]
+        } else {
+            set rim [expr {$cell_y + $rim_half}]
+        }
+        prect metal4 [expr {$u - 0.15}] [expr {min($y, $rim)}] [expr {$u + 0.15}] [expr {max($y, $rim)}]
+        foreach side {-1 1} {
+            stack [expr {$side * $u}] $rim 4 5
+        }
+    }
+}
+foreach bridge $bridges {
+    lassign $bridge column row
+    set u [lindex $column_u $column]
+    set above [expr {$row + 1}]
+    set low [expr {[lindex $row_y $row] + $site_w($column,$row) / 2.0 + 0.5}]
+    set high [expr {[lindex $row_y $above] - $site_w($column,$above) / 2.0 - 0.5}]
+    prect metal5 [expr {$u - 1.5}] $low [expr {$u + 1.5}] $high
+}
+for {set bit 0} {$bit < 4} {incr bit} {
+    set riser [lindex $riser_u $bit]
+    set ends [lsort -real $riser_ends($bit)]
+    prect metal3 [expr {$riser - 0.15}] [lindex $ends 0] [expr {$riser + 0.15}] [lindex $ends end]
 }
 
 # substrate ties above, between and below the switches
@@ -287,7 +362,7 @@ foreach side {-1 1} {
     tie $u1 12.0 $u2 57.0
 }
 
-# Low-band varactor groups under the bottom row
+# Low-band varactor groups under the array
 
 set lowband_u {28.4 37.0 45.6}
 set lowband_fw {7.92 3.63 0.5}
