@@ -11,8 +11,9 @@ vvdd vdd 0 {vdd}
 * The first bank sees its trunks in series at the ports, the second is reached at its pins.
 vtp port_p vddh dc 0 ac 0.5
 vtn port_n vddh dc 0 ac 0.5 180
-rtp port_p tank_p {trunk_p_ohm}
-rtn port_n tank_n {trunk_n_ohm}
+* The trunk values are at 27 C and rise with aluminium's coefficient, as the coils' do.
+rtp port_p tank_p {trunk_p_ohm} tc1=3e-3
+rtn port_n tank_n {trunk_n_ohm} tc1=3e-3
 vbp bare_p vddh dc 0 ac 0.5
 vbn bare_n vddh dc 0 ac 0.5 180
 
