@@ -12,6 +12,7 @@ KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "")
 
 # A GDS with one rppd and one rhigh cell, each a 0.5 x 10 um body drawn along y
 MAKE = """
+import sys
 import klayout.db as db
 layout = db.Layout()
 layout.dbu = 0.001
@@ -29,6 +30,7 @@ layout.write(sys.argv[1])
 
 # Every shape on EXTBlock and nSD, by cell, in database units
 READ = """
+import sys
 import klayout.db as db
 layout = db.Layout()
 layout.read(sys.argv[1])
