@@ -637,3 +637,126 @@ below are the faults that remained, then those found in the revised plan.
        ``test_lock_edge_refuses_a_start_that_still_drifts`` and
        ``test_lock_edge_refuses_a_start_near_its_edge``; the range bench prints whether each
        edge was found.
+
+Review of the range bench and the loss-of-lock spans
+----------------------------------------------------
+
+The range bench, the re-centred doubler bank, the two-span loss of lock, the register writes
+taken at the next start and the model's force were read against their code and netlists, and
+held-out runs of the logic and of the transistor decks were made beside them. A later reading
+of the revised plan added P10 to P15. Where a row's test belongs to a part that is not built
+yet, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Extraction adds capacitance to the VCO's tank only, because the doubler's bank stays
+       schematic: the fingers' m form, the varactors' finger-by-finger gate capacitance and
+       cap_cmim's plate parasitics, which the kit's model leaves to extraction. At tt band 15
+       the doubler's free-running error sits about 17 fF of differential tank capacitance
+       from its 0.8 criterion, and DBL_OFFSET cannot recover it at band 15.
+     - serious
+     - Draw the tank and varactor-gate wiring short and symmetric and record what the
+       extraction adds. Then give dbl_bank the same parasitics and finger form, and re-centre
+       the bands and the doubler on the extracted bank.
+     - The bank_cap bench on both netlists (README, The drawn bank). Not built yet: the
+       doubler bank's parasitics, the re-centring and the range bench on the extracted bank.
+   * - P2
+     - model_error_pct at slow (18.8% against 20%) rests on where the settling run and the
+       model settle, about 0.6 ps apart, rather than on the loop's response.
+     - serious
+     - Take the model's static offset from a zero-charge run with the settling run's own
+       fb_ck source and pump state, and start the settling run there.
+     - Not built yet (model_error_pct with offset_gap_ps and the drift before the step).
+   * - P3
+     - Capacitance-only extraction cannot see the tank trunk's resistance, so bank_q on the
+       extracted netlist cannot fail however thin the trunk is. About 0.4 Ω more per side
+       takes band 15's Q from 27 to about 20.
+     - serious
+     - Trunks on TopMetal2 with TopVia2 arrays. The drawing script computes each side's
+       trunk and via resistance from its own shapes and writes it beside the layout, and the
+       bank bench adds it in series at the tank ports.
+     - bank_q on the extracted netlist with the trunk, at every corner (signoff/vco_bank.toml).
+   * - P4
+     - The range bench's decks run one after another, 1,824 s of wall time at fast on the
+       slowest machine seen against a 40-minute time-out.
+     - moderate
+     - Run its independent decks in a few worker processes.
+     - Not built yet (the range bench's wall time in the CI printout).
+   * - P5
+     - Each ramp's edge is scaled back to the hold's tail linearly while the points use the
+       side's fitted exponent, so the shares on that side can read 6 to 12% low.
+     - minor
+     - Scale the edge with the same law as the points.
+     - Not built yet.
+   * - P6
+     - No circuit fault shows through the model any more: the filter fault fails the own row
+       review_filter_zero and the bank fault review_bank_q, both schematic figures.
+     - serious
+     - The filter fault is caught by the model's peaking row again, at the cost of three
+       blocks runs.
+     - Fault lpf_short_resistor, fails spec:peaking.
+   * - P7
+     - Whether two missing fb_ck edges in one span drop lock at the reset tolerance depends on
+       where fb_ck sits against logic_ck.
+     - moderate
+     - State what the detector tolerates at each tolerance, and show it at both alignments.
+     - Not built yet (logic bench cases at tt, slow and fast).
+   * - P8
+     - A reset with the loop closed moves band, dbl_band and trim as pfd_en falls.
+     - minor
+     - State the exception for reset.
+     - Not built yet (logic bench: a reset in lock).
+   * - P9
+     - On a fresh machine the README's two commands fail for want of pytest and matplotlib.
+     - moderate
+     - The Makefile builds a virtual environment with pinned packages on first use, and CI
+       calls `make test` unchanged.
+     - `make test` and `make lock` in a fresh clone with an empty HOME (README, Running it).
+   * - P10
+     - With the flow, the bank, the bring-up, the merged extraction and a model-row fault, the
+       sign-off nears 10,000 units on the slowest machine's scale.
+     - serious
+     - Budget each new bench and fault at its measured cost, and cut the sign-off's CPU once
+       the specification is built.
+     - .ci/run's units, wall time and longest chain at each landing; the README's CPU table.
+   * - P11
+     - Stripping the bank's wire loads while the loop's benches still simulate the schematic
+       bank moves band 0 by about 0.9% and takes band 0's doubler share at slow to about 0.76.
+     - serious
+     - blocks/vco_bank.spice keeps its wire loads until the extracted netlist replaces it, and
+       the analog configuration's LVS reads a copy without them that the build makes.
+     - `make layout` writes the copy; signoff/pll.toml's figures unchanged in the CI run.
+   * - P12
+     - A closing condition that admits only rows with three recorded attempts cannot be met
+       honestly for the crossings' misses.
+     - moderate
+     - Each row still missed stays listed with its best figure and what was tried.
+     - ``signoff/pending``.
+   * - P13
+     - A loop calibrated at one end of -40 to 125 °C does not stay locked at the other: the
+       VCO drifts 43 to 61 MHz over the range, and each half of a band's control range gives
+       42 to 59 MHz.
+     - serious
+     - One active temperature-dependent gate bias shared by both banks (P15).
+     - Not built yet (the drift's bench).
+   * - P14
+     - Near vdd - 0.3 V the pump's gain falls and its static offset grows past the lock's
+       phase-error limit, which the model cannot show.
+     - serious
+     - Hold the pump's gain and matching to vdd - 0.3 V and take both against vctrl into the
+       model.
+     - Not built yet (end-point detector runs and the model's rows there).
+   * - P15
+     - A fixed capacitor, a resistor ladder, a band choice from a temperature reading and a
+       wider reach per band each fail the drift at slow.
+     - serious
+     - An active gate bias shared by both banks, cancelling at least 85% of the drift.
+     - Not built yet.
