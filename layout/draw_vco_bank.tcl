@@ -127,6 +127,7 @@ set unit_w {6.24 6.15 6.11 6.09}
 set row_bottom {0.0 8.6 17.2 31.4}
 set row_height {8.6 8.6 14.2 26.4}
 set switch_fw 7.0
+set collector_u 2.5
 set feed_u {7.4 8.9 10.4 11.9}
 set gate_line_u {4.4 5.0 5.6 6.2}
 
@@ -193,7 +194,10 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set edge [expr {$nf / 2.0 * 0.51 + 0.15}]
 
     # place the switch with its fingers across the channel
-    set sw [device sg13_lv_nmos w $fw l 0.13 nf $nf]
+    # Metal1 on the diffusions is kept to the contact width and carries no Via1 along the
+    # fingers, because the interdigitated source and drain metal sits in series with the
+    # unit cells when the switch is off.
+    set sw [device sg13_lv_nmos w $fw l 0.13 nf $nf viasrc 0 viadrn 0 metal_surround 0]
     put $sw xms$bit 0 $c 90
 
     # join the gate contacts of each row, then both rows below the switch
@@ -205,18 +209,21 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set line_u [lindex $gate_line_u $bit]
     rect metal2 [expr {-$line_u - 0.15}] [expr {$link - 0.15}] [expr {$line_u + 0.15}] [expr {$link + 0.15}]
 
-    # strap the even diffusions to the p side and the odd ones to the n side
+    # collect the even diffusions at the p end and the odd ones at the n end
     set top [expr {$c + $edge - 0.1}]
     set bottom [expr {$c - $edge + 0.1}]
     foreach side {-1 1} parity {0 1} {
         for {set k 0} {$k <= $nf} {incr k} {
             if {$k % 2 != $parity} continue
             set y [expr {$c + ($k - $nf / 2.0) * 0.51}]
-            srect $side via2 0.3 [expr {$y - 0.1}] [expr {$half - 0.3}] [expr {$y + 0.1}]
+            srect $side metal1 [expr {$collector_u - 0.05}] [expr {$y - 0.11}] [expr {$half - 0.07}] [expr {$y + 0.11}]
+            srect $side via1 $collector_u [expr {$y - 0.1}] [expr {$half - 0.19}] [expr {$y + 0.1}]
         }
-        srect $side metal3 0.3 $bottom [expr {$half - 0.3}] $top
-        vialayer 3 [expr {$side * 0.3}] $bottom [expr {$side * ($half - 0.3)}] $top
-        vialayer 4 [expr {$side * 0.3}] $bottom [expr {$side * ($half - 0.3)}] $top
+        set low [expr {$c - $edge}]
+        set high [expr {$c + $edge}]
+        foreach level {2 3 4} {
+            vialayer $level [expr {$side * ($collector_u - 0.1)}] $low [expr {$side * ($half - 0.165)}] $high
+        }
     }
 
     # unit cells on their sites
@@ -236,7 +243,6 @@ for {set bit 0} {$bit < 4} {incr bit} {
         }
         incr index
     }
-    prect metal5 0.3 $bottom [expr {$half - 0.3}] $top
 
     # strap out to the bit's riser on Metal4
     set riser [lindex $riser_u $bit]
