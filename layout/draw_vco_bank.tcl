@@ -127,7 +127,9 @@ set unit_w {6.24 6.15 6.11 6.09}
 set row_bottom {0.0 8.6 17.2 31.4}
 set row_height {8.6 8.6 14.2 26.4}
 set switch_fw 7.0
-set collector_u 2.5
+set collector_u 2.9
+set strap_u 1.8
+set plate_u 1.8
 set feed_u {7.4 8.9 10.4 11.9}
 set gate_line_u {4.4 5.0 5.6 6.2}
 
@@ -194,9 +196,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set edge [expr {$nf / 2.0 * 0.51 + 0.15}]
 
     # place the switch with its fingers across the channel
-    # Metal1 on the diffusions is kept to the contact width and carries no Via1 along the
-    # fingers, because the interdigitated source and drain metal sits in series with the
-    # unit cells when the switch is off.
+    # Metal1 on the diffusions is kept to the contact width, because the interdigitated
+    # source and drain metal sits in series with the unit cells while the switch is off.
     set sw [device sg13_lv_nmos w $fw l 0.13 nf $nf viasrc 0 viadrn 0 metal_surround 0]
     put $sw xms$bit 0 $c 90
 
@@ -210,19 +211,23 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect metal2 [expr {-$line_u - 0.15}] [expr {$link - 0.15}] [expr {$line_u + 0.15}] [expr {$link + 0.15}]
 
     # collect the even diffusions at the p end and the odd ones at the n end
+    # Via1 and Metal2 reach only over each polarity's own outer half of its fingers, and the
+    # Metal3 to Metal5 plates stay beside that end, so the two sides never face each other.
     set top [expr {$c + $edge - 0.1}]
     set bottom [expr {$c - $edge + 0.1}]
     foreach side {-1 1} parity {0 1} {
         for {set k 0} {$k <= $nf} {incr k} {
             if {$k % 2 != $parity} continue
             set y [expr {$c + ($k - $nf / 2.0) * 0.51}]
-            srect $side metal1 [expr {$collector_u - 0.05}] [expr {$y - 0.11}] [expr {$half - 0.07}] [expr {$y + 0.11}]
-            srect $side via1 $collector_u [expr {$y - 0.1}] [expr {$half - 0.19}] [expr {$y + 0.1}]
+            srect $side metal1 [expr {$strap_u - 0.05}] [expr {$y - 0.11}] [expr {$half - 0.07}] [expr {$y + 0.11}]
+            srect $side metal2 [expr {$strap_u - 0.05}] [expr {$y - 0.1}] $collector_u [expr {$y + 0.1}]
+            srect $side via1 $strap_u [expr {$y - 0.1}] [expr {$half - 0.19}] [expr {$y + 0.1}]
         }
         set low [expr {$c - $edge}]
         set high [expr {$c + $edge}]
-        foreach level {2 3 4} {
-            vialayer $level [expr {$side * ($collector_u - 0.1)}] $low [expr {$side * ($half - 0.165)}] $high
+        vialayer 2 [expr {$side * ($collector_u - 0.1)}] $low [expr {$side * ($half - 0.165)}] $high
+        foreach level {3 4} {
+            vialayer $level [expr {$side * $plate_u}] $low [expr {$side * ($half - 0.165)}] $high
         }
     }
 
