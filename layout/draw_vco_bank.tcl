@@ -128,7 +128,7 @@ set row_bottom {0.0 8.6 17.2 31.4}
 set row_height {8.6 8.6 14.2 26.4}
 set switch_fw 7.0
 set collector_u 2.9
-set strap_u 1.8
+set strap_u 1.2
 set plate_u 1.8
 set feed_u {7.4 8.9 10.4 11.9}
 set gate_line_u {4.4 5.0 5.6 6.2}
@@ -211,8 +211,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect metal2 [expr {-$line_u - 0.15}] [expr {$link - 0.15}] [expr {$line_u + 0.15}] [expr {$link + 0.15}]
 
     # collect the even diffusions at the p end and the odd ones at the n end
-    # Via1 and Metal2 reach only over each polarity's own outer half of its fingers, and the
-    # Metal3 to Metal5 plates stay beside that end, so the two sides never face each other.
+    # Via1 and Metal2 stay on each polarity's own half of its fingers, and the Metal3 to
+    # Metal5 plates stay beside its own end, so the two sides never face each other.
     set top [expr {$c + $edge - 0.1}]
     set bottom [expr {$c - $edge + 0.1}]
     foreach side {-1 1} parity {0 1} {
