@@ -77,14 +77,15 @@ crossings: venv
 	exit $$status
 
 # drawn vco_bank: Magic drawing, resistor implants, trunk resistance and the schematic for LVS
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 .PHONY: layout
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "layout: PDK_ROOT is not set"; exit 1; }
-	@test -n "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE (a Python with klayout) is not set"; exit 1; }
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "layout: $(KLAYOUT_PYTHON) has no klayout module; set PYTHON_EXE"; exit 1; }
 	mkdir -p build/layout
 	rm -f build/layout/vco_bank_magic.gds build/layout/vco_bank.gds build/layout/vco_bank_trunk.spice build/layout/vco_bank.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/draw_vco_bank.tcl < /dev/null
-	$(PYTHON_EXE) layout/finish_gds.py build/layout/vco_bank_magic.gds build/layout/vco_bank.gds
+	$(KLAYOUT_PYTHON) layout/finish_gds.py build/layout/vco_bank_magic.gds build/layout/vco_bank.gds
 	test -s build/layout/vco_bank_trunk.spice
 	grep -v '^cw_' blocks/vco_bank.spice > build/layout/vco_bank.spice
 

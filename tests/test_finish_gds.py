@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "finish_gds.py"
-KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "")
+KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python3"
 
 # A GDS with one rppd and one rhigh cell, each a 0.5 x 10 um body drawn along y
 MAKE = """
@@ -43,8 +43,8 @@ for cell in layout.each_cell():
 
 
 def klayout(script, *args):
-    if not KLAYOUT_PYTHON:
-        pytest.fail("PYTHON_EXE, a Python with the klayout module, is not set")
+    if not Path(KLAYOUT_PYTHON).is_file():
+        pytest.fail(f"{KLAYOUT_PYTHON}, a Python with the klayout module, is missing; set PYTHON_EXE")
     return subprocess.run([KLAYOUT_PYTHON, "-c", script, *map(str, args)],
                           capture_output=True, text=True)
 
