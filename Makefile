@@ -63,7 +63,7 @@ tail-margin: venv
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 # Every run goes on after a failure, and the target fails at the end if any run failed.
-crossings: venv
+crossings: venv extracted
 	mkdir -p build/crossings
 	status=0; \
 	for corner in $(CROSSINGS); do \
@@ -73,6 +73,10 @@ crossings: venv
 	      > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep '^row ' build/crossings/$$bench.$$corner.log || true; \
 	  done; \
+	  echo "crossings: drawn bank at $$corner"; \
+	  $(WITH_VENV) $(SIGNOFF) sim benches/crossings_bank.toml bank --corner $$corner --out build/crossings/bank_drawn.$$corner \
+	    > build/crossings/bank_drawn.$$corner.log 2>&1 || status=1; \
+	  grep '^row ' build/crossings/bank_drawn.$$corner.log || true; \
 	done; \
 	exit $$status
 
