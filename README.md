@@ -414,12 +414,145 @@ its npn13G2 diode loads were replaced by NMOS diodes (see the design failures lo
 `benches/crossings.toml` triples every time-out, since the crossings run many benches side by
 side.
 
+## The drawn bank
+
+vco_bank is drawn in Magic by `layout/draw_vco_bank.tcl`, and `make layout` builds it into
+`build/layout/`. The cell is 150.0 × 129.45 µm (19,418 µm²) and holds exactly the schematic's
+devices, without its estimated wire loads. The p half lies left of the centre line and the n half
+is its mirror image, so the two tank sides see the same wiring. In each half the 15 unit cells
+of the four bits sit in a 3 × 5 array whose centre site holds bit 0, so every bit's cells share
+one centroid:
+
+```
+3 2 3
+3 1 3
+2 0 2
+3 1 3
+3 2 3
+```
+
+The four switches are stacked on the centre line with their fingers across it. Each polarity's
+diffusions are collected at its own end of the fingers, because the first drawing, with both
+polarities strapped on stacked Metal2 to Metal5 plates 0.6 µm apart, put 110 fF between sp3 and
+sn3 and cost the bank 23% of its span (see the design failures log). The varactor groups sit in
+a column outside the array with their rhigh gate feeds beside them, the low-band coupling
+capacitors in a row under it, and the inverters, the transmission gate, the bias ladder and its
+decoupling capacitors at the bottom. The coils stay outside the cell.
+
+![vco_bank as drawn](doc/vco_bank_layout.png)
+
+The tank trunks run on TopMetal2 strips over each column of unit cells, with a TopVia2 array onto
+every capacitor. Magic's GDS lacks EXTBlock over the rppd and rhigh bodies and nSD over rhigh, so
+`layout/finish_gds.py` adds them as the kit's PCell draws them before the GDS goes to sign-off.
+
+### Extraction and the finger merge
+
+Magic extracts every finger of a multi-finger device as a transistor of its own (210 devices),
+which makes a run of the oscillator chain about twice as costly. `make extracted` therefore runs
+`signoff extract` on a configuration without the `extracted` key (`layout/extract.toml`) and
+merges each device's parallel fingers back into one instance (`layout/merge_fingers.py`). The
+merge uses the m form: one finger's w with m equal to the number of fingers, and the diffusions
+averaged, so the result keeps Magic's own netlist's tank capacitance within 0.001% and its bank
+Q to five digits. The ng form, as the schematic writes the devices, lowers the device capacitance
+by about 5%, because the kit's model divides the outer fringe by ng. The merged netlist holds the
+schematic's 100 instances and all 445 of Magic's parasitic capacitors and ties, and the merge
+fails if its instance count differs from the schematic's. signoff/vco_bank.toml signs the bank
+off on this netlist (`build/layout/vco_bank_merged.spice`), which is rebuilt from the current
+layout in every run.
+
+One run of the oscillator chain costs 2.0% more on the merged netlist than on the schematic bank:
+18.81 against 18.44 billion instructions under callgrind for the range bench's point deck at
+band 15 and 0.3 V at tt (1.6 ns, 2,313 against 2,288 equations). Magic's own netlist takes
+3,603 equations there. The figures come from hand runs on commit 40eff09.
+
+### What the extraction adds
+
+The table gives the bank's differential capacitance at 5 GHz (`benches/bank_cap.sp`) on the
+schematic that the loop's benches simulate (with its wire loads), on the schematic without them,
+and on the merged extraction. It comes from hand runs of `signoff sim CONFIG bank_cap` on commit
+40eff09.
+
+| Code, vctrl | Corner | Schematic with wire loads (fF) | Schematic bare (fF) | Extracted (fF) |
+|---|---|---|---|---|
+| 0, 0.3 V | tt, slow, fast | 243.1, 247.7, 241.9 | 229.1, 233.2, 228.4 | 282.2, 287.1, 280.3 |
+| 0, vdd - 0.3 V | tt, slow, fast | 202.5, 210.7, 196.2 | 187.8, 195.7, 182.0 | 237.6, 246.6, 230.0 |
+| 15, 0.3 V | tt, slow, fast | 542.1, 579.9, 507.1 | 533.8, 571.3, 499.1 | 549.0, 586.7, 514.5 |
+| 15, vdd - 0.3 V | tt, slow, fast | 489.0, 531.4, 447.2 | 479.5, 521.8, 437.8 | 492.4, 535.3, 450.4 |
+
+Code 15 gains only 7 fF over the schematic, while code 0 gains 35 to 39 fF, so the bank's span
+between codes 0 and 15 at 0.3 V shrinks from 299 to 267 fF at tt. Most of the gain at code 0 is
+the Metal1 on the switches' diffusion strips, which alternate between the two switch nodes at
+0.51 µm pitch and must stay contacted along their width (about 25 fF at code 0 by Magic's
+sidewall rule). The rest is the switch nodes' own capacitance to vss and to each other. The
+loop's benches still simulate the schematic with its wire loads, so the bands and the doubler
+have not yet been re-centred on these figures.
+
+`layout/bank_caps.py` gives the wiring capacitance that the merged netlist adds to each node,
+to every other net and to vss alone, against the wire load that the schematic estimated:
+
+| Node | Extracted, to all nets (fF) | To vss (fF) | Schematic estimate (fF) |
+|---|---|---|---|
+| tank_p, tank_n | 30.2 each | 11.3 | 10 |
+| sp0, sn0 | 15.7, 15.1 | 5.2, 4.7 | 3 |
+| sp1, sn1 | 27.0, 26.0 | 5.6, 4.9 | 4 |
+| sp2, sn2 | 47.6, 46.9 | 9.0, 8.6 | 6 |
+| sp3, sn3 | 83.5, 82.6 | 15.0, 14.3 | 10 |
+| gp0 to gp2 (gn equal) | 7.5, 7.5, 7.6 | 3.5 to 3.9 | 2 |
+| gxp0 to gxp2 (gxn equal) | 5.3, 5.2, 4.3 | 2.3 to 2.7 | 2 |
+| vctrl | 56.0 | 21.7 | 8 |
+
+Of tank_p's 30.2 fF, 11.3 fF go to vss and most of the rest to the switch nodes under the trunk
+(6.5 fF to sp3), which count on the tank only while their bit is on. The switch nodes' totals
+include the Metal1 coupling between sp and sn of the same bit (5.2, 10.4, 20.8 and 41.5 fF for
+bits 0 to 3). vctrl's 56 fF adds about 4% to C2.
+
+### Trunk resistance and bank Q
+
+Capacitance-only extraction cannot see the trunks' resistance, so the drawing script computes
+it from the TopMetal2 and TopVia2 shapes it draws, with the kit's typical sheet and via
+resistances (0.011 Ω/sq and 1.1 Ω a via, from the kit's interconnect technology file, entries
+TopMetal2 and TopVia2). Each side's figure is that of its worst capacitor group: the port bar
+to the group's strip, a third of the strip down to its farthest cell (a uniformly loaded line),
+and the group's TopVia2 arrays in parallel. It is 0.184 Ω on each side, written to
+`build/layout/vco_bank_trunk.spice`. The bank bench (`benches/vco_bank_q.sp`) puts it in series
+at each tank port and raises it with aluminium's 3e-3/K, and prints the Q at the pins beside it.
+
+| bank_q, lowest over 16 codes and 13 control voltages | tt | slow | fast |
+|---|---|---|---|
+| Extracted, with the trunk (row bank_q, at least 20) | 39.8 | 30.0 | 47.2 |
+| Extracted, at the pins | 53.3 | 40.8 | 60.6 |
+| Schematic with wire loads (row review_bank_q) | 29.0 | 29.5 | 26.9 |
+
+The trunk costs about a quarter of the bank's Q at every corner. The lowest Q is at code 15 and
+0.3 V on the extracted bank, and at code 0 on the schematic. The extracted bank reads higher
+mainly because the m form gives every finger of the kit's RF varactor its own gate and
+substrate resistances: in a hand run of the bank deck at tt with the schematic's varactors
+rewritten in the m form, code 0's Q at the pins rose from 26.8 to 44.9. The switches' source and
+drain wiring is not extracted as resistance either. A hand estimate from Magic's sheet and via
+values puts it at about 0.39 Ω for bit 3 against its channel's 1.82 Ω at tt, and the bank bench does
+not carry it. The figures come from `signoff run signoff/vco_bank.toml` on commit 40eff09, and
+at the crossings bank_q reads 41.6, 33.9, 33.5 and 42.9 (ss_cold,
+ff_hot_low, ss_rc_fast, ff_rc_slow; `make crossings`, hand run on commit 40eff09).
+
+### Sign-off of the bank
+
+`signoff run signoff/vco_bank.toml` (kind analog) runs the kit's DRC, LVS against the schematic
+without its wire loads (`build/layout/vco_bank.spice`, made by `make layout` and not committed),
+the extraction, and bank_q at tt, slow and fast. The layout fault `layout_msb_switch_fingers`
+draws bit 3's switch with six fingers in place of 48, and LVS catches it. Its build step,
+`make extracted-if-matched`, redraws the bank and passes without a merged netlist when signoff
+refuses to extract a layout that fails LVS, so that the caught fault does not read as a failed
+build.
+
 ## Running it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5 and Icarus Verilog,
-Python 3 with numpy, pytest and matplotlib, and the `signoff` command, which is the project's
-sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog,
+Magic, Netgen and KLayout with its Python module (`$PYTHON_EXE`, or `/opt/eda/bin/python3` when
+that is not set), Python 3 with its venv module, and the `signoff` command, which is the
+project's sign-off. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list. On first use the Makefile builds the
+Python environment that its targets run in (`build/venv`, with the pinned packages of
+`requirements.txt`), so nothing else has to be installed by hand.
 
 The main job runs the typical lock on transistors, prints its figures and writes
 `doc/lock_transient.png`:
@@ -428,11 +561,18 @@ The main job runs the typical lock on transistors, prints its figures and writes
 make lock
 ```
 
-The tests run the measurement and model tests and then `signoff run signoff/pll.toml` whole:
+The tests run the measurement and model tests, draw and extract the bank, and then run
+`signoff run` whole on every configuration in `signoff/` (the drawn bank's, then the loop's):
 
 ```
 make test
 ```
+
+In a fresh clone with an empty HOME on the 8-core machine of the last CI run, `make unit` took
+91 s, 12 s of it for the Python environment, and `make lock` then took 660 s (hand runs on
+commit 63f0cce). `make test` is what CI runs, and its time is given under Benches and CPU time.
+`make layout` draws the bank in about 2 s and `make extracted` extracts and merges it in about
+4 s more.
 
 One bench at one corner runs with `make bench-NAME CORNER=tt` (or `slow`, `fast`), for example
 `make bench-blocks CORNER=slow`. `make estimates` runs the jitter budget and the spur at tt
@@ -691,8 +831,9 @@ build shared between them.
 | `blocks/` | one subcircuit a block, and the top level `pll_top.spice` |
 | `rtl/` | the control logic `pll_ctrl`, one module a file |
 | `model/` | the real-number model of the loop |
-| `benches/` | block benches (plain ngspice decks), the crossings configuration, and the behavioural stand-ins with the design deck that closed the loop first |
+| `benches/` | block benches (plain ngspice decks) with the drawn bank's Q and capacitance decks, the crossings configurations, and the behavioural stand-ins with the design deck that closed the loop first |
+| `layout/` | the drawing script of vco_bank, its implant step and picture, the extraction configuration, the finger merge and the wiring-capacitance table |
 | `scripts/` | the blocks, loop, range, logic, detector and doubler benches, the band pick, spur and jitter budget, the parts they share (`benchparts.py`: records, supplies, control, bias block, wire loads, pump, filter, control-side load, PFD edges and the tuning table), their measurements, the model wrapper, the lock and tuning-curve plots and the CPU units with their reference job |
 | `tests/` | tests of the measurement code and the model, the reset test, and planted faults; `tests/cases/` holds their inputs |
-| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the loop's, of kind models, and the drawn bank's, of kind analog), the locked limits and the pending list |
 | `doc/` | design review, failure log and plots |
