@@ -171,6 +171,20 @@ schematic at the corner named.
   groups made smaller (28.21 to 24.0 um and 2.64 to 1.0 um) for the smaller swing. Now 0.524 V,
   1.539 V and 6.0% at fast.
 
+- The first drawing of the bank strapped each switch's two sides on stacked Metal2 to Metal5
+  plates 0.6 um apart across the centre line, with Metal2 over every diffusion strip. Extraction
+  put 110 fF between sp3 and sn3 (206 fF over the four bits), which sits in series between the
+  unit capacitors of an open bit, so code 0 read 320.5 fF differential against the schematic's
+  243.1 fF (tt, 0.3 V) and the span between codes 0 and 15 fell by 23%. Deleting those four
+  capacitors from the extracted netlist gave 251.2 fF. Fix: Metal1 on the diffusions cut to the
+  contact width, each side's Metal2 only over its own half of the fingers and collected at its
+  own end, and the two sides' straps 3.6 um apart. 78 fF remain over the four bits, most of it
+  Metal1 that must contact each strip along its width, and code 0 reads 282.2 fF.
+- In the first drawing each bit's unit cells stood in a row of their own beside the switch, so
+  the tank trunk crossed bit 3's switch-node plane (12.9 fF from tank_p to sp3, 40.2 fF on each
+  tank side). Fix: a common-centroid array of the 15 cells in each half with the switch nodes
+  routed in the channels between cells. The tank carries 30.2 fF a side (6.5 fF to sp3).
+
 ## doubler, dbl_bank and outdrv
 
 - The first dbl_bank followed an assumed band plan, and the free-running doubler sat 92.5 MHz
