@@ -4,7 +4,7 @@
 import re
 import sys
 
-from merge_fingers import MergeError, read_lines, read_netlist, spice_number
+from merge_fingers import MergeError, read_netlist, spice_number, subcircuit_lines
 
 CELL = "vco_bank"
 GROUND = "vss"
@@ -17,17 +17,9 @@ def log(text):
 
 def estimates(path, cell=CELL):
     """Wire loads of the schematic as {net: farads}, in the schematic's order."""
-    found, inside = {}, False
-    for number, line in read_lines(path):
-        tokens = line.split()
-        if not tokens:
-            continue
-        word = tokens[0].lower()
-        if word == ".subckt":
-            inside = len(tokens) > 1 and tokens[1] == cell
-        elif word == ".ends":
-            inside = False
-        elif inside and word.startswith("cw_"):
+    found = {}
+    for number, line, tokens in subcircuit_lines(path, cell):
+        if tokens[0].lower().startswith("cw_"):
             match = ESTIMATE.match(line)
             if not match or match.group(1) != match.group(2):
                 raise MergeError(f"{path}:{number}: '{line}' is not a wire load cw_NET NET VSS C")

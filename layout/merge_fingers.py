@@ -193,9 +193,9 @@ def device_line(device):
 
 # Check against the schematic
 
-def schematic_counts(path, cell):
-    """Kit instances of each model in the schematic's subcircuit."""
-    counts, inside = {}, False
+def subcircuit_lines(path, cell):
+    """Numbered lines inside one subcircuit, with their tokens, comments left out."""
+    inside = False
     for number, line in read_lines(path):
         tokens = line.split()
         if not tokens or line.startswith("*"):
@@ -205,7 +205,15 @@ def schematic_counts(path, cell):
             inside = len(tokens) > 1 and tokens[1] == cell
         elif word == ".ends":
             inside = False
-        elif inside and word.startswith("x"):
+        elif inside:
+            yield number, line, tokens
+
+
+def schematic_counts(path, cell):
+    """Kit instances of each model in the schematic's subcircuit."""
+    counts = {}
+    for number, line, tokens in subcircuit_lines(path, cell):
+        if tokens[0].lower().startswith("x"):
             _, _, model, _ = instance(tokens, f"{path}:{number}")
             counts[model] = counts.get(model, 0) + 1
     if not counts:
