@@ -452,9 +452,10 @@ which makes a run of the oscillator chain about twice as costly. `make extracted
 `signoff extract` on a configuration without the `extracted` key (`layout/extract.toml`) and
 merges each device's parallel fingers back into one instance (`layout/merge_fingers.py`). The
 merge uses the m form: one finger's w with m equal to the number of fingers, and the diffusions
-averaged, so the result keeps Magic's own netlist's tank capacitance within 0.001% and its bank
-Q to five digits. The ng form, as the schematic writes the devices, lowers the device capacitance
-by about 5%, because the kit's model divides the outer fringe by ng. The merged netlist holds the
+averaged. In hand runs on the first drawing of the bank it kept Magic's own netlist's tank
+capacitance within 0.001% (codes 0, 7 and 15 at three control voltages) and its bank Q to five
+digits. The ng form, as the schematic writes the devices, lowered the tank capacitance of a probe
+cell by about 5%, because the kit's model divides the outer fringe by ng. The merged netlist holds the
 schematic's 100 instances and all 445 of Magic's parasitic capacitors and ties, and the merge
 fails if its instance count differs from the schematic's. signoff/vco_bank.toml signs the bank
 off on this netlist (`build/layout/vco_bank_merged.spice`), which is rebuilt from the current
@@ -463,7 +464,8 @@ layout in every run.
 One run of the oscillator chain costs 2.0% more on the merged netlist than on the schematic bank:
 18.81 against 18.44 billion instructions under callgrind for the range bench's point deck at
 band 15 and 0.3 V at tt (1.6 ns, 2,313 against 2,288 equations). Magic's own netlist takes
-3,603 equations there. The figures come from hand runs on commit 40eff09.
+3,603 equations and 32.06 billion instructions there, 74% more than the schematic's. The figures
+come from hand runs on commit 40eff09.
 
 ### What the extraction adds
 
