@@ -123,8 +123,9 @@ cold start.
 The figures in the two tables below come from one CI run: `.ci/run` on commit 0173ff0 in a
 clean clone beside a copy of the shared folder, with an empty HOME, which ran the tests and
 `signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 6,994 units of CPU, 2,013 s
-on 8 cores, spec 47 of 54 with the other 7 in `signoff/pending`, faults 3 of 3). Against the CI
-run of 3cafd3d, the doubler bank's re-centring moved the feedthrough by 0.8 to 3.3 dB (lower),
+on 8 cores, spec 47 of 54 with the other 7 in `signoff/pending`, faults 3 of 3). The CI run of
+ff9d6e3, which adds the drawn bank and aims the filter fault at the peaking row, gave the same
+figures in every row compared. Against the CI run of 3cafd3d, the doubler bank's re-centring moved the feedthrough by 0.8 to 3.3 dB (lower),
 the jitter at slow from 0.507 to 0.509 ps and bandwidth and peaking in their fourth to sixth
 digit. The 15 ps step of the whole-deck run moved out_ratio by up to 0.0009, and the free runs
 under the new doubler moved model_error_pct to 13.6, 18.8 and 15.7%. The vco and dbl_lock rows
@@ -132,7 +133,8 @@ now read the range bench. The jitter and spur figures at tt and fast come from a
 `make estimates` on the blocks, detector, spur and jitter code of 43ce341, with the doubler bank
 before its re-centring; they were not run again. The last column names the
 bench, the run inside it, and whether the figure comes from the model or from the schematic
-(transistors with estimated wire loads). Nothing is extracted from layout yet. Noise figures are
+(transistors with estimated wire loads). The loop's benches do not simulate the drawn bank yet,
+which is signed off on its own extracted netlist (The drawn bank). Noise figures are
 estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient.
 
@@ -564,7 +566,7 @@ make lock
 ```
 
 The tests run the measurement and model tests, draw and extract the bank, and then run
-`signoff run` whole on every configuration in `signoff/` (the drawn bank's, then the loop's):
+`signoff run` whole on every configuration in `signoff/` (the loop's, then the drawn bank's):
 
 ```
 make test
@@ -774,57 +776,58 @@ agreed within 1.1%, while the job's timings before and after moved by -8.6% in t
 therefore timed in three rounds a side, which the constant does not change, and a single run's
 total in units should be read as within about 10%.
 
-In the CI run of 0173ff0 the three rounds before `make test` read a mean of 36.06 CPU-seconds
-a copy and the three after 38.55, 45.16 and 36.67 (a mean of 40.13), a spread of +10.7% between
-the two means, so one CPU-second there was 0.797 units. The tests and the whole sign-off, three
-faults included, took 8,778 CPU-seconds, which is 6,994 units against the limit of 12,000 and
-the plan's target of 7,100 before the bank is drawn, in 2,013 s of wall time on 8 cores. The
-longest chain was the loop bench at fast (1,088 s of wall time) plus the faults (402 s). The
-machine ran slower than in the CI run of 3cafd3d, which counted 8,548 CPU-seconds at 1.008 units
-a CPU-second (8,615 units): the reference job took 26% more CPU a copy, and the blocks bench,
-which did not change, 30% to 42% more. Earlier runs on this machine counted 9,911 units
-(43ce341, at 1.132 units a CPU-second), 8,476 units (41cc93d, at 1.045), 8,882 units (858ce6c,
-at 1.025) and 8,464 units (52ce14a, at 0.986). Between 43ce341 and 41cc93d the raw CPU rose by
-8% while the reference job took 8% less CPU a copy, so the total in units moved by 17%. A total
-within about 2,000 units of the limit can therefore fail on a single run, and the 6,994 units
-here lie within the scatter of the 7,100 target.
+In the CI run of ff9d6e3 (a clean clone beside a copy of the shared folder, CI=true, empty HOME,
+nothing else running on the 8-core machine) the three rounds before `make test` read a mean of
+25.71 CPU-seconds a copy and the three after 25.73, a spread of +0.1%, so one CPU-second there was
+1.180 units. The tests, the Python environment's build, the bank's drawing and extraction and
+both sign-off runs, four faults included, took 7,015 CPU-seconds, which is 8,278 units against the
+limit of 12,000, in 1,689 s of wall time. The longest chain was the loop bench at fast (730 s of
+wall time) plus the loop's faults (564 s). The figures of signoff/pll.toml in that run equal
+those of the CI run of 0173ff0 in every row compared by hand: lock time, bandwidth, peaking,
+jitter, spur, feedthrough, power, the loop's phase error, ratio and model agreement, the static
+offset rows, the range rows, the doubler's margin and the bank's Q.
 
-The last clean-clone CI run, on 38e0b94, which changes only README text against 0173ff0, gave the
-same values.csv. It counted 7,694 CPU-seconds at 0.904 units a CPU-second (reference job 34.60
-and 32.54 CPU-seconds a copy), which is 6,955 units in 1,649 s of wall time, with the longest
-chain the loop bench at fast (878 s) plus the faults (334 s). There the range bench took 559,
-581 and 728 units, the loop bench 754, 697 and 792, blocks 256, 395 and 275 and the logic bench
-about 397.
+The machine ran faster than in the CI run of 0173ff0, which counted 8,778 CPU-seconds at 0.797
+units a CPU-second (6,994 units): the reference job took 32% less CPU a copy and the blocks bench
+at slow 37% less, so part of the rise in units is the unit's own scatter. Earlier runs on this
+machine counted 6,955 units (38e0b94, at 0.904 units a CPU-second), 8,615 units (3cafd3d), 9,911
+units (43ce341) and 8,476 units (41cc93d). Between 43ce341 and 41cc93d the raw CPU rose by 8%
+while the reference job took 8% less CPU a copy, so the total in units moved by 17%. A total
+within about 2,000 units of the limit can therefore fail on a single run.
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
 bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
-0173ff0. For blocks, loop, range and doubler they are the CPU figures that each bench printed,
-times 0.797. For the other benches they are the durations of their single-thread runs in that
-run, times 0.797, which are close to their CPU. The budget column is the plan's, in units.
+ff9d6e3. For blocks, loop, range, doubler and logic they are the CPU figures that each bench
+printed, times 1.180. For the other benches they are the durations of their single-thread runs
+in that run, times 1.180, which are close to their CPU. The drawn bank's line is a hand run of
+`make extracted` and `signoff run signoff/vco_bank.toml` on commit ff9d6e3 on the same machine
+right after that CI run (65 CPU-seconds), scaled the same way. The budget column is the plan's,
+in units.
 
 | Bench | What it shows | tt | slow | fast | Budget |
 |---|---|---|---|---|---|
-| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 276 | 461 | 280 | 270 (460 at slow) |
-| loop | the loop's band only (a bisection of up to five runs and its three force levels), pump, filter and static offset, three free runs, the reference hold, whole-deck run, settling run and the model | 701 | 681 | 862 | 600 |
-| range | 48 points of the chain (158 to 192), 16 slope runs (58 to 78), 48 free-running copies (67 to 106), four lock-range ramps with their free copies (159 to 181), the 50 ns run (83 to 97) and the 1 ps step check | 535 | 577 | 659 | 550 |
-| logic | model build and 37 cases, reset test (no corners) | about 355 | | | 270 with the tests and builds |
-| doubler | five mismatch samples, band pick and 10 ns each | 209 | 196 | 300 | 45 a sample |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 11 | about 12 | about 13 | 320 for bank, bias_refbuf and div2 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 82 | about 73 | about 78 | |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 11 | about 21 | about 9 | |
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 290 | 431 | 303 | 270 (460 at slow) |
+| loop | the loop's band only (a bisection of up to five runs and its three force levels), pump, filter and static offset, three free runs, the reference hold, whole-deck run, settling run and the model | 754 | 716 | 859 | 600 |
+| range | 48 points of the chain, 16 slope runs, 48 free-running copies, four lock-range ramps with their free copies, the 50 ns run and the 1 ps step check | 611 | 630 | 777 | 550 |
+| logic | model build and 37 cases, reset test (no corners) | 411 | | | 270 with the tests and builds |
+| doubler | five mismatch samples, band pick and 10 ns each | 210 | 215 | 273 | 45 a sample |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 15 | about 18 | about 15 | 320 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 71 | about 71 | about 71 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 12 | about 24 | about 12 | |
+| vco_bank configuration | drawing, extraction and merge, DRC, LVS, pex, bank_q at three corners and the layout fault | about 77 in all | | | 200 |
 
-The range bench takes over the vco and dbl_lock benches, which counted about 1,646 and 836
-units in the CI run of 3cafd3d, for about 1,771 units. The loop bench no longer sweeps all 16
-bands, which saved about 93 to 126 CPU-seconds a corner in hand runs, but it stays over its
-budget of 600 units at every corner, since its whole-deck run alone took 318 to 424 units here.
-The faults took 402 s of wall time. The filter fault is caught by the own row review_filter_zero,
-which reads the fitted zero resistor at tt, so it reruns the blocks bench at tt alone; when it
-was caught by the bandwidth row it reran the blocks bench at all three corners (about 990 CPU-
-seconds in the CI run of 3cafd3d). The logic bench is over its share of the budget: the case
-gross_loss_after_slips alone took 239 CPU-seconds here, because its 130 slips must lie a long
-span of 256 windows apart, which is 110 ms of simulated time. The doubler's samples cost 33 to
-73 units each against the budget's 45, and the tests took 105 s of wall time with one model
-build shared between them.
+The faults of signoff/pll.toml took 564 s of wall time. The filter fault is caught by the
+model's peaking row, so it reruns the blocks bench at all three corners, which took 283, 373
+and 278 CPU-seconds (1,101 units); when it was caught by the own row review_filter_zero it
+reran the blocks bench at tt alone (about 276 units in the CI run of 0173ff0). The logic fault
+took 106 CPU-seconds (125 units) and the bank fault three AC runs of about 12 s each. With the
+filter fault the faults pass the plan's 1,200 units by about 70. The layout fault redraws and
+re-extracts the bank in about 4 s. The loop bench stays over its budget of 600 units at every
+corner, since its whole-deck run alone takes about half of it. The logic bench is over its share
+of the budget, mostly for the case gross_loss_after_slips, whose 130 slips must lie a long span
+of 256 windows apart (110 ms of simulated time). The doubler's samples cost 42 to 57 units each
+against the budget's 45, and the tests took 79 s of wall time with one model build shared
+between them.
 
 ## Layout of the repository
 
