@@ -22,6 +22,14 @@ xmpb1 pb1 vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=6 ad=7.2p as=7.2p pd=48.6u ps
 xmpb2 vcn vcp pb1 vdd sg13_lv_pmos w=24u l=0.3u ng=6 ad=7.2p as=7.2p pd=48.6u ps=48.6u  $ unit cascode
 xmnbd vcn vcn vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.45p as=0.45p pd=3.6u ps=3.6u  $ long diode sets the NMOS cascode gate a knee above its source
 
+* start-up
+* The cascode gate biases feed each other, and with vcn low no current flows anywhere, so at -40 C
+* leakage alone does not start them before the loop closes. The kick holds vcn up until the PMOS
+* reference conducts.
+xsus sk vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=2.4p as=2.4p pd=16.6u ps=16.6u  $ a third of a unit, senses the PMOS reference
+xsud sk vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.045p as=0.045p pd=0.9u ps=0.9u  $ weak pull-down, 0.7 to 1.9 uA, well under the sense current
+xsuk vcn sk vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ kick, 2.6 to 6.1 uA into the diode, under 0.2 nA once sk is high
+
 * trim bit complements
 xti0 t0b t0 vdd vss sg13g2_inv_1
 xti1 t1b t1 vdd vss sg13g2_inv_1
@@ -138,6 +146,7 @@ cw_vbn vbn vss 15f
 cw_vbp vbp vss 15f
 cw_vcn vcn vss 15f
 cw_vcp vcp vss 15f
+cw_sk sk vss 3f
 cw_ndn ndn vss 10f
 cw_nup nup vss 10f
 cw_vbuf vbuf vss 10f

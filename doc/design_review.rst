@@ -760,3 +760,9 @@ yet, the last column says so.
      - serious
      - An active gate bias shared by both banks, cancelling at least 85% of the drift.
      - Not built yet.
+   * - P16
+     - cp's cascode gate biases rest at zero current, and at -40 C leakage does not start them
+       before the loop closes.
+     - serious
+     - A kick into vcn until the PMOS reference conducts.
+     - Own rows review_cp_start and review_cp_start_cold.

@@ -271,6 +271,19 @@ schematic at the corner named.
 - cp leakage 157 nA at ff, 1.14 V, 125 C. Cause: the force pass gates saw 0.6 V towards the
   unpowered ladder. Fix: a T switch whose common node is held at the buffer voltage when idle.
 - cp PMOS cascode gate at 0.12 V. Cause: its diode was far too weak for 18 uA. Fix: 4u/0.5u.
+- After a supply ramp the pump's reference could stay at zero current until the loop closed.
+  With bias_en raised 1 us after a 10 ns ramp, ib_cp was 0.0001 of its operating point 147 us
+  later at slow and -40 C. A hand sweep of the same deck over the kit's five MOS corners, 1.14
+  and 1.26 V and -40, 27 and 125 C found no start at ss and -40 C at both supplies, and starts
+  only after 31 to 60 us at tt and sf at -40 C and at fs at 1.26 V and -40 C. At four other
+  points (ff at 1.14 V and -40 C, fs at 1.14 V and -40 or 27 C, ss with bcs passives at 125 C)
+  the transient stopped on "timestep too small" 1.6 to 49 us in, so they showed nothing.
+  Cause: the cascode gate biases vcn, vcp and vbp feed each other, the reference input's own
+  cascode is gated by vcn, and nothing but leakage lifts them from zero. Every bench that ran
+  the pump started from an operating point, which lands on the working state. Fix: a kick
+  into vcn, turned off by a third of a unit copy of the PMOS reference, and the supply-ramp
+  bench cp_start with its rows at every corner and at -40 C, 1.14 V at tt and slow. The same
+  sweep with the kick ran to its end at every point, each at 1.0000 of its operating point.
 - The bias core did not start. Cause: a net-name typo left a drain unloaded. Fix: the net joined
   to the PMOS diode.
 - The pump reference amplifier had a 20 mV offset. Fix: an NMOS pair at vdd/2 driving a PMOS
