@@ -196,6 +196,8 @@ The design review's own rows, on the block and range benches of the same run (sc
 | Bias output 0.1 us after a 1 us supply ramp, over its operating point | 1.000, 1.000, 1.000 | 0.9 to 1.1 | bias_refbuf |
 | vdd at which the VCO's bias reaches half its current in that ramp | 0.71, 0.73, 0.69 V | 0.9 V | bias_refbuf |
 | logic_ck with bias en low | 78.14, 78.14, 78.15 MHz | 78.0 to 78.25 MHz | bias_refbuf |
+| Pump reference 147 us after bias_en, from a 10 ns supply ramp, over its operating point | 1.000, 1.000, 1.000 | 0.99 to 1.01 | cp_start |
+| The same at -40 C, 1.14 V and 1.425 V, at tt and slow | 1.000, 1.000 | 0.99 to 1.01 | cp_start |
 | div2 ratio at 5.45 GHz, and at slow and -40 C | 2.0001, 2.0001, 2.0001, and 2.0001 | 1.999 to 2.001 | div2 |
 
 The Kvco limits, linearity and peak Vce come from the design review's findings R2, R6, R7 and
@@ -372,7 +374,8 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 ranges allow, with `make crossings` (configuration `benches/crossings.toml`, which includes the
 sign-off configuration and adds only corners). The range runs are hand runs on commit 80b1217,
 the bank runs on commit 9c7f163, the div16 runs on commit f757a15 with div16's new output
-stage, and the others on the same blocks and benches before 9c7f163.
+stage, the cp_start runs on commit 727e811, and the others on the same blocks and benches before
+9c7f163.
 
 | Crossing | Process, vdd, vddh, temperature, res and cap, hbt |
 |---|---|
@@ -396,6 +399,7 @@ stage, and the others on the same blocks and benches before 9c7f163.
 | range: lowest output swing, mVppd | 414 | 634 | 477 | 522 |
 | bias_refbuf: start-up ratio (0.9 to 1.1), vdd at half current (0.9 V) | 1.000, 0.77 V | 1.000, 0.70 V | 1.000, 0.79 V | 1.000, 0.69 V |
 | bias_refbuf: logic_ck with bias en low (78.0 to 78.25 MHz) | 78.15 | 78.15 | 78.14 | 78.15 |
+| cp_start: pump reference 147 us after bias_en (0.99 to 1.01) | 1.000 | 1.000 | 1.000 | 1.000 |
 | div2: ratio at 5.45 GHz (1.999 to 2.001), least tail Vds | 2.0001, 0.24 V | 2.0001, 0.28 V | 2.0001, 0.24 V | 2.0001, 0.34 V |
 | div16 with cml2cmos: ratio at 2.5 and 3.0 GHz (rerun with the kit-cell output stage) | 16, 16 | 16, 16 | 16, 16 | 16, 16 |
 | pfd_cp: pump at trim 5 up and down, reset pulse | 184 and 182 uA, 392 ps | 261 and 263 uA, 264 ps | 236 and 234 uA, 407 ps | 233 and 233 uA, 215 ps |
