@@ -326,7 +326,9 @@ The figures are on the schematic bank, so the bench prints them under names with
 `_schematic` suffix, which the project's own rows read (range_out_low_schematic and the others).
 The specification takes the range rows on the extracted bank, and the four binding rows
 (out_low, out_high, band_overlap and doubler_locked) read figures that only a run on the
-extracted bank will print, so they stay in `signoff/pending` until the bank is drawn.
+extracted bank will print, so they stay in `signoff/pending` until the loop's benches simulate
+the extracted bank. On the extracted bank, with DBL_OFFSET at its reset value, the doubler fails
+to lock at the loop's band at tt and slow.
 
 ![Doubled output against vctrl for every band](doc/tuning_curves.png)
 
@@ -339,8 +341,8 @@ voltage and corner (the design review's finding N13): -78 to -34 MHz at tt, -102
 slow and -76 to -18 MHz at fast in hand runs at bands 0, 3, 7, 11 and 15 (commit 0d37e9d). The
 doubler bank's fixed capacitor is now 4 fF smaller and its unit capacitors are 2% under half
 the VCO bank's, which tilts the error up towards band 15, so that it takes both signs at each
-corner, as the table shows. Every share of the lock range is under 0.5 at every corner, so the
-tail coil stays at 3 nH.
+corner, as the table shows. On the schematic bank every share of the lock range is under 0.5 at
+every corner, so the tail coil stays at 3 nH.
 
 The floorplan puts the VCO and doubler cores face to face across a 150 um gap, so the tail route
 carries 18 fF and the vctrl route to both banks 44 fF (`blocks/pll_top.spice`). The tail node
@@ -365,8 +367,8 @@ CORNER=slow` runs the range bench with 15 fF more on the tail. A hand run of it 
 409983f put the worst share at 0.28 (band 0 at vdd/2) and the least tail at 41.3 mV on band 15
 at vdd/2, with ranges of 103 and 108 MHz there, against 0.22 and 42.1 mV without the extra load
 in the CI run of 0173ff0, and every point stayed locked. Like `make bench-range`, it ends with
-exit status 1 until the bank is drawn, because the four binding range rows get no value; the
-project's own rows are printed above that.
+exit status 1 until the loop's benches simulate the extracted bank, because the four binding
+range rows get no value; the project's own rows are printed above that.
 
 ### Crossings
 
