@@ -120,23 +120,25 @@ cold start.
 
 ## Results
 
-The figures in the two tables below come from one CI run: `.ci/run` on commit 0173ff0 in a
-clean clone beside a copy of the shared folder, with an empty HOME, which ran the tests and
-`signoff run signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 6,994 units of CPU, 2,013 s
-on 8 cores, spec 47 of 54 with the other 7 in `signoff/pending`, faults 3 of 3). The CI run of
-ff9d6e3, which adds the drawn bank and aims the filter fault at the peaking row, gave the same
-figures in every row compared. Against the CI run of 3cafd3d, the doubler bank's re-centring moved the feedthrough by 0.8 to 3.3 dB (lower),
-the jitter at slow from 0.507 to 0.509 ps and bandwidth and peaking in their fourth to sixth
-digit. The 15 ps step of the whole-deck run moved out_ratio by up to 0.0009, and the free runs
-under the new doubler moved model_error_pct to 13.6, 18.8 and 15.7%. The vco and dbl_lock rows
-now read the range bench. The jitter and spur figures at tt and fast come from a hand run of
-`make estimates` on the blocks, detector, spur and jitter code of 43ce341, with the doubler bank
-before its re-centring; they were not run again. The last column names the
-bench, the run inside it, and whether the figure comes from the model or from the schematic
-(transistors with estimated wire loads). The loop's benches do not simulate the drawn bank yet,
-which is signed off on its own extracted netlist (The drawn bank). Noise figures are
-estimates from simulated sensitivities and device noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient.
+The figures in the two tables below come from the CI run of 94a751e: `.ci/run` in a clean clone
+beside a copy of the shared folder, with an empty HOME, which ran the tests and `signoff run
+signoff/pll.toml` whole and ended SIGNOFF OPEN (exit 0, 8,359 units of CPU, 2,329 s on 8 cores,
+spec 49 of 56 with the other 7 in `signoff/pending`, faults 3 of 3). They equal those of the CI
+runs of 0173ff0 and ff9d6e3 in every row compared by hand, except the model's agreement with the
+settling run at tt, 13.54% against 13.55% in a hand run of the loop bench at tt on 5df2d3f, and
+power at tt, 1.5 uW higher, both from the pump's start-up circuit. Against the CI run of
+3cafd3d, the doubler bank's re-centring moved the feedthrough by 0.8 to 3.3 dB (lower), the
+jitter at slow from 0.507 to 0.509 ps and bandwidth and peaking in their fourth to sixth digit.
+The 15 ps step of the whole-deck run moved out_ratio by up to 0.0009, and the free runs under
+the new doubler moved model_error_pct to 13.6, 18.8 and 15.7%. The vco and dbl_lock rows now
+read the range bench. The jitter and spur figures at tt and fast come from a hand run of `make
+estimates` on the blocks, detector, spur and jitter code of 43ce341, with the doubler bank
+before its re-centring; they were not run again. The last column names the bench, the run inside
+it, and whether the figure comes from the model or from the schematic (transistors with
+estimated wire loads). The loop's benches do not simulate the drawn bank yet, which is signed
+off on its own extracted netlist (The drawn bank). Noise figures are estimates from simulated
+sensitivities and device noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
 
 | Figure | tt, slow, fast | Limit | Bench, run, source |
 |---|---|---|---|
@@ -161,7 +163,7 @@ analysis and its devices are silent in transient.
 | Output over reference frequency, ten cycles from a 15 ps step off the static offset | 64.0069, 64.0071, 64.0144 | 63.96 to 64.04 | loop, whole-deck run, schematic |
 | Correction of the right sign after the step | 1, 1, 1 | 1 | loop, whole-deck run, schematic |
 | Power from vdd and vddh, locked | 28.8, 24.9, 35.0 mW | 36 mW at tt | loop, whole-deck run, schematic |
-| Model against the settling run | 13.6, 18.8, 15.7 % | 20% | loop, model and schematic |
+| Model against the settling run | 13.5, 18.8, 15.7 % | 20% | loop, model and schematic |
 | Model against the whole-deck run (printed only) | 34.2, 20.6, 55.2 % | | loop, model and schematic |
 | Logic bench failures, cases, unknown outputs after reset | 0, 37, 0 | 0, at least 8, 0 | logic, RTL in the model, and Icarus |
 | Model's vctrl and C1 against a transistor run of the close's force sequence, larger gap | 1.06 mV at tt | 3 mV at tt (own row) | blocks, close run, model and schematic |
@@ -793,13 +795,22 @@ those of the CI run of 0173ff0 in every row compared by hand: lock time, bandwid
 jitter, spur, feedthrough, power, the loop's phase error, ratio and model agreement, the static
 offset rows, the range rows, the doubler's margin and the bank's Q.
 
-The machine ran faster than in the CI run of 0173ff0, which counted 8,778 CPU-seconds at 0.797
-units a CPU-second (6,994 units): the reference job took 32% less CPU a copy and the blocks bench
-at slow 37% less, so part of the rise in units is the unit's own scatter. Earlier runs on this
-machine counted 6,955 units (38e0b94, at 0.904 units a CPU-second), 8,615 units (3cafd3d), 9,911
-units (43ce341) and 8,476 units (41cc93d). Between 43ce341 and 41cc93d the raw CPU rose by 8%
-while the reference job took 8% less CPU a copy, so the total in units moved by 17%. A total
-within about 2,000 units of the limit can therefore fail on a single run.
+The CI run of 94a751e, which adds the pump's start-up and its bench, was made the same way (a
+clean clone, CI=true, empty HOME, nothing else running on the 8-core machine). The reference job
+read 36.76 CPU-seconds a copy before `make test` and 31.93 after, a spread of -14.1%, so one
+CPU-second there was 0.884 units. The run took 9,459 CPU-seconds, which is 8,359 units, in
+2,329 s of wall time, and its longest chain was the loop bench at fast (1,054 s) plus the loop's
+faults (751 s). Its raw CPU was 35% above that of ff9d6e3 for the same benches and one more, so
+the machine ran slower, and the units moved by 1%.
+
+The machine ran faster in the CI run of ff9d6e3 than in that of 0173ff0, which counted 8,778
+CPU-seconds at 0.797 units a CPU-second (6,994 units): the reference job took 32% less CPU a
+copy and the blocks bench at slow 37% less, so part of the rise in units is the unit's own
+scatter. Earlier runs on this machine counted 6,955 units (38e0b94, at 0.904 units a
+CPU-second), 8,615 units (3cafd3d), 9,911 units (43ce341) and 8,476 units (41cc93d). Between
+43ce341 and 41cc93d the raw CPU rose by 8% while the reference job took 8% less CPU a copy, so
+the total in units moved by 17%. A total within about 2,000 units of the limit can therefore
+fail on a single run.
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
 bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
@@ -807,7 +818,8 @@ ff9d6e3. For blocks, loop, range, doubler and logic they are the CPU figures tha
 printed, times 1.180. For the other benches they are the durations of their single-thread runs
 in that run, times 1.180, which are close to their CPU. The drawn bank's line is a hand run of
 `make extracted` and `signoff run signoff/vco_bank.toml` on commit ff9d6e3 on the same machine
-right after that CI run (65 CPU-seconds), scaled the same way. The budget column is the plan's,
+right after that CI run (65 CPU-seconds), scaled the same way. The cp_start line comes from the
+durations of its runs in the CI run of 94a751e, times 0.884. The budget column is the plan's,
 in units.
 
 | Bench | What it shows | tt | slow | fast | Budget |
@@ -820,6 +832,7 @@ in units.
 | bank | AC run of both banks, 16 codes at 13 control voltages | about 15 | about 18 | about 15 | 320 for bank, bias_refbuf and div2 |
 | bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 71 | about 71 | about 71 | |
 | div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 12 | about 24 | about 12 | |
+| cp_start | bias and cp from a 10 ns supply ramp for 148 us, and again at -40 C and 1.14 V at tt and slow | about 21 | about 20 | about 11 | none in the plan |
 | vco_bank configuration | drawing, extraction and merge, DRC, LVS, pex, bank_q at three corners and the layout fault | about 77 in all | | | 200 |
 
 The faults of signoff/pll.toml took 564 s of wall time. The filter fault is caught by the
