@@ -45,8 +45,7 @@ cw_ib_drv ib_drv 0 21f
 .control
 set num_threads=1
 
-* The corner's own pass, then at tt and slow (vdd below 1.25 V, temperature above 0 C) a pass at
-* -40 C with vdd 1.14 V and vddh 1.425 V, the corner's transistors and passives.
+* add a pass at -40 C, 1.14 V and 1.425 V at tt and slow, found from their supply (fast is already cold)
 set passes = ( 0 )
 if vd lt 1.25
   set passes = ( 0 1 )
