@@ -87,17 +87,6 @@ foreach pass $passes
     let ratio = i_close/$i_op_a
     echo "cp_start_ratio$sfx = $&ratio"
   end
-  * bias_en's edge charges the pin's capacitance with a spike of about the full current, so the
-  * start is the last upward crossing of half the operating current, taken only if it stays there.
-  let i_half = 0.5*$i_op_a
-  let t_half = -1
-  meas tran t_half when i(vm_cp)=$&i_half rise=last
-  if t_half gt 0 and i_close gt i_half
-    let t_half_us = (t_half - 1.01e-6)*1e6
-    echo "cp_start_half_us$sfx = $&t_half_us"
-  else
-    echo "note: ib_cp is not at half its operating current 147 us after bias_en"
-  end
 end
 .endc
 .end
