@@ -784,69 +784,62 @@ agreed within 1.1%, while the job's timings before and after moved by -8.6% in t
 therefore timed in three rounds a side, which the constant does not change, and a single run's
 total in units should be read as within about 10%.
 
-In the CI run of ff9d6e3 (a clean clone beside a copy of the shared folder, CI=true, empty HOME,
+In the CI run of bbc14a8 (a clean clone beside a copy of the shared folder, CI=true, empty HOME,
 nothing else running on the 8-core machine) the three rounds before `make test` read a mean of
-25.71 CPU-seconds a copy and the three after 25.73, a spread of +0.1%, so one CPU-second there was
-1.180 units. The tests, the Python environment's build, the bank's drawing and extraction and
-both sign-off runs, four faults included, took 7,015 CPU-seconds, which is 8,278 units against the
-limit of 12,000, in 1,689 s of wall time. The longest chain was the loop bench at fast (730 s of
-wall time) plus the loop's faults (564 s). The figures of signoff/pll.toml in that run equal
-those of the CI run of 0173ff0 in every row compared by hand: lock time, bandwidth, peaking,
-jitter, spur, feedthrough, power, the loop's phase error, ratio and model agreement, the static
-offset rows, the range rows, the doubler's margin and the bank's Q.
+31.96 CPU-seconds a copy and the three after 26.34, a spread of -19.3%, so one CPU-second there
+was 1.041 units. The tests, the Python environment's build, the bank's drawing and extraction
+and both sign-off runs, four faults included, took 8,025 CPU-seconds, which is 8,356 units
+against the limit of 12,000, in 1,893 s of wall time. The longest chain was the loop bench at
+fast (870 s of wall time) plus the loop's faults (591 s). The figures of signoff/pll.toml in
+that run equal those of the CI run of 94a751e in every row compared by hand (model agreement,
+power, bandwidth, jitter, spur, the loop's phase error and settling tail, the doubler's margin,
+the bank's Q and the pump's start-up rows). Two other clean-clone runs on this machine, of
+94a751e and 512b68e, whose benches differ only in a half-current time that cp_start then
+printed, counted 8,359 units (9,459 CPU-seconds at 0.884) and 7,993 units (8,676 CPU-seconds at
+0.921).
 
-The CI run of 94a751e, which adds the pump's start-up and its bench, was made the same way (a
-clean clone, CI=true, empty HOME, nothing else running on the 8-core machine). The reference job
-read 36.76 CPU-seconds a copy before `make test` and 31.93 after, a spread of -14.1%, so one
-CPU-second there was 0.884 units. The run took 9,459 CPU-seconds, which is 8,359 units, in
-2,329 s of wall time, and its longest chain was the loop bench at fast (1,054 s) plus the loop's
-faults (751 s). Its raw CPU was 35% above that of ff9d6e3 for the same benches and one more, so
-the machine ran slower, and the units moved by 1%.
-
-The machine ran faster in the CI run of ff9d6e3 than in that of 0173ff0, which counted 8,778
-CPU-seconds at 0.797 units a CPU-second (6,994 units): the reference job took 32% less CPU a
-copy and the blocks bench at slow 37% less, so part of the rise in units is the unit's own
-scatter. Earlier runs on this machine counted 6,955 units (38e0b94, at 0.904 units a
-CPU-second), 8,615 units (3cafd3d), 9,911 units (43ce341) and 8,476 units (41cc93d). Between
-43ce341 and 41cc93d the raw CPU rose by 8% while the reference job took 8% less CPU a copy, so
-the total in units moved by 17%. A total within about 2,000 units of the limit can therefore
-fail on a single run.
+The CI run of ff9d6e3 counted 8,278 units (7,015 CPU-seconds at 1.180). The machine ran faster
+there than in the CI run of 0173ff0, which counted 8,778 CPU-seconds at 0.797 units a CPU-second
+(6,994 units): the reference job took 32% less CPU a copy and the blocks bench at slow 37% less,
+so part of the rise in units is the unit's own scatter. Earlier runs on this machine counted
+6,955 units (38e0b94, at 0.904 units a CPU-second), 8,615 units (3cafd3d), 9,911 units (43ce341)
+and 8,476 units (41cc93d). Between 43ce341 and 41cc93d the raw CPU rose by 8% while the
+reference job took 8% less CPU a copy, so the total in units moved by 17%. A total within about
+2,000 units of the limit can therefore fail on a single run.
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
 bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
-ff9d6e3. For blocks, loop, range, doubler and logic they are the CPU figures that each bench
-printed, times 1.180. For the other benches they are the durations of their single-thread runs
-in that run, times 1.180, which are close to their CPU. The drawn bank's line is a hand run of
-`make extracted` and `signoff run signoff/vco_bank.toml` on commit ff9d6e3 on the same machine
-right after that CI run (65 CPU-seconds), scaled the same way. The cp_start line comes from the
-durations of its runs in the CI run of 94a751e, times 0.884. The budget column is the plan's,
-in units.
+bbc14a8. For blocks, loop, range, doubler and logic they are the CPU figures that each bench
+printed, times 1.041. For the other benches they are the durations of their single-thread runs
+in that run, times 1.041, which are close to their CPU. The drawn bank's line is a hand run of
+`make extracted` and `signoff run signoff/vco_bank.toml` on commit ff9d6e3 right after the CI
+run of that commit (65 CPU-seconds at 1.180 units); in the CI run of bbc14a8 its checks took 27 s
+of wall time, and the drawing and extraction were not timed apart. The budget column is the
+plan's, in units.
 
 | Bench | What it shows | tt | slow | fast | Budget |
 |---|---|---|---|---|---|
-| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 290 | 431 | 303 | 270 (460 at slow) |
-| loop | the loop's band only (a bisection of up to five runs and its three force levels), pump, filter and static offset, three free runs, the reference hold, whole-deck run, settling run and the model | 754 | 716 | 859 | 600 |
-| range | 48 points of the chain, 16 slope runs, 48 free-running copies, four lock-range ramps with their free copies, the 50 ns run and the 1 ps step check | 611 | 630 | 777 | 550 |
-| logic | model build and 37 cases, reset test (no corners) | 411 | | | 270 with the tests and builds |
-| doubler | five mismatch samples, band pick and 10 ns each | 210 | 215 | 273 | 45 a sample |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 15 | about 18 | about 15 | 320 for bank, bias_refbuf and div2 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 71 | about 71 | about 71 | |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 12 | about 24 | about 12 | |
-| cp_start | bias and cp from a 10 ns supply ramp for 148 us, and again at -40 C and 1.14 V at tt and slow | about 21 | about 20 | about 11 | none in the plan |
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 255 | 426 | 291 | 270 (460 at slow) |
+| loop | the loop's band only (a bisection of up to five runs and its three force levels), pump, filter and static offset, three free runs, the reference hold, whole-deck run, settling run and the model | 817 | 774 | 901 | 600 |
+| range | 48 points of the chain, 16 slope runs, 48 free-running copies, four lock-range ramps with their free copies, the 50 ns run and the 1 ps step check | 606 | 620 | 764 | 550 |
+| logic | model build and 37 cases, reset test (no corners) | 419 | | | 270 with the tests and builds |
+| doubler | five mismatch samples, band pick and 10 ns each | 201 | 213 | 271 | 45 a sample |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 16 | about 14 | about 14 | 320 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 89 | about 80 | about 73 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 10 | about 25 | about 13 | |
+| cp_start | bias and cp from a 10 ns supply ramp for 148 us, and again at -40 C and 1.14 V at tt and slow | about 25 | about 26 | about 13 | none in the plan |
 | vco_bank configuration | drawing, extraction and merge, DRC, LVS, pex, bank_q at three corners and the layout fault | about 77 in all | | | 200 |
 
-The faults of signoff/pll.toml took 564 s of wall time. The filter fault is caught by the
-model's peaking row, so it reruns the blocks bench at all three corners, which took 283, 373
-and 278 CPU-seconds (1,101 units); when it was caught by the own row review_filter_zero it
-reran the blocks bench at tt alone (about 276 units in the CI run of 0173ff0). The logic fault
-took 106 CPU-seconds (125 units) and the bank fault three AC runs of about 12 s each. With the
-filter fault the faults pass the plan's 1,200 units by about 70. The layout fault redraws and
-re-extracts the bank in about 4 s. The loop bench stays over its budget of 600 units at every
-corner, since its whole-deck run alone takes about half of it. The logic bench is over its share
-of the budget, mostly for the case gross_loss_after_slips, whose 130 slips must lie a long span
-of 256 windows apart (110 ms of simulated time). The doubler's samples cost 42 to 57 units each
-against the budget's 45, and the tests took 79 s of wall time with one model build shared
-between them.
+The faults of signoff/pll.toml took 591 s of wall time. The filter fault is caught by the
+model's peaking row, so it reruns the blocks bench at all three corners, which took 282, 396
+and 306 CPU-seconds (1,025 units). The logic fault took 119 CPU-seconds (124 units) and the bank
+fault three AC runs of about 12 s each (36 units), so the faults came to about 1,185 units
+against the plan's 1,200. The layout fault redraws and re-extracts the bank in about 4 s. The
+loop bench stays over its budget of 600 units at every corner, since its whole-deck run alone
+takes about half of it. The logic bench is over its share of the budget, mostly for the case
+gross_loss_after_slips, whose 130 slips must lie a long span of 256 windows apart (110 ms of
+simulated time). The doubler's samples cost 37 to 58 units each against the budget's 45, and
+the tests took 90 s of wall time with one model build shared between them.
 
 ## Layout of the repository
 
