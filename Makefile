@@ -19,8 +19,8 @@ lock: venv
 	$(WITH_VENV) $(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/lock_transient.png
 
-# measurement tests, then the whole sign-off
-test: unit signoff
+# measurement tests, the two kit rules on the drawn bank, then the whole sign-off
+test: unit layout-rules signoff
 
 unit: venv
 	$(WITH_VENV) $(PYTHON) -m pytest -q tests
@@ -92,6 +92,12 @@ layout:
 	$(KLAYOUT_PYTHON) layout/finish_gds.py build/layout/vco_bank_magic.gds build/layout/vco_bank.gds
 	test -s build/layout/vco_bank_trunk.spice
 	grep -v '^cw_' blocks/vco_bank.spice > build/layout/vco_bank.spice
+
+# the kit's rules TM2.bR and LU.b on the drawn bank, read as their texts state them; the kit's
+# KLayout deck, which the sign-off's DRC runs, does not flag them (layout/check_rules.py)
+.PHONY: layout-rules
+layout-rules: layout
+	$(KLAYOUT_PYTHON) layout/check_rules.py build/layout/vco_bank.gds vco_bank
 
 # the drawn bank as Magic extracts it, each device's parallel fingers merged into one instance
 MERGED = build/layout/vco_bank_merged.spice

@@ -319,7 +319,10 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 
 # substrate ties above, between and below the switches
+# The tie between bits 2 and 3 keeps every part of bit 3's 24.8 um diffusion within 20 um of a
+# tie (LU.b); it sits in the middle of the 1.64 um gap between the two diffusions.
 tie -3.3 57.4 3.3 57.76
+tie -3.3 31.21 3.3 31.57
 tie -3.3 16.5 3.3 16.86
 tie -3.3 1.0 3.3 1.36
 
@@ -417,6 +420,14 @@ foreach side {-1 1} {
 
 foreach u $column_u {
     prect metal7 [expr {$u - $strip_half}] 0.6 [expr {$u + $strip_half}] $bar_bottom
+}
+# A bridge across each gap between the strips, 2.0 um high in the channel between rows 0 and 1,
+# where Metal5 has no rim under it, cuts the 2.6 um gaps into runs of 16.6 and 39.3 um, under
+# TM2.bR's 50 um beside lines wider than 5 um. Rows 0 and 1 hold no bit 0 cell, whose TopVia2
+# metal stands 20 nm out of its strip and would leave a notch under TM2.b's 2.0 um beside a bridge.
+set bridge_y {17.2 19.2}
+foreach left [lrange $column_u 0 end-1] right [lrange $column_u 1 end] {
+    prect metal7 [expr {$left + $strip_half}] [lindex $bridge_y 0] [expr {$right - $strip_half}] [lindex $bridge_y 1]
 }
 prect metal7 [expr {$group_u - 5.8}] [expr {[lindex $group_y 2] - 5.8}] [expr {$group_u + 5.8}] $bar_bottom
 set bar_u1 [expr {[lindex $column_u 0] - $strip_half}]
@@ -651,6 +662,7 @@ pin vss metal3 0 $bus(vss) 9
 set tm2_ohm_sq 0.011
 set topvia2_ohm 1.1
 
+# The bridges between the strips are left out of the figure; a parallel path can only lower it.
 # Each side's figure is the worst capacitor group: the bar from the port to the group's strip
 # taken lumped, the strip down to the group's farthest cell as a uniformly loaded line (a third
 # of its resistance), and the TopVia2 arrays of all the group's cells in parallel.

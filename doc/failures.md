@@ -184,6 +184,15 @@ schematic at the corner named.
   the tank trunk crossed bit 3's switch-node plane (12.9 fF from tank_p to sp3, 40.2 fF on each
   tank side). Fix: a common-centroid array of the 15 cells in each half with the switch nodes
   routed in the channels between cells. The tank carries 30.2 fF a side (6.5 fF to sp3).
+- The drawn bank broke two of the kit's rules that the sign-off's DRC does not flag. TM2.bR: the
+  6 um TopMetal2 trunk strips, joined by the bar at their tops, faced each other 2.6 um apart
+  over 57.9 um, where a line wider than 5 um needs 5 um of space beside a run of more than 50 um.
+  LU.b: the middle of bit 3's 24.8 um switch diffusion lay 20.27 um from the ties above and below
+  the switch, over the 20 um allowed. Fix: a 2.0 um TopMetal2 bridge across each gap in the
+  channel between rows 0 and 1, cutting the runs to 16.6 and 39.3 um, and a substrate tie in the
+  1.64 um gap between the switches of bits 2 and 3. A first bridge in the channel between rows 2
+  and 3 left 0.88 um notches under TM2.b beside the bit 0 cell, whose TopVia2 metal stands 20 nm
+  out of its strip. layout/check_rules.py now judges both rules on every drawing.
 
 ## doubler, dbl_bank and outdrv
 
