@@ -451,9 +451,14 @@ decoupling capacitors at the bottom. The coils stay outside the cell.
 
 ![vco_bank as drawn](doc/vco_bank_layout.png)
 
-The tank trunks run on TopMetal2 strips over each column of unit cells, with a TopVia2 array onto
-every capacitor. Magic's GDS lacks EXTBlock over the rppd and rhigh bodies and nSD over rhigh, so
-`layout/finish_gds.py` adds them as the kit's PCell draws them before the GDS goes to sign-off.
+The tank trunks run on 6 µm TopMetal2 strips over each column of unit cells, with a TopVia2 array
+onto every capacitor. A 2.0 µm TopMetal2 bridge joins each pair of neighbouring strips in the
+channel between rows 0 and 1, so that no 2.6 µm gap between strips runs for more than 50 µm (the
+kit's rule TM2.bR asks 5 µm of space beside a line wider than 5 µm over a longer run). Substrate
+ties lie above, between and below the switches; the one between bits 2 and 3 keeps every part of
+bit 3's 24.8 µm diffusion within 20 µm of a tie (LU.b). Magic's GDS lacks EXTBlock over the rppd
+and rhigh bodies and nSD over rhigh, so `layout/finish_gds.py` adds them as the kit's PCell draws
+them before the GDS goes to sign-off.
 
 ### Extraction and the finger merge
 
@@ -466,7 +471,7 @@ averaged. In hand runs on the first drawing of the bank it kept Magic's own netl
 capacitance within 0.001% (codes 0, 7 and 15 at three control voltages) and its bank Q to five
 digits. The ng form, as the schematic writes the devices, lowered the tank capacitance of a probe
 cell by about 5%, because the kit's model divides the outer fringe by ng. The merged netlist holds the
-schematic's 100 instances and all 445 of Magic's parasitic capacitors and ties, and the merge
+schematic's 100 instances and all 444 of Magic's parasitic capacitors and ties, and the merge
 fails if its instance count differs from the schematic's. signoff/vco_bank.toml signs the bank
 off on this netlist (`build/layout/vco_bank_merged.spice`), which is rebuilt from the current
 layout in every run.
@@ -481,17 +486,17 @@ come from hand runs on commit 40eff09.
 
 The table gives the bank's differential capacitance at 5 GHz (`benches/bank_cap.sp`) on the
 schematic that the loop's benches simulate (with its wire loads), on the schematic without them,
-and on the merged extraction. It comes from hand runs of `signoff sim CONFIG bank_cap` on commit
-40eff09.
+and on the merged extraction. It comes from hand runs of `signoff sim CONFIG bank_cap`, the
+schematic columns on commit 40eff09 and the extracted column on commit c149a00.
 
 | Code, vctrl | Corner | Schematic with wire loads (fF) | Schematic bare (fF) | Extracted (fF) |
 |---|---|---|---|---|
-| 0, 0.3 V | tt, slow, fast | 243.1, 247.7, 241.9 | 229.1, 233.2, 228.4 | 282.2, 287.1, 280.3 |
-| 0, vdd - 0.3 V | tt, slow, fast | 202.5, 210.7, 196.2 | 187.8, 195.7, 182.0 | 237.6, 246.6, 230.0 |
-| 15, 0.3 V | tt, slow, fast | 542.1, 579.9, 507.1 | 533.8, 571.3, 499.1 | 549.0, 586.7, 514.5 |
-| 15, vdd - 0.3 V | tt, slow, fast | 489.0, 531.4, 447.2 | 479.5, 521.8, 437.8 | 492.4, 535.3, 450.4 |
+| 0, 0.3 V | tt, slow, fast | 243.1, 247.7, 241.9 | 229.1, 233.2, 228.4 | 282.4, 287.3, 280.5 |
+| 0, vdd - 0.3 V | tt, slow, fast | 202.5, 210.7, 196.2 | 187.8, 195.7, 182.0 | 237.8, 246.8, 230.2 |
+| 15, 0.3 V | tt, slow, fast | 542.1, 579.9, 507.1 | 533.8, 571.3, 499.1 | 549.3, 586.9, 514.7 |
+| 15, vdd - 0.3 V | tt, slow, fast | 489.0, 531.4, 447.2 | 479.5, 521.8, 437.8 | 492.6, 535.5, 450.6 |
 
-Code 15 gains only 7 fF over the schematic, while code 0 gains 35 to 39 fF, so the bank's span
+Code 15 gains only 7 fF over the schematic, while code 0 gains 34 to 40 fF, so the bank's span
 between codes 0 and 15 at 0.3 V shrinks from 299 to 267 fF at tt. Most of the gain at code 0 is
 the Metal1 on the switches' diffusion strips, which alternate between the two switch nodes at
 0.51 µm pitch and must stay contacted along their width (about 25 fF at code 0 by Magic's
@@ -500,20 +505,21 @@ loop's benches still simulate the schematic with its wire loads, so the bands an
 have not yet been re-centred on these figures.
 
 `layout/bank_caps.py` gives the wiring capacitance that the merged netlist adds to each node,
-to every other net and to vss alone, against the wire load that the schematic estimated:
+to every other net and to vss alone, against the wire load that the schematic estimated (hand
+run on commit c149a00):
 
 | Node | Extracted, to all nets (fF) | To vss (fF) | Schematic estimate (fF) |
 |---|---|---|---|
-| tank_p, tank_n | 30.2 each | 11.3 | 10 |
+| tank_p, tank_n | 30.6 each | 11.6 | 10 |
 | sp0, sn0 | 15.7, 15.1 | 5.2, 4.7 | 3 |
 | sp1, sn1 | 27.0, 26.0 | 5.6, 4.9 | 4 |
-| sp2, sn2 | 47.6, 46.9 | 9.0, 8.6 | 6 |
-| sp3, sn3 | 83.5, 82.6 | 15.0, 14.3 | 10 |
+| sp2, sn2 | 47.8, 47.0 | 9.3, 8.6 | 6 |
+| sp3, sn3 | 83.6, 82.6 | 15.3, 14.3 | 10 |
 | gp0 to gp2 (gn equal) | 7.5, 7.5, 7.6 | 3.5 to 3.9 | 2 |
 | gxp0 to gxp2 (gxn equal) | 5.3, 5.2, 4.3 | 2.3 to 2.7 | 2 |
 | vctrl | 56.0 | 21.7 | 8 |
 
-Of tank_p's 30.2 fF, 11.3 fF go to vss and most of the rest to the switch nodes under the trunk
+Of tank_p's 30.6 fF, 11.6 fF go to vss and most of the rest to the switch nodes under the trunk
 (6.5 fF to sp3), which count on the tank only while their bit is on. The switch nodes' totals
 include the Metal1 coupling between sp and sn of the same bit (5.2, 10.4, 20.8 and 41.5 fF for
 bits 0 to 3). vctrl's 56 fF adds about 4% to C2.
@@ -542,9 +548,10 @@ substrate resistances: in a hand run of the bank deck at tt with the schematic's
 rewritten in the m form, code 0's Q at the pins rose from 26.8 to 44.9. The switches' source and
 drain wiring is not extracted as resistance either. A hand estimate from Magic's sheet and via
 values puts it at about 0.39 Ω for bit 3 against its channel's 1.82 Ω at tt, and the bank bench does
-not carry it. The figures come from `signoff run signoff/vco_bank.toml` on commit 40eff09, and
-at the crossings bank_q reads 41.6, 33.9, 33.5 and 42.9 (ss_cold,
-ff_hot_low, ss_rc_fast, ff_rc_slow; `make crossings`, hand run on commit 40eff09).
+not carry it. The figures come from `signoff run signoff/vco_bank.toml` on commit c149a00 (hand
+run), and at the crossings bank_q reads 41.6, 33.9, 33.5 and 42.9 (ss_cold, ff_hot_low,
+ss_rc_fast, ff_rc_slow; `signoff sim benches/crossings_bank.toml bank`, hand runs on commit
+c149a00).
 
 ### Sign-off of the bank
 
@@ -555,6 +562,18 @@ draws bit 3's switch with six fingers in place of 48, and LVS catches it. Its bu
 `make extracted-if-matched`, redraws the bank and passes without a merged netlist when signoff
 refuses to extract a layout that fails LVS, so that the caught fault does not read as a failed
 build.
+
+The kit's KLayout deck, which the sign-off's DRC runs, does not flag two of the kit's rules on
+this drawing: its TM2.bR passed two plain 6 µm TopMetal2 strips 1 µm apart over 57.9 µm in a hand
+run of its topmetal2 table, and its LU.b passes a whole diffusion when any part of it is within
+reach of a tie. `make layout-rules`, a step of `make test`, therefore judges both on every drawing
+with `layout/check_rules.py`, which reads them as their texts in the deck state them: no space
+under 5.0 µm beside a TopMetal2 line wider than 5.0 µm over a stretch longer than 50.0 µm, and
+every part of N+ Activ outside NWell within 20.0 µm of a pSD tie. It prints a line a rule and
+fails on any miss. On commit c149a00 both read 0 of their rule, and the kit's full deck
+(`run_drc.py`, density rules off) reported no violation (hand runs). Its unit tests draw small
+cases of each rule and the two planted patches `tests/faults/layout_no_bit3_tie.patch` and
+`tests/faults/layout_trunk_unbridged.patch`, and each patch is caught by its own rule.
 
 ## Running it
 
@@ -573,7 +592,8 @@ The main job runs the typical lock on transistors, prints its figures and writes
 make lock
 ```
 
-The tests run the measurement and model tests, draw and extract the bank, and then run
+The tests run the measurement and model tests, draw the bank and judge its two layout rules that
+the sign-off's DRC does not flag (Sign-off of the bank), extract it, and then run
 `signoff run` whole on every configuration in `signoff/` (the loop's, then the drawn bank's):
 
 ```
@@ -584,7 +604,8 @@ In a fresh clone with an empty HOME on the 8-core machine of the last CI run, `m
 91 s, 12 s of it for the Python environment, and `make lock` then took 660 s (hand runs on
 commit 63f0cce). `make test` is what CI runs, and its time is given under Benches and CPU time.
 `make layout` draws the bank in about 2 s and `make extracted` extracts and merges it in about
-4 s more.
+4 s more. `make layout-rules` judges the drawing in 0.2 s, and the unit tests of that check take
+about 6 s, 2 s of it for the two planted drawings (hand runs on commit c149a00).
 
 One bench at one corner runs with `make bench-NAME CORNER=tt` (or `slow`, `fast`), for example
 `make bench-blocks CORNER=slow`. `make estimates` runs the jitter budget and the spur at tt
@@ -849,7 +870,7 @@ the tests took 90 s of wall time with one model build shared between them.
 | `rtl/` | the control logic `pll_ctrl`, one module a file |
 | `model/` | the real-number model of the loop |
 | `benches/` | block benches (plain ngspice decks) with the drawn bank's Q and capacitance decks, the crossings configurations, and the behavioural stand-ins with the design deck that closed the loop first |
-| `layout/` | the drawing script of vco_bank, its implant step and picture, the extraction configuration, the finger merge and the wiring-capacitance table |
+| `layout/` | the drawing script of vco_bank, its implant step and picture, the check of two layout rules, the extraction configuration, the finger merge and the wiring-capacitance table |
 | `scripts/` | the blocks, loop, range, logic, detector and doubler benches, the band pick, spur and jitter budget, the parts they share (`benchparts.py`: records, supplies, control, bias block, wire loads, pump, filter, control-side load, PFD edges and the tuning table), their measurements, the model wrapper, the lock and tuning-curve plots and the CPU units with their reference job |
 | `tests/` | tests of the measurement code and the model, the reset test, and planted faults; `tests/cases/` holds their inputs |
 | `signoff/` | the sign-off configurations (the loop's, of kind models, and the drawn bank's, of kind analog), the locked limits and the pending list |
