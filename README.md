@@ -531,7 +531,8 @@ it from the TopMetal2 and TopVia2 shapes it draws, with the kit's typical sheet 
 resistances (0.011 Ω/sq and 1.1 Ω a via, from the kit's interconnect technology file, entries
 TopMetal2 and TopVia2). Each side's figure is that of its worst capacitor group: the port bar
 to the group's strip, a third of the strip down to its farthest cell (a uniformly loaded line),
-and the group's TopVia2 arrays in parallel. It is 0.184 Ω on each side, written to
+and the group's TopVia2 arrays in parallel. The bridges between strips are left out, since a
+parallel path can only lower the figure. It is 0.184 Ω on each side, written to
 `build/layout/vco_bank_trunk.spice`. The bank bench (`benches/vco_bank_q.sp`) puts it in series
 at each tank port and raises it with aluminium's 3e-3/K, and prints the Q at the pins beside it.
 
