@@ -806,19 +806,16 @@ agreed within 1.1%, while the job's timings before and after moved by -8.6% in t
 therefore timed in three rounds a side, which the constant does not change, and a single run's
 total in units should be read as within about 10%.
 
-In the CI run of bbc14a8 (a clean clone beside a copy of the shared folder, CI=true, empty HOME,
+In the CI run of 5de59e2 (a clean clone beside a copy of the shared folder, CI=true, empty HOME,
 nothing else running on the 8-core machine) the three rounds before `make test` read a mean of
-31.96 CPU-seconds a copy and the three after 26.34, a spread of -19.3%, so one CPU-second there
-was 1.041 units. The tests, the Python environment's build, the bank's drawing and extraction
-and both sign-off runs, four faults included, took 8,025 CPU-seconds, which is 8,356 units
-against the limit of 12,000, in 1,893 s of wall time. The longest chain was the loop bench at
-fast (870 s of wall time) plus the loop's faults (591 s). The figures of signoff/pll.toml in
-that run equal those of the CI run of 94a751e in every row compared by hand (model agreement,
-power, bandwidth, jitter, spur, the loop's phase error and settling tail, the doubler's margin,
-the bank's Q and the pump's start-up rows). Two other clean-clone runs on this machine, of
-94a751e and 512b68e, whose benches differ only in a half-current time that cp_start then
-printed, counted 8,359 units (9,459 CPU-seconds at 0.884) and 7,993 units (8,676 CPU-seconds at
-0.921).
+24.73 CPU-seconds a copy and the three after 27.79, a spread of +11.7%, so one CPU-second there
+was 1.156 units. The tests, the Python environment's build, the bank's drawing, its layout-rules
+check and extraction, and both sign-off runs, four faults included, took 7,213 CPU-seconds,
+which is 8,336 units against the limit of 12,000, in 1,713 s of wall time. The longest chain was
+the loop bench at fast (745 s of wall time) plus the loop's faults (571 s). Earlier clean-clone
+runs on this machine counted 8,356 units (bbc14a8, 8,025 CPU-seconds at 1.041), 7,971 units
+(7faa00b, 8,967 CPU-seconds at 0.889), 8,359 units (94a751e, 9,459 CPU-seconds at 0.884) and
+7,993 units (512b68e, 8,676 CPU-seconds at 0.921).
 
 The CI run of ff9d6e3 counted 8,278 units (7,015 CPU-seconds at 1.180). The machine ran faster
 there than in the CI run of 0173ff0, which counted 8,778 CPU-seconds at 0.797 units a CPU-second
@@ -831,37 +828,41 @@ reference job took 8% less CPU a copy, so the total in units moved by 17%. A tot
 
 Each bench is run by `signoff sim signoff/pll.toml BENCH --corner CORNER` (or `make
 bench-BENCH CORNER=CORNER`). The table gives each bench's CPU in units from the CI run of
-bbc14a8. For blocks, loop, range, doubler and logic they are the CPU figures that each bench
-printed, times 1.041. For the other benches they are the durations of their single-thread runs
-in that run, times 1.041, which are close to their CPU. The drawn bank's line is a hand run of
-`make extracted` and `signoff run signoff/vco_bank.toml` on commit ff9d6e3 right after the CI
-run of that commit (65 CPU-seconds at 1.180 units); in the CI run of bbc14a8 its checks took 27 s
-of wall time, and the drawing and extraction were not timed apart. The budget column is the
-plan's, in units.
+5de59e2. For blocks, loop, range, doubler and logic they are the CPU figures that each bench
+printed (for logic the model build and the cases), times 1.156. For the other benches they are
+the durations of their single-thread runs in that run, times 1.156, which are close to their
+CPU. The drawn bank's line is a hand run on commit 5de59e2 right after that CI run, with nothing
+else running: `make extracted` 3.3 CPU-seconds, `make layout-rules` with its redraw 1.4, and
+`signoff run signoff/vco_bank.toml` 54.5, 59 CPU-seconds in all, taken at the CI run's 1.156
+units. The budget column is the plan's, in units.
 
 | Bench | What it shows | tt | slow | fast | Budget |
 |---|---|---|---|---|---|
-| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 255 | 426 | 291 | 270 (460 at slow) |
-| loop | the loop's band only (a bisection of up to five runs and its three force levels), pump, filter and static offset, three free runs, the reference hold, whole-deck run, settling run and the model | 817 | 774 | 901 | 600 |
-| range | 48 points of the chain, 16 slope runs, 48 free-running copies, four lock-range ramps with their free copies, the 50 ns run and the 1 ps step check | 606 | 620 | 764 | 550 |
-| logic | model build and 37 cases, reset test (no corners) | 419 | | | 270 with the tests and builds |
-| doubler | five mismatch samples, band pick and 10 ns each | 201 | 213 | 271 | 45 a sample |
-| bank | AC run of both banks, 16 codes at 13 control voltages | about 16 | about 14 | about 14 | 320 for bank, bias_refbuf and div2 |
-| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 89 | about 80 | about 73 | |
-| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 10 | about 25 | about 13 | |
-| cp_start | bias and cp from a 10 ns supply ramp for 148 us, and again at -40 C and 1.14 V at tt and slow | about 25 | about 26 | about 13 | none in the plan |
-| vco_bank configuration | drawing, extraction and merge, DRC, LVS, pex, bank_q at three corners and the layout fault | about 77 in all | | | 200 |
+| blocks | pump, band table, filter, load, static offset and reset pulse, the model's cold start and jitter transfer; the close's force sequence at tt; spur and jitter budget at slow | 270 | 446 | 304 | 270 (460 at slow) |
+| loop | the loop's band only (a bisection of up to five runs and its three force levels), pump, filter and static offset, three free runs, the reference hold, whole-deck run, settling run and the model | 743 | 738 | 858 | 600 |
+| range | 48 points of the chain, 16 slope runs, 48 free-running copies, four lock-range ramps with their free copies, the 50 ns run and the 1 ps step check | 618 | 636 | 764 | 550 |
+| logic | model build and 37 cases, reset test (no corners) | 394 | | | 270 with the tests and builds |
+| doubler | five mismatch samples, band pick and 10 ns each | 208 | 217 | 298 | 45 a sample |
+| bank | AC run of both banks, 16 codes at 13 control voltages | about 11 | about 12 | about 12 | 320 for bank, bias_refbuf and div2 |
+| bias_refbuf | logic_ck with bias en low, refbuf idle, supply-ramp start-up | about 80 | about 78 | about 81 | |
+| div2 | vco_buf and div2 at 5.45 and 5.7 GHz, and at -40 C at slow | about 11 | about 22 | about 11 | |
+| cp_start | bias and cp from a 10 ns supply ramp for 148 us, and again at -40 C and 1.14 V at tt and slow | about 23 | about 23 | about 12 | none in the plan |
+| vco_bank configuration | drawing, layout-rules check, extraction and merge, DRC, LVS, pex, bank_q at three corners and the layout fault | about 68 in all | | | 200 |
 
-The faults of signoff/pll.toml took 591 s of wall time. The filter fault is caught by the
-model's peaking row, so it reruns the blocks bench at all three corners, which took 282, 396
-and 306 CPU-seconds (1,025 units). The logic fault took 119 CPU-seconds (124 units) and the bank
-fault three AC runs of about 12 s each (36 units), so the faults came to about 1,185 units
-against the plan's 1,200. The layout fault redraws and re-extracts the bank in about 4 s. The
-loop bench stays over its budget of 600 units at every corner, since its whole-deck run alone
-takes about half of it. The logic bench is over its share of the budget, mostly for the case
+The faults of signoff/pll.toml took 571 s of wall time. The filter fault is caught by the
+model's peaking row, so it reruns the blocks bench at all three corners, which took 280, 394
+and 288 CPU-seconds (1,113 units). The logic fault took 105 CPU-seconds (121 units) and the bank
+fault three AC runs of about 10 s each (35 units), so the faults came to about 1,269 units,
+over the plan's 1,200. Their raw CPU, 1,097 CPU-seconds, is under the 1,138 of the CI run of
+bbc14a8 (1,185 units at 1.041 units a CPU-second); the rise in units is this run's larger
+unit. The layout fault redraws and re-extracts the bank in about 4 s. The loop bench stays
+over its budget of 600 units at every corner, since its whole-deck run alone takes about half of
+it, the range bench over its 550 at every corner, and the blocks bench over its 270 at fast
+(304). The logic bench is over its share of the budget, mostly for the case
 gross_loss_after_slips, whose 130 slips must lie a long span of 256 windows apart (110 ms of
-simulated time). The doubler's samples cost 37 to 58 units each against the budget's 45, and
-the tests took 90 s of wall time with one model build shared between them.
+simulated time). The doubler's samples cost 41 to 63 units each against the budget's 45, and
+the 559 tests took 74 s of wall time with one model build shared between them, about 6 s of it
+for the layout-rules check's tests and their two planted drawings.
 
 ## Layout of the repository
 
